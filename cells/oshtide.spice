@@ -1,0 +1,30 @@
+* oshtide: 1.95 GHz linear PA driver, two ranges
+.include coil.spice
+.include driver.spice
+.include pa_core.spice
+
+.subckt oshtide rfin rfout vdd_drv vdd_pa vss_drv vss_pa ibias range_hi
+
+* driver and its interstage choke
+Xdriver rfin drv_out vb_drv range_hi_b vdd_drv vss_drv driver
+Xlint drv_out vdd_drv coil l=8n
+XCc drv_out gser sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XRg gser pa_gate sky130_fd_pr__res_generic_po w=4 l=0.823
+
+* core
+Xcore pa_gate drain ibias range_hi vb_drv range_hi_b vdd_pa vss_pa pa_core
+
+* output network: choke, DC block, series coil and shunt capacitor
+Xlch drain vdd_pa coil l=2n
+XCblk drain blk sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+Xlm blk rfout coil l=2n
+XCm rfout vss_pa sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* supply decoupling: undamped at the coils' cold ends, plus a series-RC damper for the bondwire
+XCdec_drv vdd_drv vss_drv sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+XCdamp_drv vdd_drv damp_drv sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+XRdamp_drv damp_drv vss_drv sky130_fd_pr__res_generic_po w=10 l=1
+XCdec_pa vdd_pa vss_pa sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+XCdamp_pa vdd_pa damp_pa sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+XRdamp_pa damp_pa vss_pa sky130_fd_pr__res_generic_po w=10 l=1
+.ends oshtide

@@ -1,0 +1,22 @@
+"""Post-processing of the oshtide-relay testbench records."""
+import math
+import sys
+
+
+class MeasureError(Exception):
+    """A figure cannot be measured from the record given."""
+
+
+def command(program, job):
+    """Run job() and print its figures as `name = value` lines, or fail with one line on stderr."""
+    try:
+        values = job()
+        for name, value in values.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
