@@ -2,7 +2,7 @@
 
 .subckt env_detector gate det rep vbn vdd_pa vss_pa
 
-* follower gate bias at about 0.65 vdd
+* follower gate bias at 0.65 vdd, so the sinks keep 0.15 V at ss, -40 C and the pair's tail 0.4 V at ff
 XRtop vdd_pa vfb vss_pa sky130_fd_pr__res_high_po w=0.69 l=73
 XRbot vfb vss_pa vss_pa sky130_fd_pr__res_high_po w=0.69 l=137
 XCvfb vfb vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -11,12 +11,14 @@ XCvfb vfb vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdet gate fg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRdet fg vfb vss_pa sky130_fd_pr__res_high_po w=0.69 l=5.26
 XMdet vdd_pa fg det vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMdet_sink det vbn vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XChold det vss_pa sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* 50 uA into 1 pF: the hold falls at 50 mV/ns after a drop in drive, with 25 mV of ripple at 2 f0
+XMdet_sink det vbn vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XChold det vss_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * replica without RF, the DC reference
 XRrep fr vfb vss_pa sky130_fd_pr__res_high_po w=0.69 l=5.26
 XMrep vdd_pa fr rep vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMrep_sink rep vbn vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCrep rep vss_pa sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XMrep_sink rep vbn vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCrep rep vss_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends env_detector

@@ -5,22 +5,24 @@
 
 .subckt oshtide rfin rfout vdd_drv vdd_pa vss_drv vss_pa ibias range_hi
 
-* driver and its interstage choke
+* driver and interstage
+* Lint puts the interstage resonance below the band and the 15 ohm gate resistor damps it, because
+* a gate network resonant in band turns the CS's bondwire degeneration into a negative output resistance
 Xdriver rfin drv_out vb_drv range_hi_b vdd_drv vss_drv driver
-Xlint drv_out vdd_drv coil l=8n
+Xlint drv_out vdd_drv coil l=9n
 XCc drv_out gser sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XRg gser pa_gate sky130_fd_pr__res_generic_po w=4 l=0.823
+XRg gser pa_gate sky130_fd_pr__res_generic_po w=4 l=1.235
 
 * core
 Xcore pa_gate drain ibias range_hi vb_drv range_hi_b vdd_pa vss_pa pa_core
 
-* output network: choke, DC block, series coil and shunt capacitor
+* output network: 2 nH choke, DC block, then a 2 nH series coil and 1.9 pF shunt for the 20 ohm load line
 Xlch drain vdd_pa coil l=2n
 XCblk drain blk sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Xlm blk rfout coil l=2n
 XCm rfout vss_pa sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* supply decoupling: undamped at the coils' cold ends, plus a series-RC damper for the bondwire
+* supply decoupling: 39 pF undamped at the coils' cold ends, and an 80 pF, 5 ohm damper for the bondwire
 XCdec_drv vdd_drv vss_drv sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 XCdamp_drv vdd_drv damp_drv sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 XRdamp_drv damp_drv vss_drv sky130_fd_pr__res_generic_po w=10 l=1

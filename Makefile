@@ -1,0 +1,37 @@
+# oshtide-relay: sizing tables, measurement tests and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam drive_hi drive_lo idle envelope top
+JOBS ?= $(shell nproc)
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: typical venv tables pytest signoff test clean
+
+# whole IP at the typical corner, every bench's figures
+typical: venv
+	@for bench in $(BENCHES); do signoff sim signoff/oshtide.toml $$bench --corner tt || exit 1; done
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+tables: venv
+	python3 design/gmid.py
+
+pytest: venv
+	python3 -m pytest -q tests
+
+signoff: venv
+	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+test: tables pytest signoff
+
+clean:
+	rm -rf build
