@@ -1,0 +1,90 @@
+# oshtide-relay
+
+oshtide-relay is a 1.95 GHz linear power-amplifier driver for the uplink transmitter of a fixed multi-hop relay node, on SKY130. A pin selects one of two ranges. The high range drives the relay-to-base-station hop (12 dBm output P1dB or more), and the low range serves the short user-to-relay hop at a few milliwatts of supply power.
+
+A common-source driver with a resistive 50 ohm input match feeds a cascode class-AB output stage (nfet_01v8 common-source under a g5v0d10v5 common-gate whose gate sits at the supply). The output stage is linearized by adaptive bias. A source-follower detector at the stage's gate senses the drive, and a pair steers an envelope-proportional current into the reference of the stage's bias mirror, so the class-AB bias rises with signal level. Both stages are split into segments, and the range pin switches the segments' cascodes. The coils are lumped (Q = 10) and off the core.
+
+```
+ rfin ─ Cin ─┬─ driver (CS, lo/hi segments) ─┬─ Lint ─ vdd_drv
+             │                               Cc, Rg
+      Rmatch 50 ohm                          │
+      to vb_drv (decoupled)              pa_gate ──── output stage ──── drain ─┬─ Lch ─ vdd_pa
+                                          │   ▲       CS nfet_01v8,            │
+                                     Cdet │   │ Rb    CG g5v0d10v5            Cblk ─ Lm ─┬─ rfout
+                                          ▼   │                                          Cm
+                                  env_detector ─► bias_gen ◄─ ibias, range_hi            │
+                                                                                        vss_pa
+```
+
+The driver returns to vss_drv and everything else to vss_pa, each through its own pair of 1 nH bondwires.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, AC coupled |
+| rfout | output | RF output, 50 ohm, AC coupled |
+| vdd_drv, vdd_pa | supply | 1.62 to 1.98 V, each pin with its own bondwire |
+| vss_drv, vss_pa | ground | each through a pair of parallel 1 nH bondwires |
+| ibias | input | 50 uA reference current into a diode-connected nfet |
+| range_hi | input | CMOS level, 1 selects the high range |
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), taken from `signoff run signoff/oshtide.toml` at the commit that carries this table (its `build/signoff/oshtide/spec/values.csv`). The worst corner is the least favourable of tt, ss_1v62_m40, ss_1v62_85 and ff_1v98_m40.
+
+| Figure | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| High-range gain at 1.95 GHz | at least 15 dB | 21.5 dB | 18.9 dB (ss_1v62_85) | met |
+| High-range output P1dB | at least 12 dBm | 13.8 dBm | 9.9 dBm (ss_1v62_85) | missed at ss, pending |
+| High-range PAE at P1dB | at least 20 % | 29.1 % | 19.2 % (ss_1v62_85) | missed at ss_1v62_85, pending |
+| Low-range output P1dB | at least 2 dBm | 4.9 dBm | -4.4 dBm (ss_1v62_85) | missed at ss, pending |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.28 to 6.04 mW | (tt only) | met |
+| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0092 | 1.0072 (ff_1v98_m40) | met |
+| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0028 | 1.0026 (ss_1v62_m40) | met |
+| Envelope path corner at pa_gate | above 20.01 MHz | 20.2 MHz | 16.5 MHz (ss_1v62_85) | missed at ss, pending |
+| Envelope step overshoot | at most 10 % | 1.8 % | 9.2 % (ff_1v98_m40) | met |
+| Whole IP, high-range gain in the top transient | at least 15 dB | 22.8 dB | (tt only) | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 56 ns | 75 ns (ss_1v62_m40) | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.2 % | 7.6 % (ss_1v62_85) | missed at ss, gates nothing |
+| ACLR at 5 MHz, model rows | see the limits | | | model not built, pending |
+
+Every open item, with its reason, is in `signoff/pending`, which CI prints.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | runs every bench of the whole IP at the typical corner (`signoff sim ... --corner tt`) and prints its figures |
+| `make test` | builds the sizing tables, runs pytest and `signoff run` on every configuration in `signoff/`; this is what CI calls |
+| `make tables` | sweeps nfet_01v8 and nfet_g5v0d10v5 in ngspice and writes gm/ID tables under `build/gmid/` |
+| `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables |
+
+The project needs these tools on the machine: ngspice (45), the SKY130 PDK under `$PDK_ROOT`, GNU make, patch, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages (numpy, scipy, scikit-rf, matplotlib and pytest, pinned in `requirements.txt`) are installed by `make` into `.venv`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one block a file: `driver`, `pa_stage`, `env_detector`, `bias_gen`, `pa_core` (the three core blocks), `coil` and the top `oshtide` |
+| `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, and the fixture they share |
+| `meas/` | measurement code run after each deck: P1dB and PAE, mu, envelope fit, settling, quiescent power |
+| `design/` | `gmid.py`, the sizing tables |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the design review and the design notes |
+
+## Run time
+
+CPU time of each bench at one corner (tt, one ngspice thread, `signoff sim`, on this project's 8-core machine):
+
+| Bench | CPU time |
+|---|---|
+| sparam | 1.6 s |
+| drive_hi | 24 s |
+| drive_lo | 27 s |
+| idle (20 mismatch samples) | 23 s |
+| envelope | 14 s |
+| top | 135 s |
+
+A whole `signoff run signoff/oshtide.toml -j 8` took 2 min 27 s of wall time (12 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone) took WALL_CI.
