@@ -15,8 +15,8 @@ XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1
 XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* pair tail: 150 uA, and 450 uA more in the high range
-XMtail_lo tail pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* pair tail: 250 uA, and 450 uA more in the high range
+XMtail_lo tail pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XMtail_hi tail_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XMtail_sw tail range_hi_b tail_hi vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
@@ -27,11 +27,11 @@ XMpair_det vss_pa det tail vdd_pa sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11
 XMpair_rep vref rep tail vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * reference, 1/60 of the CS width, and the feed to the CS gate
-* 5 pF holds vref at RF, so the 400 ohm feed also damps the interstage, and 400 ohm on the
-* gate's 6 pF keeps that pole near 65 MHz
+* 3 pF keeps most of the RF off the reference diode, whose exponential would rectify it and pull
+* vref down at high drive, and the 300 ohm feed into it also damps the interstage
 XMref vref vref vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XCref vref vss_pa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XRb vref pa_gate vss_pa sky130_fd_pr__res_high_po w=2.85 l=2.25
+XCref vref vss_pa sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XRb vref pa_gate vss_pa sky130_fd_pr__res_high_po w=2.85 l=1.37
 
 * range inverter
 XMinv_p range_hi_b range_hi vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -12,13 +12,13 @@ XCdet gate fg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRdet fg vfb vss_pa sky130_fd_pr__res_high_po w=0.69 l=5.26
 XMdet vdd_pa fg det vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* 50 uA into 1 pF: the hold falls at 50 mV/ns after a drop in drive, with 25 mV of ripple at 2 f0
-XMdet_sink det vbn vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 75 uA into 1 pF: the hold falls at 75 mV/ns after a drop in drive, with 40 mV of ripple at 2 f0
+XMdet_sink det vbn vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XChold det vss_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * replica without RF, the DC reference
 XRrep fr vfb vss_pa sky130_fd_pr__res_high_po w=0.69 l=5.26
 XMrep vdd_pa fr rep vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMrep_sink rep vbn vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrep_sink rep vbn vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XCrep rep vss_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends env_detector

@@ -16,11 +16,12 @@ XRg gser pa_gate sky130_fd_pr__res_generic_po w=4 l=1.235
 * core
 Xcore pa_gate drain ibias range_hi vb_drv range_hi_b vdd_pa vss_pa pa_core
 
-* output network: 2 nH choke, DC block, then a 2 nH series coil and 1.9 pF shunt for the 20 ohm load line
+* output network: 2 nH choke, DC block, then a 3.2 nH series coil and 1.6 pF shunt
+* The load line sits above the 20 ohm first planned, because the stage runs out of current before swing at ss, 85 C.
 Xlch drain vdd_pa coil l=2n
 XCblk drain blk sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-Xlm blk rfout coil l=2n
-XCm rfout vss_pa sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+Xlm blk rfout coil l=3.2n
+XCm rfout vss_pa sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * supply decoupling: 39 pF undamped at the coils' cold ends, and an 80 pF, 5 ohm damper for the bondwire
 XCdec_drv vdd_drv vss_drv sky130_fd_pr__cap_mim_m3_1 w=140 l=140

@@ -7,17 +7,21 @@
 XMcs_lo dcs_lo gate vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4
 XMcs_hi dcs_hi gate vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4
 
-* common-gate segments, 2.48 mm over each CS segment: 25 uA/um at the peak needs VGS 1.38 V
-* at ss, -40 C with the source 0.5 V up, which leaves the CS drain near 0.25 V at 1.62 V
-* The kit bins nfet_g5v0d10v5 up to 1 mm, so each row is split in four.
+* common-gate segments, 3.72 mm over each CS segment: 15 uA/um at the 110 mA peak needs VGS 1.29 V
+* at ss, -40 C with the source 0.5 V up, which leaves the CS drain about 0.3 V at 1.62 V
+* The kit bins nfet_g5v0d10v5 up to 1 mm, so each row is split in six.
 XMcg_lo1 drain vdd_pa dcs_lo vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 XMcg_lo2 drain vdd_pa dcs_lo vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 XMcg_lo3 drain vdd_pa dcs_lo vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 XMcg_lo4 drain vdd_pa dcs_lo vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
+XMcg_lo5 drain vdd_pa dcs_lo vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
+XMcg_lo6 drain vdd_pa dcs_lo vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 XMcg_hi1 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 XMcg_hi2 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 XMcg_hi3 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 XMcg_hi4 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
+XMcg_hi5 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
+XMcg_hi6 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 
 * CG gates and their undamped 39 pF bypass
 XCcg_lo vdd_pa vss_pa sky130_fd_pr__cap_mim_m3_1 w=140 l=140

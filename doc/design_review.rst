@@ -58,7 +58,9 @@ ss_1v62_m40, ss_1v62_85 and ff_1v98_m40 unless the row says otherwise.
        40 pF, and a separate series-RC damper across each supply takes the
        bondwire resonance. The remaining loss is counted in the 1 dB network
        budget.
-     - pae_hi row.
+     - pae_hi row. drive_hi and drive_lo also print the output network's
+       loss (net_loss_db) from the drain voltage and the current into the
+       choke and the DC block.
    * - R4
      - The specification's coil keeps its series resistance at DC, so a 2 nH
        choke (2.45 ohm) drops 0.12 V at P1dB and the drain swing from 1.62 V
@@ -127,7 +129,9 @@ ss_1v62_m40, ss_1v62_85 and ff_1v98_m40 unless the row says otherwise.
      - moderate
      - The budget holds the CS drain at 0.25 V or more at peak current at
        ss_1v62_m40, and both devices are sized from the gm/ID tables.
-     - drive_hi at ss_1v62_m40.
+     - op1db_hi at ss_1v62_m40 and ss_1v62_85 (drive_hi). The first cut's
+       2.48 mm CG rows let the CS drain fall to 0.16 V there and the CG is
+       now 3.72 mm a segment, as the design notes record.
 
 Rejected cases
 --------------

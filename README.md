@@ -35,19 +35,21 @@ Every figure below is from the schematic (no layout is drawn yet), taken from `s
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| High-range gain at 1.95 GHz | at least 15 dB | 21.5 dB | 18.9 dB (ss_1v62_85) | met |
-| High-range output P1dB | at least 12 dBm | 13.8 dBm | 9.9 dBm (ss_1v62_85) | missed at ss, pending |
-| High-range PAE at P1dB | at least 20 % | 29.1 % | 19.2 % (ss_1v62_85) | missed at ss_1v62_85, pending |
-| Low-range output P1dB | at least 2 dBm | 4.9 dBm | -4.4 dBm (ss_1v62_85) | missed at ss, pending |
-| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.28 to 6.04 mW | (tt only) | met |
-| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0092 | 1.0072 (ff_1v98_m40) | met |
-| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0028 | 1.0026 (ss_1v62_m40) | met |
-| Envelope path corner at pa_gate | above 20.01 MHz | 20.2 MHz | 16.5 MHz (ss_1v62_85) | missed at ss, pending |
-| Envelope step overshoot | at most 10 % | 1.8 % | 9.2 % (ff_1v98_m40) | met |
-| Whole IP, high-range gain in the top transient | at least 15 dB | 22.8 dB | (tt only) | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 56 ns | 75 ns (ss_1v62_m40) | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.2 % | 7.6 % (ss_1v62_85) | missed at ss, gates nothing |
-| ACLR at 5 MHz, model rows | see the limits | | | model not built, pending |
+| High-range gain at 1.95 GHz | at least 15 dB | 22.1 dB | 19.6 dB (ss_1v62_85) | met |
+| High-range output P1dB | at least 12 dBm | 14.8 dBm | 12.6 dBm (ss_1v62_85) | met |
+| High-range PAE at P1dB | at least 20 % | 33.3 % | 27.7 % (ss_1v62_85) | met |
+| Low-range output P1dB | at least 2 dBm | 8.8 dBm | 0.95 dBm (ss_1v62_85) | missed at ss_1v62_85, pending |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.68 to 6.91 mW | (tt only) | met |
+| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0091 | 1.0081 (ss_1v62_m40) | met |
+| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0047 | 1.0033 (ff_1v98_m40) | met |
+| Envelope path corner at pa_gate | above 20.01 MHz | 34.9 MHz | 20.7 MHz (ss_1v62_85) | met |
+| Envelope step overshoot | at most 10 % | 2.8 % | 9.6 % (ff_1v98_m40) | met |
+| Whole IP, high-range gain in the top transient | at least 15 dB | 23.5 dB | (tt only) | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 46 ns | 79 ns (ss_1v62_m40) | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 15.3 % | 11.6 % (ss_1v62_85) | met |
+| ACLR at 5 MHz and the model's agreement | see the limits | | | model not built, pending |
+
+The drive benches also print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 40 mA at ss_1v62_85, the output network loses 1.05 to 1.25 dB over the corners, and no thin-oxide device sees more than 1.53 V across any pair of its terminals (driver CS drain at ff_1v98_m40).
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
@@ -80,11 +82,11 @@ CPU time of each bench at one corner (tt, one ngspice thread, `signoff sim`, on 
 
 | Bench | CPU time |
 |---|---|
-| sparam | 1.6 s |
-| drive_hi | 24 s |
-| drive_lo | 27 s |
-| idle (20 mismatch samples) | 23 s |
-| envelope | 14 s |
-| top | 135 s |
+| sparam | 2.2 s |
+| drive_hi | 28 s |
+| drive_lo | 32 s |
+| idle (20 mismatch samples) | 25 s |
+| envelope | 15 s |
+| top | 163 s |
 
-A whole `signoff run signoff/oshtide.toml -j 8` took 2 min 27 s of wall time (12 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone) took WALL_CI.
+A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 4 min 9 s of wall time (19 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone) took WALL_CI.
