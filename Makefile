@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables pytest signoff test clean
+.PHONY: typical venv tables pytest signoff test crossings clean
 
 # whole IP at the typical corner, every bench's figures
 typical: venv
@@ -32,6 +32,11 @@ signoff: venv
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 test: tables pytest signoff
+
+# sign-off benches at the corner crossings, once outside CI; the figures land in build/signoff/crossings.sim.*
+CROSSINGS := ff_1v62_85,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow
+crossings: venv
+	signoff sim design/crossings.toml sparam drive_hi drive_lo envelope --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -51,4 +51,18 @@ The low-range P1dB is 0.95 dBm at ss_1v62_85, against 2 dBm. It is 5.5 dBm or mo
 #. A 40 uA low-range quiescent share: 1.53 dBm, with up to 8.09 mW.
 #. The same with a 75 um driver segment to pay for it: 0.04 dBm, with up to 7.26 mW.
 
+A fourth attempt split the driver's bias current with the range (75 uA in the low range, so the low-range driver draws 1.5 mA) and spent the saving on a 40 uA quiescent share: 1.14 dBm at ss_1v62_85 with up to 7.42 mW.
+
 Most of the quiescent spread over the mismatch samples comes from the driver, whose 3.6 mW is set by a 5 um bias diode. A larger diode would narrow the spread and leave room for more rest current in the output stage. That is the next step, together with a look at the interstage's loss in the low range.
+
+Corner crossings
+----------------
+
+``make crossings`` runs sparam, drive_hi, drive_lo and envelope once, outside CI, at six crossings of the specification's ranges that the sign-off corners do not cover (design/crossings.toml). They are ff at 1.62 V and 85 C, the passives at the far side of the transistors (ss with res and cap low at both temperatures, ff at -40 C with res and cap high), and tt with res and cap high and low. Slow and cold is the sign-off corner ss_1v62_m40 itself.
+
+Every row that these benches feed was met at every crossing except two:
+
+- The high-range P1dB is 11.87 dBm at ff, 1.62 V and 85 C. The fast transistors give less gain expansion to stand on there, and the drive saturates at the same headroom as at ss_1v62_85.
+- The low-range P1dB is -0.69 dBm at ss, 1.62 V, 85 C with res and cap low, and 0.50 dBm at ff, 1.62 V, 85 C. This is the open miss above, at 1.62 V and 85 C.
+
+Both are listed in signoff/pending under the key crossings, which the sign-off configuration does not read, so CI prints them without gating on them.

@@ -18,17 +18,6 @@ A common-source driver with a resistive 50 ohm input match feeds a cascode class
 
 The driver returns to vss_drv and everything else to vss_pa, each through its own pair of 1 nH bondwires.
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| rfin | input | RF input, 50 ohm, AC coupled |
-| rfout | output | RF output, 50 ohm, AC coupled |
-| vdd_drv, vdd_pa | supply | 1.62 to 1.98 V, each pin with its own bondwire |
-| vss_drv, vss_pa | ground | each through a pair of parallel 1 nH bondwires |
-| ibias | input | 50 uA reference current into a diode-connected nfet |
-| range_hi | input | CMOS level, 1 selects the high range |
-
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), taken from `signoff run signoff/oshtide.toml` at the commit that carries this table (its `build/signoff/oshtide/spec/values.csv`). The worst corner is the least favourable of tt, ss_1v62_m40, ss_1v62_85 and ff_1v98_m40.
@@ -59,10 +48,22 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints.
 |---|---|
 | `make` | runs every bench of the whole IP at the typical corner (`signoff sim ... --corner tt`) and prints its figures |
 | `make test` | builds the sizing tables, runs pytest and `signoff run` on every configuration in `signoff/`; this is what CI calls |
+| `make crossings` | runs four benches once at six corner crossings outside the sign-off corners (see the design notes); not part of CI |
 | `make tables` | sweeps nfet_01v8 and nfet_g5v0d10v5 in ngspice and writes gm/ID tables under `build/gmid/` |
 | `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables |
 
 The project needs these tools on the machine: ngspice (45), the SKY130 PDK under `$PDK_ROOT`, GNU make, patch, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages (numpy, scipy, scikit-rf, matplotlib and pytest, pinned in `requirements.txt`) are installed by `make` into `.venv`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, AC coupled |
+| rfout | output | RF output, 50 ohm, AC coupled |
+| vdd_drv, vdd_pa | supply | 1.62 to 1.98 V, each pin with its own bondwire |
+| vss_drv, vss_pa | ground | each through a pair of parallel 1 nH bondwires |
+| ibias | input | 50 uA reference current into a diode-connected nfet |
+| range_hi | input | CMOS level, 1 selects the high range |
 
 ## Layout of the repository
 
@@ -71,7 +72,7 @@ The project needs these tools on the machine: ngspice (45), the SKY130 PDK under
 | `cells/` | one block a file: `driver`, `pa_stage`, `env_detector`, `bias_gen`, `pa_core` (the three core blocks), `coil` and the top `oshtide` |
 | `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, and the fixture they share |
 | `meas/` | measurement code run after each deck: P1dB and PAE, mu, envelope fit, settling, quiescent power |
-| `design/` | `gmid.py`, the sizing tables |
+| `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review and the design notes |
@@ -89,4 +90,4 @@ CPU time of each bench at one corner (tt, one ngspice thread, `signoff sim`, on 
 | envelope | 15 s |
 | top | 163 s |
 
-A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 4 min 9 s of wall time (19 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone) took WALL_CI.
+A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 4 min 9 s of wall time (19 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 5 min 14 s.
