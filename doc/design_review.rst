@@ -35,8 +35,11 @@ ss_1v62_m40, ss_1v62_85 and ff_1v98_m40 unless the row says otherwise.
        times the pa_gate capacitance at most 5.3 ns), with Rb about 1 kohm or
        a lumped bias choke and the detector and reference poles at 150 MHz or
        more. The envelope bench fits the per-carrier-period mean of
-       v(pa_gate), which is the stage's own bias.
-     - env_corner row, and tests/test_meas_envelope.py for the fit.
+       v(pa_gate), which is the stage's own bias. As built, Rb is 300 ohm on
+       about 6 pF at pa_gate, and the reference node's own resistance into
+       its 3 pF is the slowest pole (see the design notes).
+     - env_corner row (20.7 MHz at ss_1v62_85 in the last signoff run), and
+       tests/test_meas_envelope.py for the fit.
    * - R2
      - The output stage's 0.16 S is only the large-gm limit of
        gm/(1 + jωLs·gm) with Ls = 0.5 nH. At the quiescent 9.5 mA the

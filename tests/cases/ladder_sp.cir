@@ -1,4 +1,5 @@
 * lossless L-C ladder between 50 ohm ports, S-parameters for the wrdata reader tests
+* Generates ladder_sp.txt: ngspice -b ladder_sp.cir, run in this folder
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 l1 p1 mid 3n

@@ -1,4 +1,5 @@
 * RC low-pass driven at 1.95 GHz, a short transient for the wrdata reader tests
+* Generates rc_tran_raw.txt and rc_tran.txt: ngspice -b rc_tran.cir, run in this folder
 v1 in 0 dc 0 sin(0 1 1.95g)
 r1 in out 50
 c1 out 0 1p

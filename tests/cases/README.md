@@ -1,0 +1,8 @@
+# Test inputs
+
+The `.txt` files are ngspice output, written by the deck beside them (`ngspice -b DECK.cir` in this folder) and committed so that the reader tests run without ngspice.
+
+| File | Generator |
+|---|---|
+| ladder_sp.txt | ladder_sp.cir |
+| rc_tran_raw.txt, rc_tran.txt | rc_tran.cir |
