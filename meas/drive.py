@@ -107,6 +107,8 @@ def measure(time, data, steps, step_time, periods=10, f0=signals.F0, supplies=si
 
     for name in stress:
         values[f"{name}_max_v"] = np.max(np.abs(data[name]))
+    if stress:
+        values["stress_max_v"] = max(values[f"{name}_max_v"] for name in stress)
 
     # Network loss at the last step short of P1dB
     if loss is not None:

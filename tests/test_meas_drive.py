@@ -182,6 +182,17 @@ def test_stress_is_the_largest_magnitude_either_sign():
     values = run(data, stress=["vgs_m1", "vds_m2"])
     assert values["vgs_m1_max_v"] == pytest.approx(1.7)
     assert values["vds_m2_max_v"] == pytest.approx(1.6)
+    assert values["stress_max_v"] == pytest.approx(1.7)
+
+
+def test_worst_stress_in_either_order():
+    data = record()
+    data["vgs_m1"] = np.full_like(data["time"], 0.9)
+    data["vds_m2"] = np.full_like(data["time"], -1.4)
+    forward = run(data, stress=["vgs_m1", "vds_m2"])
+    backward = run(data, stress=["vds_m2", "vgs_m1"])
+    assert forward["stress_max_v"] == pytest.approx(1.4)
+    assert backward["stress_max_v"] == pytest.approx(1.4)
 
 
 def test_network_loss_at_the_last_step_short_of_p1db():
