@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables pytest signoff test crossings clean
+.PHONY: typical venv tables pytest signoff test crossings plots clean
 
 # whole IP at the typical corner, every bench's figures
 typical: venv
@@ -37,6 +37,12 @@ test: tables pytest signoff
 CROSSINGS := ff_1v62_85,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow
 crossings: venv
 	signoff sim design/crossings.toml sparam drive_hi drive_lo envelope --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# the README's drive plot, from both drive benches at the typical corner
+PLOT_RUN := build/signoff/oshtide.sim.drive_hi+drive_lo/spec
+plots: venv
+	signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt -j 2
+	PYTHONPATH=. python3 doc/plot_drive.py doc/drive_tt.png --record "high range" $(PLOT_RUN)/drive_hi/tt/drive.txt --record "low range" $(PLOT_RUN)/drive_lo/tt/drive.txt
 
 clean:
 	rm -rf build

@@ -40,6 +40,10 @@ Every figure below is from the schematic (no layout is drawn yet), taken from `s
 
 The drive benches also print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 40 mA at ss_1v62_85, the output network loses 1.05 to 1.25 dB over the corners, and no thin-oxide device sees more than 1.53 V across any pair of its terminals (driver CS drain at ff_1v98_m40).
 
+![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
+
+The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt` on the schematic. The low range's gain expands by about 7 dB from its deep class-AB rest before it compresses, which is the weakness behind its open miss.
+
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 ## Use
@@ -48,6 +52,7 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints.
 |---|---|
 | `make` | runs every bench of the whole IP at the typical corner (`signoff sim ... --corner tt`) and prints its figures |
 | `make test` | builds the sizing tables, runs pytest and `signoff run` on every configuration in `signoff/`; this is what CI calls |
+| `make plots` | redraws doc/drive_tt.png from both drive benches at tt |
 | `make crossings` | runs four benches once at six corner crossings outside the sign-off corners (see the design notes); not part of CI |
 | `make tables` | sweeps nfet_01v8 and nfet_g5v0d10v5 in ngspice and writes gm/ID tables under `build/gmid/` |
 | `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables |
