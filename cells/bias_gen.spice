@@ -10,9 +10,9 @@ XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 p
 * driver bias: 100 uA
 XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* quiescent current into the reference: 20 uA, and 70 uA more in the high range
-XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* quiescent current into the reference: 10 uA, and 80 uA more in the high range
+XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * pair tail: 250 uA, and 450 uA more in the high range

@@ -24,27 +24,27 @@ Every figure below is from the schematic (no layout is drawn yet), taken from `s
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| High-range gain at 1.95 GHz | at least 15 dB | 22.1 dB | 19.6 dB (ss_1v62_85) | met |
+| High-range gain at 1.95 GHz | at least 15 dB | 22.2 dB | 19.6 dB (ss_1v62_85) | met |
 | High-range output P1dB | at least 12 dBm | 14.8 dBm | 12.6 dBm (ss_1v62_85) | met |
-| High-range PAE at P1dB | at least 20 % | 33.3 % | 27.7 % (ss_1v62_85) | met |
-| Low-range output P1dB | at least 2 dBm | 8.8 dBm | 0.95 dBm (ss_1v62_85) | missed at ss_1v62_85, pending |
-| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.68 to 6.91 mW | (tt only) | met |
+| High-range PAE at P1dB | at least 20 % | 33.2 % | 27.9 % (ss_1v62_85) | met |
+| Low-range output P1dB | at least 2 dBm | 11.0 dBm | 3.2 dBm (ss_1v62_85) | met |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.57 to 6.80 mW | (tt only) | met |
 | mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0091 | 1.0081 (ss_1v62_m40) | met |
-| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0047 | 1.0033 (ff_1v98_m40) | met |
-| Envelope path corner at pa_gate | above 20.01 MHz | 34.9 MHz | 20.7 MHz (ss_1v62_85) | met |
+| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0048 | 1.0033 (ff_1v98_m40) | met |
+| Envelope path corner at pa_gate | above 20.01 MHz | 35.0 MHz | 20.7 MHz (ss_1v62_85) | met |
 | Envelope step overshoot | at most 10 % | 2.8 % | 9.6 % (ff_1v98_m40) | met |
-| Whole IP, high-range gain in the top transient | at least 15 dB | 23.5 dB | (tt only) | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 46 ns | 79 ns (ss_1v62_m40) | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 15.3 % | 11.6 % (ss_1v62_85) | met |
+| Whole IP, high-range gain in the top transient | at least 15 dB | 23.7 dB | (tt only) | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 60 ns | 70 ns (ss_1v62_m40) | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 15.3 % | 11.7 % (ss_1v62_85) | met |
 | ACLR at 5 MHz and the model's agreement | see the limits | | | model not built, pending |
 
-The drive benches also print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 40 mA at ss_1v62_85, the output network loses 1.05 to 1.25 dB over the corners, and no thin-oxide device sees more than 1.53 V across any pair of its terminals (driver CS drain at ff_1v98_m40).
+The drive benches also print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 40 mA at ss_1v62_85, the output network loses 1.04 to 1.28 dB over the corners, and no thin-oxide device sees more than 1.54 V across any pair of its terminals (driver CS drain at ff_1v98_m40).
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
-The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt` on the schematic. The low range's gain expands by about 7 dB from its deep class-AB rest before it compresses, which is the weakness behind its open miss.
+The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt` on the schematic. The low range rests deep in class AB, so its gain expands by about 8 dB before it compresses.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints.
+Every open item, with its reason, is in `signoff/pending`, which CI prints. Two corner crossings outside the sign-off corners miss a P1dB row (see the design notes), and the Verilog-A model, the drawn core and two planted faults are not built yet.
 
 ## Use
 
@@ -95,4 +95,4 @@ CPU time of each bench at one corner (tt, one ngspice thread, `signoff sim`, on 
 | envelope | 15 s |
 | top | 163 s |
 
-A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 4 min 9 s of wall time (19 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 5 min 14 s.
+A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 3 min 24 s of wall time (16 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 5 min 14 s.
