@@ -95,4 +95,4 @@ CPU time of each bench at one corner (tt, one ngspice thread, `signoff sim`, on 
 | envelope | 15 s |
 | top | 163 s |
 
-A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 3 min 24 s of wall time (16 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 5 min 14 s.
+A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 3 min 24 s of wall time (16 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 4 min 38 s.
