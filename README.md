@@ -80,7 +80,7 @@ The project needs these tools on the machine: ngspice (45), the SKY130 PDK under
 | `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the design notes, and the drive plot with its generator `plot_drive.py` |
 
 ## Run time
 
