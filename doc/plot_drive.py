@@ -6,12 +6,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from meas import drive, signals, wrdata
+from meas import drive
 
 
 def table(path, steps, step_ns):
-    names = ["vs", "vout", *signals.supply_names(signals.SUPPLIES)]
-    data = wrdata.read(path, names)
+    data = drive.read_record(path)
     return drive.step_table(data["time"], data, steps, step_ns * 1e-9)
 
 

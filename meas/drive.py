@@ -123,9 +123,14 @@ def measure(time, data, steps, step_time, periods=10, f0=signals.F0, supplies=si
     return values
 
 
+def read_record(path, supplies=signals.SUPPLIES, extra=()):
+    """The source, output and supply columns of a stepped-drive file, and any extra columns."""
+    names = ["vs", "vout", *signals.supply_names(supplies), *extra]
+    return wrdata.read(path, list(dict.fromkeys(names)))
+
+
 def measure_file(path, steps, step_time, periods=10, f0=signals.F0, supplies=signals.SUPPLIES, stress=(), loss=None):
-    names = ["vs", "vout", *signals.supply_names(supplies), *stress, *(loss or ())]
-    data = wrdata.read(path, list(dict.fromkeys(names)))
+    data = read_record(path, supplies, [*stress, *(loss or ())])
     return measure(data["time"], data, steps, step_time, periods, f0, supplies, stress, loss)
 
 
