@@ -31,7 +31,7 @@ XMpair_rep vref rep tail vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45
 * vref down at high drive, and the 300 ohm feed into it also damps the interstage
 XMref vref vref vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XCref vref vss_pa sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-XRb vref pa_gate vss_pa sky130_fd_pr__res_high_po w=2.85 l=1.37
+XRb vref pa_gate vss_pa sky130_fd_pr__res_high_po_2p85 l=1.37
 
 * range inverter
 XMinv_p range_hi_b range_hi vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
