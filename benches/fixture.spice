@@ -14,9 +14,8 @@ Rgnd_pa1 gnd_pa1 0 0.1
 Lgnd_pa2 vss_pa gnd_pa2 1n
 Rgnd_pa2 gnd_pa2 0 0.1
 
-* reference current source's own shunt
+* reference current source's own shunt, and no capacitor: the IP decouples its own bias nodes
 Rbias_src sup_bias ibias 1meg
-Cbias_src sup_bias ibias 1p
 
 * range pin through its source resistance
 Rrange range_src range_hi 1k

@@ -2,22 +2,30 @@
 
 .subckt bias_gen ibias vref pa_gate vb_drv det rep range_hi range_hi_b vdd_pa vss_pa
 
-* ibias diode and the nfet sink into the pfet diode, at L = 0.5 for matching (gm/gds 112)
-XMib ibias ibias vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMsink pd ibias vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ibias diode and the nfet sink into the pfet diode
+* L = 1 and 10 um each: their match sets every pfet current, so area goes where it counts
+* The IP decouples the ibias pin itself, so that no capacitor at the source is needed.
+XMib ibias ibias vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XCib ibias vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XMsink pd ibias vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* pfet mirror, 5 um fingers at 2.5 uA/um, L = 0.5
+* An L = 1 row matched better but put 5 pF on pd, whose slow recovery cost 2 MHz of envelope corner.
+XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * driver bias: 100 uA
-XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* quiescent current into the reference: 10 uA, and 80 uA more in the high range
-XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* quiescent current into the reference: 15 uA, and 75 uA more in the high range
+XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* pair tail: 250 uA, and 450 uA more in the high range
-XMtail_lo tail pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMtail_hi tail_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+* pair tail: 150 uA, and 550 uA more in the high range
+* The low range's share is small because its rest fraction lands in the quiescent power with the
+* pair's whole offset on it. The quiescent share above makes up its rest current.
+XMtail_lo tail pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMtail_hi tail_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=232.8 ps=243.4
 XMtail_sw tail range_hi_b tail_hi vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * envelope V-to-I
