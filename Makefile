@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables pytest signoff test crossings plots clean
+.PHONY: typical venv tables pytest signoff test crossings standby plots clean
 
 # whole IP at the typical corner, every bench's figures
 typical: venv
@@ -34,9 +34,13 @@ signoff: venv
 test: tables pytest signoff
 
 # sign-off benches at the corner crossings, once outside CI; the figures land in build/signoff/crossings.sim.*
-CROSSINGS := ff_1v62_85,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow
+CROSSINGS := ff_1v62_85,ff_1v62_m40,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow,fs_1v62_m40_rctyp,fs_1v62_85_rctyp,fs_1v98_m40_rctyp,fs_1v98_85_rctyp,sf_1v62_m40_rctyp,sf_1v62_85_rctyp,sf_1v98_m40_rctyp,sf_1v98_85_rctyp
 crossings: venv
 	signoff sim design/crossings.toml sparam drive_hi drive_lo envelope --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# supply power with ibias at 0 at the sign-off corners, once outside CI
+standby: venv
+	signoff sim design/standby.toml standby --corner tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85 --samples 0 -j $(JOBS)
 
 # the README's drive plot, from both drive benches at the typical corner
 PLOT_RUN := build/signoff/oshtide.sim.drive_hi+drive_lo/spec

@@ -6,6 +6,6 @@
 .include drive.control
 
 .param vdd=1.8
-.param pstart=-25 pstep=2 tstep=40n
+.param pstart=-23 pstep=2 tstep=40n
 Vrange range_src 0 {vdd}
 .end

@@ -6,6 +6,6 @@
 .include drive.control
 
 .param vdd=1.8
-.param pstart=-12 pstep=2 tstep=40n
+.param pstart=-10 pstep=2 tstep=40n
 Vrange range_src 0 0
 .end
