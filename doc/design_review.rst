@@ -122,8 +122,9 @@ ss_1v62_m40, ss_1v62_85 and ff_1v98_m40 unless the row says otherwise.
      - The driver's range switches are nfet_g5v0d10v5 (cells/driver.spice),
        like the output stage's CG. The drive benches print the largest
        terminal voltage of each thin-oxide device.
-     - drive_hi prints the stress figures (cs_hi_vds_max_v, cs_vgs_max_v,
-       drv_hi_vds_max_v and the rest). No sign-off row holds them.
+     - Both drive benches print stress_max_v, the largest voltage between
+       any two terminals of every thin-oxide device in the simulated netlist,
+       and name the device and the pair. No sign-off row holds it.
    * - R9
      - At ss and -40 C the CG's threshold with body effect is about 1.0 V, so
        at the 110 mA peak the CS drain falls to about 0.2 V. It stays clear

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from meas import MeasureError, command, signals, wrdata
+from meas import MeasureError, command, signals, stress, wrdata
 
 
 def dbm(watts):
@@ -90,7 +90,7 @@ def efficiency(table, pin_dbm, pout_dbm):
     return 100 * (10 ** (pout_dbm / 10) - 10 ** (pin_dbm / 10)) * 1e-3 / dc
 
 
-def measure(time, data, steps, step_time, periods=10, f0=signals.F0, supplies=signals.SUPPLIES, stress=(), loss=None):
+def measure(time, data, steps, step_time, periods=10, f0=signals.F0, supplies=signals.SUPPLIES, loss=None):
     table = step_table(time, data, steps, step_time, periods, f0, supplies)
     pin, gain, step = compression(table["pin_dbm"], table["gain_db"])
     output = pin + gain
@@ -104,11 +104,6 @@ def measure(time, data, steps, step_time, periods=10, f0=signals.F0, supplies=si
         "idd_p1db_ma": 1e3 * np.interp(pin, table["pin_dbm"], table["idd_a"]),
         "pin_p1db_dbm": pin,
     }
-
-    for name in stress:
-        values[f"{name}_max_v"] = np.max(np.abs(data[name]))
-    if stress:
-        values["stress_max_v"] = max(values[f"{name}_max_v"] for name in stress)
 
     # Network loss at the last step short of P1dB
     if loss is not None:
@@ -129,9 +124,13 @@ def read_record(path, supplies=signals.SUPPLIES, extra=()):
     return wrdata.read(path, list(dict.fromkeys(names)))
 
 
-def measure_file(path, steps, step_time, periods=10, f0=signals.F0, supplies=signals.SUPPLIES, stress=(), loss=None):
-    data = read_record(path, supplies, [*stress, *(loss or ())])
-    return measure(data["time"], data, steps, step_time, periods, f0, supplies, stress, loss)
+def measure_file(path, steps, step_time, periods=10, f0=signals.F0, supplies=signals.SUPPLIES, loss=None, stress_files=None):
+    """Figures of a stepped-drive file, and the thin-oxide stress from (netlist, raw record) if given."""
+    data = read_record(path, supplies, loss or ())
+    values = measure(data["time"], data, steps, step_time, periods, f0, supplies, loss)
+    if stress_files is not None:
+        values.update(stress.measure_files(*stress_files))
+    return values
 
 
 def main(argv=None):
@@ -142,11 +141,11 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--f0", type=float, default=signals.F0)
     parser.add_argument("--supplies", default=",".join(signals.SUPPLIES))
-    parser.add_argument("--stress", default="", help="columns whose largest magnitude is reported")
+    parser.add_argument("--stress", nargs=2, metavar=("NETLIST", "RAW"),
+                        help="the deck that ran and its raw record of every node, for the thin-oxide stress")
     parser.add_argument("--loss", help="drain voltage and output network current columns, as vd,id")
     args = parser.parse_args(argv)
 
-    stress = [name for name in args.stress.split(",") if name]
     loss = args.loss.split(",") if args.loss else None
     if loss is not None and len(loss) != 2:
         parser.error("--loss takes two columns, as vd,id")
@@ -157,7 +156,7 @@ def main(argv=None):
     return command(
         "meas.drive",
         lambda: measure_file(args.file, args.steps, args.step_ns * 1e-9, args.periods, args.f0,
-                             args.supplies.split(","), stress, loss),
+                             args.supplies.split(","), loss, args.stress),
     )
 
 

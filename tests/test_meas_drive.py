@@ -9,6 +9,7 @@ import pytest
 from meas import MeasureError, drive, wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 F0 = 1.95e9
 PERIOD = 1 / F0
 STEP = 16 * PERIOD
@@ -171,29 +172,7 @@ def test_short_record_fails():
         run(cut)
 
 
-# Stress and network loss
-
-def test_stress_is_the_largest_magnitude_either_sign():
-    data = record()
-    data["vgs_m1"] = 0.2 + 1.1 * np.cos(2 * np.pi * F0 * data["time"])
-    data["vgs_m1"][1000] = 1.7
-    data["vds_m2"] = -0.2 + 1.1 * np.cos(2 * np.pi * F0 * data["time"])
-    data["vds_m2"][2000] = -1.6
-    values = run(data, stress=["vgs_m1", "vds_m2"])
-    assert values["vgs_m1_max_v"] == pytest.approx(1.7)
-    assert values["vds_m2_max_v"] == pytest.approx(1.6)
-    assert values["stress_max_v"] == pytest.approx(1.7)
-
-
-def test_worst_stress_in_either_order():
-    data = record()
-    data["vgs_m1"] = np.full_like(data["time"], 0.9)
-    data["vds_m2"] = np.full_like(data["time"], -1.4)
-    forward = run(data, stress=["vgs_m1", "vds_m2"])
-    backward = run(data, stress=["vds_m2", "vgs_m1"])
-    assert forward["stress_max_v"] == pytest.approx(1.4)
-    assert backward["stress_max_v"] == pytest.approx(1.4)
-
+# Network loss
 
 def test_network_loss_at_the_last_step_short_of_p1db():
     losses = 0.5 + 0.1 * np.arange(len(PIN_DBM))
@@ -235,4 +214,30 @@ def test_command_line_fails_on_a_missing_column(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no vector i_bias" in captured.err
+    assert len(captured.err.splitlines()) == 1
+
+
+def test_command_line_prints_the_stress_and_its_device(tmp_path):
+    path = write_record(tmp_path / "drive_hi.txt", record())
+    stress = [str(CASES / "stress_tran.cir"), str(CASES / "stress_tran.raw")]
+    result = subprocess.run(
+        [sys.executable, "-m", "meas.drive", str(path), "--steps", "7", "--step-ns", repr(STEP * 1e9), "--stress", *stress],
+        cwd=ROOT, capture_output=True, text=True, check=False,
+    )
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert float(dict(line.split(" = ") for line in lines[:-1])["stress_max_v"]) == pytest.approx(2.5, rel=1e-3)
+    # The device line has no " = ", so signoff takes no figure from it.
+    assert lines[-1].startswith("stress_worst: xdut.xsw d-g 2.49")
+
+
+def test_command_line_fails_on_a_net_missing_from_the_stress_record(tmp_path, capsys):
+    path = write_record(tmp_path / "drive_hi.txt", record())
+    netlist = tmp_path / "run.sp"
+    netlist.write_text((CASES / "stress_tran.cir").read_text().replace("Xleaf input inner bias leaf", "Xleaf input other bias leaf"))
+    assert drive.main([str(path), "--steps", "7", "--step-ns", repr(STEP * 1e9),
+                       "--stress", str(netlist), str(CASES / "stress_tran.raw")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no voltage v(xdut.other)" in captured.err
     assert len(captured.err.splitlines()) == 1

@@ -1,8 +1,11 @@
 # Test inputs
 
-The `.txt` files are ngspice output, written by the deck beside them (`ngspice -b DECK.cir` in this folder) and committed so that the reader tests run without ngspice.
+The `.txt` and `.raw` files are ngspice output, written by the deck beside them (`ngspice -b DECK.cir` in this folder) and committed so that the reader tests run without ngspice.
 
 | File | Generator |
 |---|---|
 | ladder_sp.txt | ladder_sp.cir |
 | rc_tran_raw.txt, rc_tran.txt | rc_tran.cir |
+| stress_tran.raw | stress_tran.cir |
+
+The stress tests also read stress_tran.cir itself as the netlist that ngspice ran.
