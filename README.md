@@ -38,7 +38,16 @@ Every figure below is from the schematic (no layout is drawn yet), taken from `s
 | High-range PAE at 6 dB back-off (stretch) | at least 10 % | 15.3 % | 11.7 % (ss_1v62_85) | met |
 | ACLR at 5 MHz and the model's agreement | see the limits | | | model not built, pending |
 
-The drive benches also print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 40 mA at ss_1v62_85, the output network loses 1.04 to 1.28 dB over the corners, and no thin-oxide device sees more than 1.54 V across any pair of its terminals (driver CS drain at ff_1v98_m40).
+The drive benches also print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 40 mA at ss_1v62_85, and the output network loses 1.04 to 1.28 dB over the corners.
+
+Each drive bench also prints stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line that names the device, the pair and the instant. The figure is above the 1.98 V that thin oxide takes at every sign-off corner, and the circuit has not been changed for it yet.
+
+| Bench | Worst device | tt | ff_1v98_m40 | Least over the corners |
+|---|---|---|---|---|
+| drive_hi | driver switch-gate inverter, Msw_n drain to source | 2.35 V | 2.58 V | 2.02 V (ss_1v62_m40) |
+| drive_lo | driver bias pfet Mdrv in bias_gen, source to drain | 2.83 V | 3.26 V | 2.36 V (fs_1v62_85) |
+
+In the high range the switch gate sw_hi should sit at vdd_drv, but the thick switch's gate capacitance couples the interstage swing into it and the small inverter cannot hold it (1.07 to 2.41 V at tt). In the low range the input swing reaches vb_drv through the 50 ohm match and pulls it to -0.9 V at the last step.
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
@@ -76,7 +85,7 @@ The project needs these tools on the machine: ngspice (45), the SKY130 PDK under
 |---|---|
 | `cells/` | one block a file: `driver`, `pa_stage`, `env_detector`, `bias_gen`, `pa_core` (the three core blocks), `coil` and the top `oshtide` |
 | `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, and the fixture they share |
-| `meas/` | measurement code run after each deck: P1dB and PAE, mu, envelope fit, settling, quiescent power |
+| `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, envelope fit, settling, quiescent power |
 | `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
