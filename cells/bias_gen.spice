@@ -17,16 +17,17 @@ XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 
 XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * quiescent current into the reference: 15 uA, and 75 uA more in the high range
+* The range switches here and in the tail are thick-oxide, because their gates swing across the whole supply.
 XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * pair tail: 150 uA, and 550 uA more in the high range
 * The low range's share is small because its rest fraction lands in the quiescent power with the
 * pair's whole offset on it. The quiescent share above makes up its rest current.
 XMtail_lo tail pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMtail_hi tail_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=232.8 ps=243.4
-XMtail_sw tail range_hi_b tail_hi vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMtail_sw tail range_hi_b tail_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * envelope V-to-I
 * The rep side is an eighth of the det side, so at rest it takes little of the tail and the
@@ -41,7 +42,7 @@ XMref vref vref vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as
 XCref vref vss_pa sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 XRb vref pa_gate vss_pa sky130_fd_pr__res_high_po_2p85 l=1.37
 
-* range inverter
-XMinv_p range_hi_b range_hi vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMinv_n range_hi_b range_hi vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* range inverter, thick-oxide because it spans the whole supply
+XMinv_p range_hi_b range_hi vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMinv_n range_hi_b range_hi vss_pa vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias_gen

@@ -23,8 +23,8 @@ XMhi_sw out sw_hi dhi vss_drv sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=
 
 * switch gate: vdd_drv in the high range, vss_drv in the low range
 * RF reaches sw_hi through the switch's own capacitance, so it has an undamped 10 pF bypass as the CG
-* gates have, and the inverter is sized to slew it in about 50 ns.
-XMsw_p sw_hi range_hi_b vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsw_n sw_hi range_hi_b vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gates have. The inverter is thick-oxide because its devices span the whole supply.
+XMsw_p sw_hi range_hi_b vdd_drv vdd_drv sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsw_n sw_hi range_hi_b vss_drv vss_drv sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCsw sw_hi vss_drv sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 .ends driver

@@ -24,10 +24,10 @@ XMcg_hi2 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=6
 XMcg_hi3 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 XMcg_hi4 drain cg_hi dcs_hi vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=620 l=0.5 nf=62 ad=89.9 as=92.8 pd=638 ps=658.6
 
-* CG gates and their undamped 39 pF bypass
+* CG gates and their undamped 39 pF bypass, switched by thick-oxide devices that span the supply
 XCcg_lo vdd_pa vss_pa sky130_fd_pr__cap_mim_m3_1 w=140 l=140
-XMcg_p cg_hi range_hi_b vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcg_n cg_hi range_hi_b vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcg_p cg_hi range_hi_b vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMcg_n cg_hi range_hi_b vss_pa vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCcg_hi cg_hi vss_pa sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 
 * estimated wire loads until the core is drawn
