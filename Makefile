@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables pytest signoff test crossings plots clean
+.PHONY: typical venv tables gds pytest signoff test crossings plots clean
 
 # whole IP at the typical corner, every bench's figures
 typical: venv
@@ -25,13 +25,19 @@ $(VENV)/ready: requirements.txt
 tables: venv
 	python3 design/gmid.py
 
+# the drawn core
+gds: build/gds/pa_core.gds
+
+build/gds/pa_core.gds: layout/pa_core.py $(VENV)/ready
+	python3 layout/pa_core.py $@
+
 pytest: venv
 	python3 -m pytest -q tests
 
 signoff: venv
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-test: tables pytest signoff
+test: tables gds pytest signoff
 
 # sign-off benches at the corner crossings, once outside CI; the figures land in build/signoff/crossings.sim.*
 CROSSINGS := ff_1v62_85,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow

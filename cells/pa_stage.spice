@@ -29,10 +29,4 @@ XCcg_lo vdd_pa vss_pa sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 XMcg_p cg_hi range_hi_b vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcg_n cg_hi range_hi_b vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCcg_hi cg_hi vss_pa sky130_fd_pr__cap_mim_m3_1 w=140 l=140
-
-* estimated wire loads until the core is drawn
-Cwire_gate gate vss_pa 60f
-Cwire_dlo dcs_lo vss_pa 30f
-Cwire_dhi dcs_hi vss_pa 30f
-Cwire_drain drain vss_pa 120f
 .ends pa_stage
