@@ -20,7 +20,7 @@ The driver returns to vss_drv and everything else to vss_pa, each through its ow
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken from `signoff run signoff/oshtide.toml` at the commit that carries this table (its `build/signoff/oshtide/spec/values.csv`). The worst corner is the least favourable of tt, ss_1v62_m40, ss_1v62_85 and ff_1v98_m40.
+Every figure below is from the schematic, with estimated wire loads on the core's nets, taken from `signoff run signoff/oshtide.toml` before the core was drawn (its `build/signoff/oshtide/spec/values.csv`). The drawn core has replaced those loads and is not simulated yet (see Drawn core). The worst corner is the least favourable of tt, ss_1v62_m40, ss_1v62_85 and ff_1v98_m40.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ The drive benches also print figures that no row holds. At the high range's P1dB
 
 The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt` on the schematic. The low range rests deep in class AB, so its gain expands by about 8 dB before it compresses.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints. Two corner crossings outside the sign-off corners miss a P1dB row (see the design notes), and the Verilog-A model, the drawn core and two planted faults are not built yet.
+Every open item, with its reason, is in `signoff/pending`, which CI prints. Two corner crossings outside the sign-off corners miss a P1dB row (see the design notes), and the Verilog-A model, the envelope bench on the extracted core and two planted faults are not built yet.
 
 ## Use
 
@@ -54,10 +54,11 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints. Two 
 | `make test` | builds the sizing tables, runs pytest and `signoff run` on every configuration in `signoff/`; this is what CI calls |
 | `make plots` | redraws doc/drive_tt.png from both drive benches at tt |
 | `make crossings` | runs four benches once at six corner crossings outside the sign-off corners (see the design notes); not part of CI |
+| `make gds` | draws the core into `build/gds/pa_core.gds` (layout/pa_core.py) |
 | `make tables` | sweeps nfet_01v8 and nfet_g5v0d10v5 in ngspice and writes gm/ID tables under `build/gmid/` |
 | `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables |
 
-The project needs these tools on the machine: ngspice (45), the SKY130 PDK under `$PDK_ROOT`, GNU make, patch, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages (numpy, scipy, scikit-rf, matplotlib and pytest, pinned in `requirements.txt`) are installed by `make` into `.venv`.
+The project needs these tools on the machine: ngspice (45), the SKY130 PDK under `$PDK_ROOT`, GNU make, patch, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest and gdstk, pinned in `requirements.txt`) are installed by `make` into `.venv`.
 
 ## Ports
 
@@ -70,6 +71,44 @@ The project needs these tools on the machine: ngspice (45), the SKY130 PDK under
 | ibias | input | 50 uA reference current into a diode-connected nfet |
 | range_hi | input | CMOS level, 1 selects the high range |
 
+## Drawn core
+
+The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 697 by 186 um.
+
+The output stage is one slice, 591 um long. The CS fingers sit in 30 clusters of eight along the lower side, each cluster centred under its own 19.6 um of CG row, so that the current runs straight up from the vss strap through a CS cluster and its CG fingers into the drain plates. Substrate ties run between the clusters, between the two rows and round the stage. The CG gates are joined along the far side of the CG row and carry on up in met4 into the two 140 um bypass MIMs, the low range's on the left and the high range's on the right. The drain leaves upwards through the gap between them. The reference diode's four fingers sit as two pairs inside the CS clusters at a quarter and three quarters of the row, so they run at the stage's temperature.
+
+The detector and the bias generator form a quiet group to the left of the stage, beside the end where the CS gate bus is fed, with its own tie ring. It holds the divider resistors, an nfet row (the follower and its replica in pairs of fingers, ABBA ABBA, with a shorted dummy at each end, then the sinks and the inverters' nfets), the pfet mirror as one row with a dummy at each end, and the switches and the pair (the rep side between the two halves of the det side, a dummy at each end) in the same n-well. Its MIMs share one vss plate above the rows, with room above them for more bias decoupling. Its nets meet each other and the stage on a column of met3 tracks between the group and the stage. Rb and Cdet sit at the foot of that column, a few um from where the CS gate bus leaves the stage.
+
+| Port | Metal | Place |
+|---|---|---|
+| drain | met5 | upper edge, centre of the stage, on the drain exit |
+| vss_pa | met5 | lower edge, centre of the stage, on the vss strap |
+| vdd_pa | met4 | upper edge of the low-range CG MIM's top plate |
+| pa_gate, ibias, range_hi, range_hi_b, vb_drv | met3 | lower edge, on their tracks between the quiet group and the stage |
+
+The straps are sized for the 110 mA peak at P1dB. The peak drop below is from the label to the farthest finger, with the current spread evenly along the row and 0.125, 0.047, 0.047 and 0.0285 ohm/sq for met2 to met5.
+
+| Strap | Metal | Peak drop |
+|---|---|---|
+| drain | met2 to met5 over the CG drain half (6.2 um), fed at the centre by a 60 um exit (met3 to met5 above the gate bus) | 16 mV |
+| vss_pa | 18.2 um of met5 over the CS sources and gate bus, with met2 to met4 of the source plate and the tie ring, fed at the centre of the lower edge | 10 mV |
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors |
+| DRC, Magic's full rules | 0 errors |
+| LVS, Magic and netgen | match |
+| `signoff extract signoff/pa_core.toml pa_core` | 50 s; 1,067 devices (one a finger, six shorted dummies among them) and 145 capacitors |
+
+Magic finds more wiring capacitance than the wire loads that the schematic carried. Most of it on the CS and CG nets is sidewall capacitance between the interleaved source and drain strips of the rows. Magic also extracts a plate capacitance of about 0.09 fF/um2 between the MIMs' met3 and met4 on top of the MIM devices themselves.
+
+| Net | Estimated load | Extracted |
+|---|---|---|
+| pa_gate | 60 fF | 340 fF (271 fF of it to vss_pa) |
+| drain | 120 fF | 1.90 pF (1.19 pF of it to the CS drains) |
+| CS drains, low and high range | 30 fF each | 1.38 pF and 0.69 pF |
+| vref | none | 289 fF (139 fF of it across XCref) |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -78,7 +117,8 @@ The project needs these tools on the machine: ngspice (45), the SKY130 PDK under
 | `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, and the fixture they share |
 | `meas/` | measurement code run after each deck: P1dB and PAE, mu, envelope fit, settling, quiescent power |
 | `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `layout/` | `pa_core.py`, the gdstk script that draws the core |
+| `signoff/` | the locked limits, the configurations (`oshtide.toml` for the whole IP, `pa_core.toml` for the drawn core) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes, and the drive plot with its generator `plot_drive.py` |
 
