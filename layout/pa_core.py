@@ -365,9 +365,10 @@ def draw_stage(d, x_left, y_cs):
 class Spine:
     """Vertical met3 tracks, one a net, that join the quiet group's channels to each other and the stage."""
 
-    def __init__(self, d, x_right, nets, pitch=1.0):
+    def __init__(self, d, x_right, nets, band, pitch=1.0):
         self.d = d
         self.x = {net: x_right - i * pitch for i, net in enumerate(nets)}
+        self.x["vss"] = band
         self.span = {}
         self.done = {}
 
@@ -514,8 +515,24 @@ SWITCH_ROW = [
 # quiet MIMs in rows of (net of the top plate, side); every bottom plate is on vss
 QUIET_MIMS = [[("vfb", C_VFB), ("det", C_HOLD)], [("rep", C_HOLD), ("vref", C_REF)]]
 
-SPINE = ["pa_gate", "vref", "det", "rep", "vfb", "ibias", "pd", "vb_drv", "q_hi", "tail", "tail_hi",
-         "range_hi_b", "range_hi", "cg_hi", "vdd"]
+
+
+def nets(islands, gates=False, first=()):
+    """The source/drain nets (or the gate nets) of a row, in order of appearance, after those in first."""
+    found = list(first)
+    for _, _, columns, gate_nets in islands:
+        for net in gate_nets if gates else columns:
+            if net not in found:
+                found.append(net)
+    return found
+
+
+# the spine carries every net that leaves a channel, except vss, which lands on the stage's band,
+# and the follower gates, which stay in their channel; pa_gate and vref sit nearest the stage
+ROWS = NFET_ROW + MIRROR_ROW + SWITCH_ROW
+SPINE = nets(ROWS, first=["pa_gate", "vref"]) + nets(ROWS, gates=True) + ["vfb", "cg_hi"]
+SPINE = [net for i, net in enumerate(SPINE) if net not in SPINE[:i] and net not in ("vss", "vdd", "fg", "fr")]
+SPINE.append("vdd")
 
 
 def draw_quiet(d, spine, x0, y0):
@@ -531,9 +548,9 @@ def draw_quiet(d, spine, x0, y0):
     rep_res = resistor(d, x0 + 9.5, base, 0.69, R_FOLLOWER)
 
     # nfet row between its source/drain channel and its gate channel
-    n_sd = Channel(d, y0 + 1.0, ["vss", "vdd", "vfb", "det", "rep", "ibias", "pd", "range_hi_b", "cg_hi"])
+    n_sd = Channel(d, y0 + 1.0, nets(NFET_ROW, first=["vss", "vfb"]))
     y_n = n_sd.y1 + 0.8
-    n_gate = Channel(d, y_n + 11.4, ["vdd", "fg", "fr", "ibias", "range_hi", "range_hi_b"])
+    n_gate = Channel(d, y_n + 11.4, nets(NFET_ROW, gates=True, first=["fg", "fr"]))
     x_rows = x0 + 13.0
     n_end = draw_row(d, x_rows, y_n, "nfet", NFET_ROW, n_sd, n_gate)
     for x, lo, x1, hi in (bottom_res[0], top_res[0], det_res[0], rep_res[0]):
@@ -542,12 +559,13 @@ def draw_quiet(d, spine, x0, y0):
     n_gate.drop("fr", (rep_res[1][0] + rep_res[1][2]) / 2, rep_res[1][1] + 1.0)
 
     # pfet rows in one well: the mirror, then the switches and the pair
-    p1_sd = Channel(d, n_gate.y1 + 1.6, ["vdd", "pd", "vb_drv", "vref", "q_hi", "tail", "tail_hi"])
+    tallest = max(w for w, _, _, _ in MIRROR_ROW + SWITCH_ROW)
+    p1_sd = Channel(d, n_gate.y1 + 1.6, nets(MIRROR_ROW, first=["vdd"]))
     y_p1 = p1_sd.y1 + 0.8
-    p1_gate = Channel(d, y_p1 + 10.8, ["vdd", "pd"])
-    p2_sd = Channel(d, p1_gate.y1 + 0.4, ["vdd", "vss", "vref", "q_hi", "tail", "tail_hi", "range_hi_b", "cg_hi"])
+    p1_gate = Channel(d, y_p1 + tallest + 0.8, nets(MIRROR_ROW, gates=True))
+    p2_sd = Channel(d, p1_gate.y1 + 0.4, nets(SWITCH_ROW, first=["vdd"]))
     y_p2 = p2_sd.y1 + 0.8
-    p2_gate = Channel(d, y_p2 + 10.8, ["vdd", "det", "rep", "range_hi", "range_hi_b"])
+    p2_gate = Channel(d, y_p2 + tallest + 0.8, nets(SWITCH_ROW, gates=True))
     p1_end = draw_row(d, x_rows, y_p1, "pfet", MIRROR_ROW, p1_sd, p1_gate)
     p2_end = draw_row(d, x_rows, y_p2, "pfet", SWITCH_ROW, p2_sd, p2_gate)
     d.box(NWELL, x_rows - 2.0, p1_sd.y1 - 0.6, max(p1_end, p2_end) + 1.0, p2_gate.y1 - 0.4)
@@ -592,27 +610,29 @@ def draw_quiet(d, spine, x0, y0):
 
     # tie ring, its vss hook, and the channels out to the spine; the room above the MIMs is kept
     # for the bias decoupling MIMs still to come
-    x_ring = max(x_feed + 4.0, mim_right + 2.0)
+    x_ring = max(x_feed + 4.0, mim_right + 2.0, p1_end + 2.0, p2_end + 2.0)
     y_ring = max(y + 37.0, bottom_res[1][3] + 2.0)
     ring(d, x0, y0, x_ring, y_ring)
     d.stack(x_ring - 0.5, y_n + 7.75, x_ring, y_n + 8.25, M1, M2)
     spine.hook("vss", x_ring - 0.5, y_n + 8.0)
     for channel in (n_sd, n_gate, p1_sd, p1_gate, p2_sd, p2_gate):
         channel.finish(spine)
+    return x_ring - x0
 
 
 def main(path):
     d = Drawing("pa_core")
     y_cs = 20.0
     stage = draw_stage(d, 0.0, y_cs)
-    spine = Spine(d, -9.0, SPINE)
-    spine.x["vss"] = -3.5
+    spine = Spine(d, -9.0, SPINE, band=-3.5)
 
     # stage to spine: CS gate and reference on met2, vdd_pa from the CG gate bus on met4
     spine.hook("pa_gate", 1.5, y_cs - 1.6)
     spine.hook("vref", 1.6, y_cs - 3.3)
     spine.hook("vdd", stage["lo_x0"] + 1.0, stage["y_cg"] + 12.0, layer=M4)
-    draw_quiet(d, spine, spine.x["vdd"] - 72.0, stage["y_bottom"])
+    trial = Drawing("trial")
+    width = draw_quiet(trial, Spine(trial, -9.0, SPINE, band=-3.5), 0.0, stage["y_bottom"])
+    draw_quiet(d, spine, spine.x["vdd"] - 2.0 - width, stage["y_bottom"])
 
     # cg_hi climbs the spine and crosses above the MIMs to the high-range MIM's top plate
     y_cg_hi = stage["mim_top"] + 3.0

@@ -73,7 +73,7 @@ The project needs these tools on the machine: ngspice (45), the SKY130 PDK under
 
 ## Drawn core
 
-The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 697 by 186 um.
+The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 695 by 186 um.
 
 The output stage is one slice, 591 um long. The CS fingers sit in 30 clusters of eight along the lower side, each cluster centred under its own 19.6 um of CG row, so that the current runs straight up from the vss strap through a CS cluster and its CG fingers into the drain plates. Substrate ties run between the clusters, between the two rows and round the stage. The CG gates are joined along the far side of the CG row and carry on up in met4 into the two 140 um bypass MIMs, the low range's on the left and the high range's on the right. The drain leaves upwards through the gap between them. The reference diode's four fingers sit as two pairs inside the CS clusters at a quarter and three quarters of the row, so they run at the stage's temperature.
 
@@ -98,7 +98,7 @@ The straps are sized for the 110 mA peak at P1dB. The peak drop below is from th
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| `signoff extract signoff/pa_core.toml pa_core` | 50 s; 1,067 devices (one a finger, six shorted dummies among them) and 145 capacitors |
+| `signoff extract signoff/pa_core.toml pa_core` | 59 s of wall time; 1,067 devices (one a finger, six shorted dummies among them) and 143 capacitors |
 
 Magic finds more wiring capacitance than the wire loads that the schematic carried. Most of it on the CS and CG nets is sidewall capacitance between the interleaved source and drain strips of the rows. Magic also extracts a plate capacitance of about 0.09 fF/um2 between the MIMs' met3 and met4 on top of the MIM devices themselves.
 
@@ -107,7 +107,7 @@ Magic finds more wiring capacitance than the wire loads that the schematic carri
 | pa_gate | 60 fF | 340 fF (271 fF of it to vss_pa) |
 | drain | 120 fF | 1.90 pF (1.19 pF of it to the CS drains) |
 | CS drains, low and high range | 30 fF each | 1.38 pF and 0.69 pF |
-| vref | none | 289 fF (139 fF of it across XCref) |
+| vref | none | 287 fF (139 fF of it across XCref) |
 
 ## Layout of the repository
 
