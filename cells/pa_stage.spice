@@ -29,10 +29,4 @@ XCcg_lo vdd_pa vss_pa sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 XMcg_p cg_hi range_hi_b vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMcg_n cg_hi range_hi_b vss_pa vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCcg_hi cg_hi vss_pa sky130_fd_pr__cap_mim_m3_1 w=140 l=140
-
-* estimated wire loads until the core is drawn
-Cwire_gate gate vss_pa 60f
-Cwire_dlo dcs_lo vss_pa 30f
-Cwire_dhi dcs_hi vss_pa 30f
-Cwire_drain drain vss_pa 120f
 .ends pa_stage
