@@ -52,6 +52,35 @@ Low-range P1dB short at ss_1v62_85
 
    The low segment was then made the wider one, 800 um under 4.96 mm, with the high segment 400 um under 2.48 mm, so the high range keeps 1.2 mm and 7.44 mm in all. The low range's quiescent share went from 20 uA to 10 uA, so its rest current stays where it was. A wider device needs less gate swing for the same current, and the driver's swing is what runs out. The low-range P1dB is now 3.2 dBm at ss_1v62_85 and 11.0 dBm at tt, with 5.57 to 6.80 mW of quiescent power, and the high range is unchanged (``signoff run``).
 
+Closing the schematic at five corners
+-------------------------------------
+
+The first cut met every row at four corners with little margin. The fifth corner (fs, 1.62 V, 85 C, where nfet_01v8 is slowest), a plain bias source and the review's other findings broke that, and these notes keep what failed and how it was mended. Figures are from ``signoff sim signoff/oshtide.toml BENCH --corner C`` on the schematic at the commit that made the change.
+
+Low-range P1dB at fs_1v62_85
+   The low range gave 0.95 dBm at fs_1v62_85. Two things limited it. vb_drv, the far end of the 50 ohm input resistor, had 1.8 pF (45 ohm at f0), so the input's RF reached the bias node and rectified there. With 13 pF on vb_drv the low range gave 2.9 dBm. The driver's low switch (150 um of g5v0d10v5) then needed 1.2 V of gate drive at 2 mA, which left the CS drain at 0.42 V, and the carrier pulled it to 0.06 V at the troughs, where the driver went into triode. A 300 um switch runs at 7 uA/um, its CS drain sits 0.6 V up and swings less, and the low range gives 9.8 dBm there.
+
+mu below 1 once the bench's bias capacitor went
+   With the ibias source's 1 pF removed, mu fell to 0.9988 at 10 GHz in the low range at ff_1v98_m40. A 1.8 pF MIM from ibias to vss_pa changed mu in none of its first five digits. The bench's capacitor had given the chip a second return to the board's ground at 10 GHz, which on-chip decoupling cannot replace. At 10 GHz the output looks into the 1.6 pF shunt MIM behind the bondwire, so ``|S22|`` is 0.989 while ``|S12 S21|`` is about 0.01. We put 3 ohm (a 20 by 1.2 um generic poly resistor) in series with the shunt MIM. It costs about 0.15 dB at f0, and the least mu went to 1.005 or more at every corner. The ibias MIM stays, because the pin is a long line off the chip.
+
+The sw_hi bypass and the high range's mu
+   The undamped 10 pF bypass on sw_hi raised the high range's gain by 1.2 to 1.9 dB, because the high segment became a true cascode, and took mu_hi to 0.9945 at ff_1v98_m40. The 300 um low switch then took mu_hi to 0.9995 at tt. Both are covered by the 3 ohm in the output shunt. Above the specification's band the high range still shows ``|S11|`` of 1.09 near 16 GHz at ff_1v98_m40 (a 0.1 to 20 GHz sweep outside CI). A 20 ohm resistor in series with the sw_hi bypass removed it, but the bypass is kept undamped as planned. The stepped drive at ff_1v98_m40, with 50 ohm at both ports, shows no tone above 12 GHz other than the carrier's seventh harmonic.
+
+Envelope overshoot
+   The overshoot was 9.6 % at ff_1v98_m40 and 10.48 % at ff, 1.62 V, -40 C with res and cap low. It came from the driver's bias, which sagged for 10 to 20 ns after each step as the RF on vb_drv rectified. With 13 pF on vb_drv it is below 0.06 % at every corner and crossing.
+
+Low-range quiescent power over 300 samples
+   The first 300-sample run (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt``) gave a mean of 6.33 mW and a sigma of 0.30 mW, so the mean plus three sigma was 7.23 mW. We shifted each transistor's gate by 1 mV in turn, took the change in quiescent power, and weighted it by the kit's threshold mismatch for that device's area. The largest parts were the driver's bias diode (0.13 mW), the ibias diode and the nfet sink into the pfet diode (0.11 and 0.10 mW), the pfet diode (0.10 mW), the reference diode (0.06 mW) and the pair's rep side (0.05 mW). The ibias diode and the sink became 10 by 1 um, every pfet of the mirror twice as wide at L = 0.5, and the low range's tail went from 250 to 150 uA, with a 15 uA quiescent share in place of the rest current that the pair used to pass. The same run now gives a mean of 6.03 mW and a sigma of 0.256 mW, so the mean plus three sigma is 6.80 mW. The driver's bias diode is left as it is, because a larger one at the same current density needs more current than it saves.
+
+A pfet mirror at L = 1
+   An L = 1 mirror matched better still, but its gates put about 5 pF on pd, whose diode recovers slowly after the tail node kicks it. The envelope corner fell from 23.0 to 20.6 MHz at ss_1v62_85 and mu_hi from 1.007 to 1.003 at ff_1v98_m40. We kept L = 0.5 at twice the width.
+
+Detector sinks after the ibias diode grew
+   With the ibias diode at L = 1, the detector's sinks, still at L = 0.5, drew 54 uA instead of 74 uA, because a mirror only holds its ratio between equal lengths. The sinks are now 15 by 1 um.
+
+Standby with ibias at 0
+   The detector's divider drew 16 to 26 uA from vdd_pa with ibias at 0. It now ends in an nfet whose gate is the ibias diode's, so it draws nothing when ibias stops. ``make standby`` still reads 0.11 to 0.31 mW over the five corners (0.23 mW at tt), because the bench's 1 Mohm across the reference source feeds 1.25 uA into the ibias pin and the mirrors scale it up, to 71 uA in the driver at tt.
+
 Corner crossings
 ----------------
 
