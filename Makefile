@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables gds pytest signoff test crossings standby plots clean
+.PHONY: typical venv tables gds layout-plot pytest signoff test crossings standby plots clean
 
 # whole IP at the typical corner, every bench's figures
 typical: venv
@@ -30,6 +30,10 @@ gds: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.py $(VENV)/ready
 	python3 layout/pa_core.py $@
+
+# doc/layout.png is generated from the drawn core; commit it after a change to the layout
+layout-plot: gds
+	python3 doc/plot_layout.py build/gds/pa_core.gds doc/layout.png
 
 pytest: venv
 	python3 -m pytest -q tests

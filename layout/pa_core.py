@@ -10,25 +10,26 @@ CS_LO = (5.0, 0.15, 160)          # XMcs_lo
 CS_HI = (5.0, 0.15, 80)           # XMcs_hi
 CG_LO = (10.0, 0.5, 8 * 62)       # XMcg_lo1 to XMcg_lo8
 CG_HI = (10.0, 0.5, 4 * 62)       # XMcg_hi1 to XMcg_hi4
-CG_SWITCH_P = (10.0, 0.15, 1)     # XMcg_p
-CG_SWITCH_N = (4.0, 0.15, 1)      # XMcg_n
+CG_SWITCH_P = (10.0, 0.5, 4)      # XMcg_p, thick oxide
+CG_SWITCH_N = (8.0, 0.5, 1)       # XMcg_n, thick oxide
 REF = (5.0, 0.15, 4)              # XMref
 FOLLOWER = (5.0, 0.15, 8)         # XMdet and XMrep, each
-FOLLOWER_SINK = (7.5, 0.5, 1)     # XMdet_sink and XMrep_sink, each
-IBIAS_DIODE = (5.0, 0.5, 1)       # XMib
-PD_SINK = (5.0, 0.5, 1)           # XMsink
-PD_DIODE = (10.0, 0.5, 1)         # XMpd
-DRIVER_BIAS = (5.0, 0.5, 4)       # XMdrv
-Q_LO = (2.0, 0.5, 1)              # XMq_lo
-Q_HI = (8.0, 0.5, 2)              # XMq_hi
-Q_SWITCH = (5.0, 0.15, 1)         # XMq_sw
-TAIL_LO = (10.0, 0.5, 5)          # XMtail_lo
-TAIL_HI = (10.0, 0.5, 9)          # XMtail_hi
-TAIL_SWITCH = (5.0, 0.15, 4)      # XMtail_sw
+FOLLOWER_SINK = (5.0, 1.0, 3)     # XMdet_sink and XMrep_sink, each
+DIVIDER_FOOT = (5.0, 0.5, 2)      # XMdiv_foot
+IBIAS_DIODE = (5.0, 1.0, 2)       # XMib
+PD_SINK = (5.0, 1.0, 2)           # XMsink
+PD_DIODE = (5.0, 0.5, 4)          # XMpd
+DRIVER_BIAS = (5.0, 0.5, 8)       # XMdrv
+Q_LO = (6.0, 0.5, 1)              # XMq_lo
+Q_HI = (5.0, 0.5, 6)              # XMq_hi
+Q_SWITCH = (10.0, 0.5, 2)         # XMq_sw, thick oxide
+TAIL_LO = (5.0, 0.5, 12)          # XMtail_lo
+TAIL_HI = (5.0, 0.5, 44)          # XMtail_hi
+TAIL_SWITCH = (10.0, 0.5, 20)     # XMtail_sw, thick oxide
 PAIR_DET = (10.0, 0.15, 8)        # XMpair_det
 PAIR_REP = (5.0, 0.15, 2)         # XMpair_rep
-INV_P = (2.0, 0.15, 1)            # XMinv_p
-INV_N = (1.0, 0.15, 1)            # XMinv_n
+INV_P = (4.0, 0.5, 1)             # XMinv_p, thick oxide
+INV_N = (2.0, 0.5, 1)             # XMinv_n, thick oxide
 
 # MIM sides (w = l) and high-po resistor lengths
 C_CG = 140.0                      # XCcg_lo and XCcg_hi
@@ -36,6 +37,7 @@ C_DET = 10.0                      # XCdet
 C_VFB = 30.0                      # XCvfb
 C_HOLD = 22.0                     # XChold and XCrep
 C_REF = 39.0                      # XCref
+C_IBIAS = 30.0                    # XCib
 R_TOP = 73.0                      # XRtop, _0p69
 R_BOTTOM = 137.0                  # XRbot, _0p69
 R_FOLLOWER = 5.26                 # XRdet and XRrep, _0p69
@@ -43,7 +45,17 @@ R_FEED = 1.37                     # XRb, _2p85
 
 # floorplan
 CS_CLUSTER = 8                    # CS fingers in one cluster under its share of CG
+CS_CG_GAP = 3.0                   # from the CS fingers' top to the CG fingers' bottom
 DRAIN_EXIT = 60.0                 # width of the drain's way out between the MIMs
+DRAIN_BAR = 10.0                  # the drain's met5 north of the CG fingers
+VSS_GAP = 6.5                     # from the CS fingers' bottom down to the vss strap
+VSS_STRAP = 13.5                  # width of the vss strap's met5
+VREF_TRACK = 4.0                  # from the CS fingers' bottom down to the reference track
+
+# met1 spans of the (source, drain) strips inside the rows; each strip carries its current on li
+# for the rest of the finger
+CS_STRIPS = ((0.0, 3.5), (1.5, 5.0))
+CG_STRIPS = ((0.0, 5.5), (4.5, 9.85))
 
 # grid and layers
 GRID = 0.005
@@ -104,23 +116,30 @@ class Drawing:
             self.cuts(cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
 
 
-# contact-to-gate gap and source/drain implant of each kind; nfet5 is the g5v0d10v5
-KINDS = {"nfet": (0.08, NSDM), "pfet": (0.08, PSDM), "nfet5": (0.06, NSDM)}
+# contact-to-gate gap, source/drain implant and thick-oxide markers of each kind
+KINDS = {
+    "nfet": (0.08, NSDM, ()),
+    "pfet": (0.08, PSDM, ()),
+    "nfet5": (0.06, NSDM, (HVI, HVNTM)),
+    "pfet5": (0.06, PSDM, (HVI,)),
+}
 
 
 class Row:
     """One diffusion strip of gate fingers.
 
     bars lists (first finger, finger count, side) poly bars that join runs of gates on the "top"
-    or "bottom" side. Every source/drain column gets licons, li and a 0.26 um met1 strip over the
-    full finger width, so callers only add via1s onto the strips.
+    or "bottom" side. Every source/drain column gets licons and li over the full finger width, and
+    a 0.26 um met1 strip over the span that strips gives for even and for odd columns (the full
+    width by default), so callers only add via1s onto the strips.
     """
 
-    def __init__(self, d, x0, y0, kind, w, l, nf, bars):
-        gap, implant = KINDS[kind]
+    def __init__(self, d, x0, y0, kind, w, l, nf, bars, strips=None):
+        gap, implant, markers = KINDS[kind]
         if l >= 0.5:
             gap = 0.06
         self.d = d
+        self.kind = kind
         pitch = l + 0.17 + 2 * gap
         first = x0 + 0.06 + 0.085
         self.sd = [snap(first + i * pitch) for i in range(nf + 1)]
@@ -129,15 +148,16 @@ class Row:
 
         d.box(DIFF, self.x0, y0, self.x1, y0 + w)
         d.box(implant, self.x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y0 + w + 0.125)
-        if kind == "nfet5":
-            for marker in (HVI, HVNTM):
-                d.box(marker, self.x0 - 0.185, y0 - 0.185, self.x1 + 0.185, y0 + w + 0.185)
+        for marker in markers:
+            d.box(marker, self.x0 - 0.185, y0 - 0.185, self.x1 + 0.185, y0 + w + 0.185)
 
-        for x in self.sd:
+        spans = strips or ((0.0, w), (0.0, w))
+        for i, x in enumerate(self.sd):
+            lo, hi = spans[i % 2]
             d.box(LI, x - 0.085, y0 - 0.02, x + 0.085, y0 + w + 0.02)
-            d.box(M1, x - 0.13, y0, x + 0.13, y0 + w)
+            d.box(M1, x - 0.13, y0 + lo, x + 0.13, y0 + hi)
             d.cuts(LICON, x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06, 0.17, 0.17)
-            d.cuts(MCON, x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06, 0.17, 0.19)
+            d.cuts(MCON, x - 0.085, y0 + lo + 0.06, x + 0.085, y0 + hi - 0.06, 0.17, 0.19)
 
         # poly contacts keep 0.235 um from p+ diffusion against 0.19 um from n+
         lift = 0.045 if implant == PSDM else 0.0
@@ -177,14 +197,15 @@ class Row:
             self.d.cuts(VIA1, x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085, 0.15, 0.17)
 
 
-def tap(d, x0, y0, x1, y1, kind="p"):
-    """A substrate or well tie, contacted along its length up to met1."""
+def tap(d, x0, y0, x1, y1, kind="p", metal=True):
+    """A substrate or well tie, contacted along its length up to li, and to met1 unless metal is False."""
     d.box(TAP, x0, y0, x1, y1)
     d.box(PSDM if kind == "p" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     d.cuts(LICON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
     d.box(LI, x0, y0, x1, y1)
-    d.cuts(MCON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
-    d.box(M1, x0, y0, x1, y1)
+    if metal:
+        d.cuts(MCON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+        d.box(M1, x0, y0, x1, y1)
 
 
 def ring(d, x0, y0, x1, y1, width=0.5):
@@ -237,13 +258,16 @@ def split(total, parts):
 def draw_stage(d, x_left, y_cs):
     """CS clusters under the CG rows, their straps, ties and the CG-gate MIMs.
 
-    x_left is the outer edge of the stage's tie ring and y_cs the bottom of the CS fingers.
-    Returns the places that the quiet group and the ports connect to.
+    The RF nets are kept apart in plan. Inside the rows the source and drain strips carry met1 on
+    opposite halves of the fingers, the CS drains meet the CG sources on met2 between the rows,
+    and the drain climbs to met4 and met5 only over the CG drain strips and north of the row,
+    where the CG gate is an AC ground. The vss strap lies south of the CS gate bus and crosses it
+    on met5 only, at the clusters.
     """
     assert REF[:2] == CS_LO[:2] == CS_HI[:2]
     cs_w, cs_l = CS_LO[:2]
     cg_w, cg_l = CG_LO[:2]
-    y_cg = y_cs + cs_w + 2.3
+    y_cg = y_cs + cs_w + CS_CG_GAP
     cg_pitch = cg_l + 0.29
     lo_x0 = x_left + 2.5
     lo_x1 = lo_x0 + 0.29 + CG_LO[2] * cg_pitch
@@ -251,13 +275,32 @@ def draw_stage(d, x_left, y_cs):
     hi_x1 = hi_x0 + 0.29 + CG_HI[2] * cg_pitch
     x_right = hi_x1 + 2.5
     centre = (lo_x0 + hi_x1) / 2
+    exit_x0, exit_x1 = centre - DRAIN_EXIT / 2, centre + DRAIN_EXIT / 2
+    y_bar = y_cg + cg_w + DRAIN_BAR
+    y_mim = y_bar + 4.0
+    mim_top = y_mim + C_CG
 
-    # CG rows: sources onto the lower plate, drains onto the upper one
+    # CG rows; the sources reach down to a met2 bar below the row, the drains up a met2 and
+    # met3 comb into the met4 plate over the drain half
     sections = [(lo_x0, lo_x1, CG_LO[2], CS_LO[2]), (hi_x0, hi_x1, CG_HI[2], CS_HI[2])]
+    y_source = y_cg + CG_STRIPS[0][1] - 2.3
+    y_drain = y_cg + CG_STRIPS[1][0] + 2.3
     for x0, x1, cg_fingers, _ in sections:
-        row = Row(d, x0, y_cg, "nfet5", cg_w, cg_l, cg_fingers, [(0, cg_fingers, "top")])
-        row.via1(range(0, cg_fingers + 1, 2), y_cg, y_cg + 3.0)
-        row.via1(range(1, cg_fingers + 1, 2), y_cg + 3.8, y_cg + cg_w)
+        row = Row(d, x0, y_cg, "nfet5", cg_w, cg_l, cg_fingers, [(0, cg_fingers, "top")], CG_STRIPS)
+        sources, drains = range(0, cg_fingers + 1, 2), range(1, cg_fingers + 1, 2)
+        row.via1(sources, y_cg, y_source)
+        row.via1(drains, y_drain, y_cg + CG_STRIPS[1][1])
+        for i in sources:
+            d.box(M2, row.sd[i] - 0.16, y_cg - 1.2, row.sd[i] + 0.16, y_source)
+        for i in drains:
+            x = row.sd[i]
+            d.box(M2, x - 0.16, y_drain, x + 0.16, y_cg + cg_w)
+            d.box(M3, x - 0.18, y_drain, x + 0.18, y_cg + cg_w)
+            d.cuts(VIA2, x - 0.1, y_drain + 0.085, x + 0.1, y_cg + cg_w - 0.085, 0.2, 0.2)
+            d.cuts(VIA3, x - 0.1, y_drain + 0.09, x + 0.1, y_cg + cg_w - 0.09, 0.2, 0.2)
+        d.box(M2, x0, y_cg - 1.4, x1, y_cg - 0.2)
+        d.box(M4, x0, y_drain, x1, y_cg + cg_w)
+        d.cuts(VIA4, x0 + 0.31, y_drain + 0.31, x1 - 0.31, y_cg + cg_w - 0.31, 0.8, 0.8)
 
     # CS clusters, each centred under its share of CG
     clusters = []
@@ -274,6 +317,8 @@ def draw_stage(d, x_left, y_cs):
 
     ref_drains, extents = [], []
     cs_pitch = cs_l + 0.33
+    y_vss = y_cs + 1.8
+    y_dcs = y_cs + CS_STRIPS[0][1] + 0.2
     for middle, count, has_ref in clusters:
         fingers = count + (2 if has_ref else 0)
         x0 = snap(middle - (0.29 + fingers * cs_pitch) / 2)
@@ -284,82 +329,79 @@ def draw_stage(d, x_left, y_cs):
             bars = [(0, left, "bottom"), (left, 2, "top"), (left + 2, count - left, "bottom")]
         else:
             bars = [(0, fingers, "bottom")]
-        row = Row(d, x0, y_cs, "nfet", cs_w, cs_l, fingers, bars)
-        row.via1(range(0, fingers + 1, 2), y_cs, y_cs + 2.2)
+        row = Row(d, x0, y_cs, "nfet", cs_w, cs_l, fingers, bars, CS_STRIPS)
+        row.via1(range(0, fingers + 1, 2), y_cs + 0.2, y_vss)
         if has_ref:
             # diode: the drain strip runs up onto the pair's gate bar and down to the vref track
             x = row.sd[left + 1]
             drains.remove(left + 1)
-            d.box(M1, x - 0.13, y_cs - 3.4, x + 0.13, y_cs + cs_w + 0.39)
+            d.box(M1, x - 0.13, y_cs - VREF_TRACK - 0.2, x + 0.13, y_cs + cs_w + 0.39)
             ref_drains.append(x)
-        row.via1(drains, y_cs + 2.8, y_cs + cs_w)
+        row.via1(drains, y_dcs, y_cs + cs_w)
         extents.append((row.x0, row.x1))
+        for i in drains:
+            d.box(M2, row.sd[i] - 0.16, y_dcs, row.sd[i] + 0.16, y_cg - 0.2)
 
-    # substrate ties between the clusters and between the rows
+        # sources up to met5, which crosses the gate bus to the vss strap
+        d.stack(row.x0, y_cs + 0.2, row.x1, y_vss, M2, M5)
+        d.box(M5, row.x0, y_cs - VSS_GAP, row.x1, y_vss)
+
+    # substrate ties between the clusters and between the rows, on li only under the RF metal
     ties = [lo_x0 - 1.0] + [(a[1] + b[0]) / 2 - 0.25 for a, b in zip(extents, extents[1:])] + [hi_x1 - 0.5]
     for x in ties:
         x = snap(x)
-        tap(d, x, y_cs, x + 0.5, y_cs + cs_w + 1.0)
-        d.cuts(VIA1, x + 0.175, y_cs + 0.085, x + 0.325, y_cs + 2.2 - 0.085, 0.15, 0.17)
-    tap(d, x_left + 0.5, y_cs + cs_w + 1.0, x_right - 0.5, y_cs + cs_w + 1.5)
+        tap(d, x, y_cs, x + 0.5, y_cs + cs_w + 0.8, metal=False)
+    tap(d, x_left + 0.5, y_cs + cs_w + 0.8, x_right - 0.5, y_cs + cs_w + 1.3, metal=False)
 
     # tie ring; its lower side is wide enough to stack up to the vss strap
-    y_ring0, y_ring1 = y_cs - 6.2, y_cg + 13.1
+    y_ring0, y_ring1 = y_cs - VSS_GAP - 2.4, y_mim - 1.0
     tap(d, x_left, y_ring0, x_right, y_ring0 + 2.2)
     tap(d, x_left, y_ring1 - 0.5, x_right, y_ring1)
     tap(d, x_left, y_ring0 + 2.2, x_left + 0.5, y_ring1 - 0.5)
     tap(d, x_right - 0.5, y_ring0 + 2.2, x_right, y_ring1 - 0.5)
     d.stack(x_left + 0.1, y_ring0 + 0.1, x_right - 0.1, y_ring0 + 2.1, M1, M5)
 
-    # CS gate bus on met1 and met2; met1 parts where the reference drains drop to their track
+    # CS gate bus on met1 to met3, parted on met1 where the reference drains drop to their track
     gaps = sorted((x - 0.43, x + 0.43) for x in ref_drains)
     bus_x0, bus_x1 = lo_x0 - 1.5, hi_x1
     edges = [bus_x0] + [edge for gap in gaps for edge in gap] + [bus_x1]
     for left, right in zip(edges[::2], edges[1::2]):
-        d.box(M1, left, y_cs - 2.4, right, y_cs - 0.16)
-        d.cuts(VIA1, left + 0.085, y_cs - 2.315, right - 0.085, y_cs - 0.885, 0.15, 0.17)
-    d.box(M2, bus_x0, y_cs - 2.4, bus_x1, y_cs - 0.8)
-    d.box(M1, x_left + 1.0, y_cs - 3.4, max(ref_drains) + 0.13, y_cs - 3.0)
-    d.stack(x_left + 1.0, y_cs - 3.4, x_left + 1.6, y_cs - 3.0, M1, M2)
+        d.box(M1, left, y_cs - 1.3, right, y_cs - 0.16)
+        d.cuts(VIA1, left + 0.085, y_cs - 1.0, right - 0.085, y_cs - 0.6, 0.15, 0.17)
+    d.stack(bus_x0, y_cs - 1.0, bus_x1, y_cs - 0.6, M2, M3)
+    y_vref = y_cs - VREF_TRACK
+    d.box(M1, x_left + 1.0, y_vref - 0.2, max(ref_drains) + 0.13, y_vref + 0.2)
+    d.stack(x_left + 1.0, y_vref - 0.2, x_left + 1.6, y_vref + 0.2, M1, M2)
 
-    # CS sources up to the vss strap; CS drains to CG sources on met2 and met3
-    d.stack(lo_x0 - 1.5, y_cs, hi_x1, y_cs + 2.2, M2, M5)
-    for x0, x1, _, _ in sections:
-        d.box(M2, x0, y_cs + 2.8, x1, y_cg + 3.0)
-        d.stack(x0, y_cs + 3.0, x1, y_cg + 2.6, M2, M3)
+    # drain: met5 over the drain half and on north over the CG gate sheet, out between the MIMs
+    d.box(M5, lo_x0, y_drain, hi_x1, y_bar)
+    d.stack(exit_x0, y_bar - 2.0, exit_x1, mim_top + 2.0, M4, M5)
 
-    # CG drains: met2 to met5 over the drain half only, so that no source or gate metal lies under
-    # the strap; the drain leaves upwards between the MIMs
-    exit_x0, exit_x1 = centre - DRAIN_EXIT / 2, centre + DRAIN_EXIT / 2
-    y_mim = y_cg + 14.0
-    mim_top = y_mim + C_CG
-    d.stack(lo_x0, y_cg + 3.8, hi_x1, y_cg + cg_w, M2, M5)
-    d.box(M5, exit_x0, y_cg + 3.8, exit_x1, mim_top + 2.0)
-    d.stack(exit_x0, y_cg + 13.0, exit_x1, mim_top + 2.0, M3, M5)
-
-    # CG gate buses, clear of the drain exit on met3 and met4; met4 runs on up into the MIM top plates
+    # CG gates: a met1 sheet north of each row under the drain's met5, then met1 to met4 along
+    # the sheet's far edge, clear of the drain exit, and met4 on up into the MIM top plates
     mims = [lo_x0 + 20.0, hi_x1 - 20.0 - C_CG]
     for (x0, x1, _, _), mim_x in zip(sections, mims):
-        d.box(M1, x0, y_cg + cg_w + 0.16, x1, y_cg + 12.3)
-        d.stack(x0, y_cg + 11.0, x1, y_cg + 12.3, M1, M2)
+        d.box(M1, x0, y_cg + cg_w + 0.16, x1, y_bar + 1.5)
         for left, right in ((x0, min(x1, exit_x0 - 0.6)), (max(x0, exit_x1 + 0.6), x1)):
             if right - left > 2.0:
-                d.stack(left, y_cg + 11.0, right, y_cg + 12.3, M2, M4)
-                d.box(M4, left, y_cg + 11.0, right, y_mim + 0.2)
+                d.stack(left, y_bar + 0.3, right, y_bar + 1.5, M1, M4)
+                d.box(M4, left, y_bar + 0.3, right, y_mim + 0.2)
         mim(d, mim_x, y_mim, C_CG)
 
     # MIM bottom plates reach vss through bands outside the ring, down to the vss strap
+    y_bottom = y_cs - VSS_GAP - VSS_STRAP
     for band_x0, mim_x in ((x_left - 6.0, mims[0]), (x_right + 1.0, mims[1])):
         band_x1 = band_x0 + 5.0
-        d.box(M3, band_x0, y_cs - 16.0, band_x1, mim_top + 0.3)
+        d.box(M3, band_x0, y_bottom, band_x1, mim_top + 0.3)
         d.box(M3, min(band_x0, mim_x), y_mim - 0.3, max(band_x1, mim_x + C_CG), mim_top + 0.3)
-        d.stack(band_x0, y_ring0, band_x1, y_cs + 2.2, M3, M5)
+        d.stack(band_x0, y_ring0, band_x1, y_ring0 + 2.2, M3, M5)
     d.box(M3, x_left - 6.0, y_ring0 + 0.1, x_right + 6.0, y_ring0 + 2.1)
 
-    # vss strap over the CS sources and the gate bus
-    d.box(M5, x_left - 6.0, y_cs - 16.0, x_right + 6.0, y_cs + 2.2)
+    # vss strap south of the gate bus
+    d.box(M5, x_left - 6.0, y_bottom, x_right + 6.0, y_cs - VSS_GAP)
 
-    return dict(y_cg=y_cg, mim_top=mim_top, centre=centre, lo_x0=lo_x0, mims=mims, y_bottom=y_cs - 16.0)
+    return dict(y_cg=y_cg, mim_top=mim_top, centre=centre, lo_x0=lo_x0, mims=mims, y_bottom=y_bottom,
+                y_gate_strip=y_bar + 0.9)
 
 
 class Spine:
@@ -371,6 +413,7 @@ class Spine:
         self.x["vss"] = band
         self.span = {}
         self.done = {}
+        self.wires = []
 
     def reach(self, net, y):
         lo, hi = self.span.get(net, (y, y))
@@ -380,6 +423,12 @@ class Spine:
         """A horizontal wire from x_from to the net's track, centred on y, with its cuts at the track."""
         x = self.x[net]
         half = {M2: 0.25, M4: 0.3, M5: 0.8}[layer]
+        space = {M2: 0.14, M4: 0.3, M5: 1.6}[layer]
+        x0, x1 = min(x_from, x) - 0.6, max(x_from, x) + 0.6
+        for other, other_layer, ox0, ox1, oy in self.wires:
+            if other != net and other_layer == layer and x0 < ox1 and ox0 < x1 and abs(y - oy) < 2 * half + space:
+                raise ValueError(f"hooks of {net} and {other} meet at y = {y:.2f}")
+        self.wires.append((net, layer, x0, x1, y))
         self.d.box(layer, x_from, y - half, x, y + half)
         self.d.box(layer, x - max(0.25, half), y - half, x + max(0.25, half), y + half)
         self.reach(net, y - half)
@@ -430,24 +479,24 @@ class Channel:
 def draw_row(d, x0, y0, kind, islands, sd_channel, gate_channel, gap=1.6):
     """Devices side by side on one baseline, gate bars on top, a well or substrate tie in every gap.
 
-    Each island is (finger width, L, columns, gates): the source/drain net of every column and
-    the gate net of every finger. Every column drops to sd_channel below and every bar rises to
-    gate_channel above. Returns the right edge of the row.
+    Each island is (finger width, L, columns, gates, kind): the source/drain net of every column,
+    the gate net of every finger, and its own kind or None for the row's. Every column drops to
+    sd_channel below and every bar rises to gate_channel above. Returns the right edge of the row.
     """
-    tie, rail = ("n", "vdd") if kind == "pfet" else ("p", "vss")
+    tie, rail = ("n", "vdd") if kind.startswith("pfet") else ("p", "vss")
     x = x0
     for island in islands + [None]:
         tap(d, x - 1.05, y0, x - 0.55, y0 + 2.0, tie)
         sd_channel.drop(rail, x - 0.8, y0 + 1.0)
         if island is None:
             return x - gap + 1.05
-        w, l, columns, gates = island
+        w, l, columns, gates, own_kind = island
         bars, start = [], 0
         for i in range(1, len(gates) + 1):
             if i == len(gates) or gates[i] != gates[start]:
                 bars.append((start, i - start, "top"))
                 start = i
-        row = Row(d, x, y0, kind, w, l, len(gates), bars)
+        row = Row(d, x, y0, own_kind or kind, w, l, len(gates), bars)
         for net, x_column in zip(columns, row.sd):
             sd_channel.drop(net, x_column, y0 + w / 2)
         for first, _, _ in bars:
@@ -456,14 +505,14 @@ def draw_row(d, x0, y0, kind, islands, sd_channel, gate_channel, gap=1.6):
         x = row.x1 + gap
 
 
-def device(size, source, drain, gate):
+def device(size, source, drain, gate, kind=None):
     """An island of one transistor, its source on the outer columns."""
     w, l, fingers = size
-    return (w, l, [source if i % 2 == 0 else drain for i in range(fingers + 1)], [gate] * fingers)
+    return (w, l, [source if i % 2 == 0 else drain for i in range(fingers + 1)], [gate] * fingers, kind)
 
 
 def dummy(w, l, rail):
-    return (w, l, [rail, rail], [rail])
+    return (w, l, [rail, rail], [rail], None)
 
 
 def follower_block():
@@ -474,7 +523,7 @@ def follower_block():
         source, gate = ("det", "fg") if unit == "A" else ("rep", "fr")
         columns += [source, "vdd"]
         gates += [gate, gate]
-    return (w, l, columns + ["vdd"], gates + ["vdd"])
+    return (w, l, columns + ["vdd"], gates + ["vdd"], None)
 
 
 def pair_block():
@@ -490,10 +539,12 @@ NFET_ROW = [
     device(IBIAS_DIODE, "vss", "ibias", "ibias"),
     device(PD_SINK, "vss", "pd", "ibias"),
     device(FOLLOWER_SINK, "vss", "rep", "ibias"),
-    device(INV_N, "vss", "range_hi_b", "range_hi"),
-    device(CG_SWITCH_N, "vss", "cg_hi", "range_hi_b"),
+    device(DIVIDER_FOOT, "vss", "div_foot", "ibias"),
+    device(INV_N, "vss", "range_hi_b", "range_hi", "nfet5"),
+    device(CG_SWITCH_N, "vss", "cg_hi", "range_hi_b", "nfet5"),
 ]
 
+# XMtail_hi in two islands, so that every finger lies within 15 um of a well tie
 MIRROR_ROW = [
     dummy(PD_DIODE[0], PD_DIODE[1], "vdd"),
     device(PD_DIODE, "vdd", "pd", "pd"),
@@ -501,26 +552,27 @@ MIRROR_ROW = [
     device(Q_LO, "vdd", "vref", "pd"),
     device(Q_HI, "vdd", "q_hi", "pd"),
     device(TAIL_LO, "vdd", "tail", "pd"),
-    device(TAIL_HI, "vdd", "tail_hi", "pd"),
+] + [device((TAIL_HI[0], TAIL_HI[1], TAIL_HI[2] // 2), "vdd", "tail_hi", "pd")] * 2 + [
     dummy(TAIL_HI[0], TAIL_HI[1], "vdd"),
 ]
 
+# the pair in a thin-oxide well, the range switches and the inverter's pfet in a thick-oxide one
+PAIR_ROW = pair_block()
 SWITCH_ROW = [
     device(Q_SWITCH, "q_hi", "vref", "range_hi_b"),
     device(TAIL_SWITCH, "tail_hi", "tail", "range_hi_b"),
     device(INV_P, "vdd", "range_hi_b", "range_hi"),
     device(CG_SWITCH_P, "vdd", "cg_hi", "range_hi_b"),
-] + pair_block()
+]
 
 # quiet MIMs in rows of (net of the top plate, side); every bottom plate is on vss
-QUIET_MIMS = [[("vfb", C_VFB), ("det", C_HOLD)], [("rep", C_HOLD), ("vref", C_REF)]]
-
+QUIET_MIMS = [[("vfb", C_VFB), ("det", C_HOLD), ("rep", C_HOLD)], [("vref", C_REF), ("ibias", C_IBIAS)]]
 
 
 def nets(islands, gates=False, first=()):
     """The source/drain nets (or the gate nets) of a row, in order of appearance, after those in first."""
     found = list(first)
-    for _, _, columns, gate_nets in islands:
+    for _, _, columns, gate_nets, _ in islands:
         for net in gate_nets if gates else columns:
             if net not in found:
                 found.append(net)
@@ -529,7 +581,7 @@ def nets(islands, gates=False, first=()):
 
 # the spine carries every net that leaves a channel, except vss, which lands on the stage's band,
 # and the follower gates, which stay in their channel; pa_gate and vref sit nearest the stage
-ROWS = NFET_ROW + MIRROR_ROW + SWITCH_ROW
+ROWS = NFET_ROW + MIRROR_ROW + PAIR_ROW + SWITCH_ROW
 SPINE = nets(ROWS, first=["pa_gate", "vref"]) + nets(ROWS, gates=True) + ["vfb", "cg_hi"]
 SPINE = [net for i, net in enumerate(SPINE) if net not in SPINE[:i] and net not in ("vss", "vdd", "fg", "fr")]
 SPINE.append("vdd")
@@ -558,17 +610,23 @@ def draw_quiet(d, spine, x0, y0):
     n_gate.drop("fg", (det_res[1][0] + det_res[1][2]) / 2, det_res[1][1] + 1.0)
     n_gate.drop("fr", (rep_res[1][0] + rep_res[1][2]) / 2, rep_res[1][1] + 1.0)
 
-    # pfet rows in one well: the mirror, then the switches and the pair
-    tallest = max(w for w, _, _, _ in MIRROR_ROW + SWITCH_ROW)
+    # pfet rows: the mirror in a thin-oxide well; above it the pair in the same well and the
+    # thick-oxide switches in a well of their own, 2 um clear of the thin one
+    tallest = max(w for w, _, _, _, _ in MIRROR_ROW + PAIR_ROW + SWITCH_ROW)
     p1_sd = Channel(d, n_gate.y1 + 1.6, nets(MIRROR_ROW, first=["vdd"]))
     y_p1 = p1_sd.y1 + 0.8
     p1_gate = Channel(d, y_p1 + tallest + 0.8, nets(MIRROR_ROW, gates=True))
-    p2_sd = Channel(d, p1_gate.y1 + 0.4, nets(SWITCH_ROW, first=["vdd"]))
+    p2_sd = Channel(d, p1_gate.y1 + 0.4, nets(PAIR_ROW + SWITCH_ROW, first=["vdd"]))
     y_p2 = p2_sd.y1 + 0.8
-    p2_gate = Channel(d, y_p2 + tallest + 0.8, nets(SWITCH_ROW, gates=True))
+    p2_gate = Channel(d, y_p2 + tallest + 0.8, nets(PAIR_ROW + SWITCH_ROW, gates=True))
     p1_end = draw_row(d, x_rows, y_p1, "pfet", MIRROR_ROW, p1_sd, p1_gate)
-    p2_end = draw_row(d, x_rows, y_p2, "pfet", SWITCH_ROW, p2_sd, p2_gate)
-    d.box(NWELL, x_rows - 2.0, p1_sd.y1 - 0.6, max(p1_end, p2_end) + 1.0, p2_gate.y1 - 0.4)
+    pair_end = draw_row(d, x_rows, y_p2, "pfet", PAIR_ROW, p2_sd, p2_gate)
+    x_thick = pair_end + 4.0
+    p2_end = draw_row(d, x_thick, y_p2, "pfet5", SWITCH_ROW, p2_sd, p2_gate)
+    d.box(NWELL, x_rows - 2.0, y_p1 - 1.0, p1_end + 1.0, y_p1 + tallest + 0.6)
+    d.box(NWELL, x_rows - 2.0, y_p1 - 1.0, pair_end + 0.4, y_p2 + tallest + 0.6)
+    for layer in (NWELL, HVI):
+        d.box(layer, x_thick - 1.6, y_p2 - 0.6, p2_end + 0.6, y_p2 + tallest + 0.6)
 
     # coupling MIM and feed resistor by the pa_gate entry; the MIM's bottom plate is fg
     x_det = n_end + 3.0
@@ -599,22 +657,17 @@ def draw_quiet(d, spine, x0, y0):
     d.box(M3, x0, p2_gate.y1 + 2.7, mim_right + 0.3, y - 2.7)
     d.stack(x0, p2_gate.y1 + 2.7, x0 + 0.5, y - 2.7, M1, M3)
 
-    # far ends of the divider: vss into the plate, vdd out to the spine
-    x, lo, x1, hi = bottom_res[1]
-    d.stack(x, lo, x1, hi, M1, M3)
-    d.box(M3, x0, lo, x1, hi)
-    d.stack(x0, lo, x0 + 0.5, hi, M1, M3)
-    x, lo, x1, hi = top_res[1]
-    d.stack(x, lo, x1, hi, M1, M2)
-    spine.hook("vdd", x1 - 0.5, (lo + hi) / 2)
+    # far ends of the divider out to the spine: the foot switch's drain and vdd
+    for (x, lo, x1, hi), net in ((bottom_res[1], "div_foot"), (top_res[1], "vdd")):
+        d.stack(x, lo, x1, hi, M1, M2)
+        spine.hook(net, x1 - 0.5, (lo + hi) / 2)
 
-    # tie ring, its vss hook, and the channels out to the spine; the room above the MIMs is kept
-    # for the bias decoupling MIMs still to come
+    # tie ring, its vss hook, and the channels out to the spine
     x_ring = max(x_feed + 4.0, mim_right + 2.0, p1_end + 2.0, p2_end + 2.0)
-    y_ring = max(y + 37.0, bottom_res[1][3] + 2.0)
+    y_ring = max(y, bottom_res[1][3] + 2.0)
     ring(d, x0, y0, x_ring, y_ring)
-    d.stack(x_ring - 0.5, y_n + 7.75, x_ring, y_n + 8.25, M1, M2)
-    spine.hook("vss", x_ring - 0.5, y_n + 8.0)
+    d.stack(x_ring - 0.5, y0, x_ring, y0 + 0.5, M1, M2)
+    spine.hook("vss", x_ring - 0.5, y0 + 0.25)
     for channel in (n_sd, n_gate, p1_sd, p1_gate, p2_sd, p2_gate):
         channel.finish(spine)
     return x_ring - x0
@@ -626,10 +679,10 @@ def main(path):
     stage = draw_stage(d, 0.0, y_cs)
     spine = Spine(d, -9.0, SPINE, band=-3.5)
 
-    # stage to spine: CS gate and reference on met2, vdd_pa from the CG gate bus on met4
-    spine.hook("pa_gate", 1.5, y_cs - 1.6)
-    spine.hook("vref", 1.6, y_cs - 3.3)
-    spine.hook("vdd", stage["lo_x0"] + 1.0, stage["y_cg"] + 12.0, layer=M4)
+    # stage to spine: CS gate and reference on met2, vdd_pa from the CG gate strip on met4
+    spine.hook("pa_gate", 1.5, y_cs - 0.8)
+    spine.hook("vref", 1.6, y_cs - VREF_TRACK)
+    spine.hook("vdd", stage["lo_x0"] + 1.0, stage["y_gate_strip"], layer=M4)
     trial = Drawing("trial")
     width = draw_quiet(trial, Spine(trial, -9.0, SPINE, band=-3.5), 0.0, stage["y_bottom"])
     draw_quiet(d, spine, spine.x["vdd"] - 2.0 - width, stage["y_bottom"])

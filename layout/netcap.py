@@ -1,0 +1,58 @@
+"""Wiring capacitance of an extracted netlist, summed per net and per pair of nets."""
+
+import argparse
+import collections
+import re
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text.strip().lower())
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def capacitors(path):
+    """Every two-terminal capacitor card (C...) of the netlist as (net, net, farads)."""
+    found = []
+    with open(path) as netlist:
+        for line in netlist:
+            fields = line.split()
+            if len(fields) >= 4 and fields[0][0] in "cC":
+                found.append((fields[1], fields[2], value(fields[3])))
+    return found
+
+
+def tally(caps):
+    pairs = collections.Counter()
+    totals = collections.Counter()
+    for a, b, farads in caps:
+        if a == b:
+            continue
+        pairs[tuple(sorted((a, b)))] += farads
+        totals[a] += farads
+        totals[b] += farads
+    return pairs, totals
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist")
+    parser.add_argument("nets", nargs="*", help="nets to break down (default: the five largest)")
+    parser.add_argument("--top", type=int, default=8, help="partners listed for each net")
+    args = parser.parse_args()
+
+    pairs, totals = tally(capacitors(args.netlist))
+    nets = args.nets or [net for net, _ in totals.most_common(5)]
+    for net in nets:
+        print(f"{net}: {totals[net] * 1e15:.1f} fF")
+        partners = collections.Counter()
+        for (a, b), farads in pairs.items():
+            if net in (a, b):
+                partners[b if a == net else a] += farads
+        for partner, farads in partners.most_common(args.top):
+            print(f"    {partner:24s} {farads * 1e15:9.1f} fF")
+
+
+if __name__ == "__main__":
+    main()
