@@ -50,10 +50,13 @@ DRAIN_EXIT = 60.0                 # width of the drain's way out between the MIM
 DRAIN_BAR = 10.0                  # the drain's met5 north of the CG fingers
 VSS_GAP = 6.5                     # from the CS fingers' bottom down to the vss strap
 VSS_STRAP = 13.5                  # width of the vss strap's met5
+VSS_BAND = 0.6                    # lower edge of the CS source band above the fingers' bottom
 VREF_TRACK = 4.0                  # from the CS fingers' bottom down to the reference track
 
 # met1 spans of the (source, drain) strips inside the rows; each strip carries its current on li
-# for the rest of the finger
+# for the rest of the finger, so that source and drain met1 face each other over 1 to 2 um only.
+# The CG drain strips stop 0.31 um short of the fingers' top, because the CG gate sheet beyond
+# is wide met1 and needs 0.28 um.
 CS_STRIPS = ((0.0, 3.5), (1.5, 5.0))
 CG_STRIPS = ((0.0, 5.5), (4.5, 9.85))
 
@@ -317,7 +320,7 @@ def draw_stage(d, x_left, y_cs):
 
     ref_drains, extents = [], []
     cs_pitch = cs_l + 0.33
-    y_vss = y_cs + 1.8
+    y_vss = y_cs + VSS_BAND + 1.6
     y_dcs = y_cs + CS_STRIPS[0][1] + 0.2
     for middle, count, has_ref in clusters:
         fingers = count + (2 if has_ref else 0)
@@ -330,7 +333,7 @@ def draw_stage(d, x_left, y_cs):
         else:
             bars = [(0, fingers, "bottom")]
         row = Row(d, x0, y_cs, "nfet", cs_w, cs_l, fingers, bars, CS_STRIPS)
-        row.via1(range(0, fingers + 1, 2), y_cs + 0.2, y_vss)
+        row.via1(range(0, fingers + 1, 2), y_cs + VSS_BAND, y_vss)
         if has_ref:
             # diode: the drain strip runs up onto the pair's gate bar and down to the vref track
             x = row.sd[left + 1]
@@ -343,7 +346,7 @@ def draw_stage(d, x_left, y_cs):
             d.box(M2, row.sd[i] - 0.16, y_dcs, row.sd[i] + 0.16, y_cg - 0.2)
 
         # sources up to met5, which crosses the gate bus to the vss strap
-        d.stack(row.x0, y_cs + 0.2, row.x1, y_vss, M2, M5)
+        d.stack(row.x0, y_cs + VSS_BAND, row.x1, y_vss, M2, M5)
         d.box(M5, row.x0, y_cs - VSS_GAP, row.x1, y_vss)
 
     # substrate ties between the clusters and between the rows, on li only under the RF metal

@@ -53,7 +53,7 @@ In the high range the switch gate sw_hi should sit at vdd_drv, but the thick swi
 
 The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt` on the schematic. The low range rests deep in class AB, so its gain expands by about 8 dB before it compresses.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints. Two corner crossings outside the sign-off corners miss a P1dB row (see the design notes), and the Verilog-A model, the envelope bench on the extracted core and two planted faults are not built yet.
+Every open item, with its reason, is in `signoff/pending`, which CI prints. Two corner crossings outside the sign-off corners miss a P1dB row (see the design notes), and the Verilog-A model, the envelope bench on the extracted core and the planted fault that moves a model figure are not built yet.
 
 ## Use
 
@@ -64,6 +64,7 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints. Two 
 | `make plots` | redraws doc/drive_tt.png from both drive benches at tt |
 | `make crossings` | runs four benches once at six corner crossings outside the sign-off corners (see the design notes); not part of CI |
 | `make gds` | draws the core into `build/gds/pa_core.gds` (layout/pa_core.py) |
+| `make layout-plot` | redraws doc/layout.png from the drawn core |
 | `make tables` | sweeps nfet_01v8 and nfet_g5v0d10v5 in ngspice and writes gm/ID tables under `build/gmid/` |
 | `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables |
 
@@ -82,11 +83,29 @@ The project needs these tools on the machine: ngspice (45), the SKY130 PDK under
 
 ## Drawn core
 
-The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 695 by 186 um.
+The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 721 by 195 um.
 
-The output stage is one slice, 591 um long. The CS fingers sit in 30 clusters of eight along the lower side, each cluster centred under its own 19.6 um of CG row, so that the current runs straight up from the vss strap through a CS cluster and its CG fingers into the drain plates. Substrate ties run between the clusters, between the two rows and round the stage. The CG gates are joined along the far side of the CG row and carry on up in met4 into the two 140 um bypass MIMs, the low range's on the left and the high range's on the right. The drain leaves upwards through the gap between them. The reference diode's four fingers sit as two pairs inside the CS clusters at a quarter and three quarters of the row, so they run at the stage's temperature.
+![Plan view of the drawn core](doc/layout.png)
 
-The detector and the bias generator form a quiet group to the left of the stage, beside the end where the CS gate bus is fed, with its own tie ring. It holds the divider resistors, an nfet row (the follower and its replica in pairs of fingers, ABBA ABBA, with a shorted dummy at each end, then the sinks and the inverters' nfets), the pfet mirror as one row with a dummy at each end, and the switches and the pair (the rep side between the two halves of the det side, a dummy at each end) in the same n-well. Its MIMs share one vss plate above the rows, with room above them for more bias decoupling. Its nets meet each other and the stage on a column of met3 tracks between the group and the stage. Rb and Cdet sit at the foot of that column, a few um from where the CS gate bus leaves the stage.
+The picture is drawn by `make layout-plot` (doc/plot_layout.py) from build/gds/pa_core.gds.
+
+### Output stage
+
+The output stage is one slice, 591 um long. From south to north it holds the vss strap, the CS gate bus, the CS row, a substrate tie row, the CG row, the drain's met5 bar over the CG gate sheet, and the two 140 um bypass MIMs with the drain exit between them. The CS fingers sit in 30 clusters of eight, each centred under its own 19.6 um of CG row, so that the current runs straight up from a cluster into its share of CG fingers. The reference diode's four fingers sit as two pairs inside the CS clusters at a quarter and three quarters of the row, so they run at the stage's temperature.
+
+We keep the RF nets apart in plan, because most of the first extraction's coupling came from metal of one net lying over or beside metal of another.
+
+- Inside the rows every source and drain strip has li over the whole finger, but met1 only over one part of it. CS sources carry met1 over the lower 3.5 um and CS drains over the upper 3.5 um. CG sources carry it over the lower 5.5 um and CG drains from 4.5 um up, so the two kinds of met1 face each other over 1 um only. The rest of each strip carries its current on li (12.8 ohm/sq). At the 110 mA peak that drops up to 23 mV at the far end of a CG strip (7 mV averaged over the finger) and up to 15 mV on a CS strip.
+- The CS drains rise on narrow met2 fingers to a met2 bar between the rows, and narrow met2 fingers rise from that bar onto the CG source strips. Neither the bar nor the fingers lie over a CG drain strip, and no met3 or higher is used on these nets.
+- The CG drains climb on a met2 and met3 comb into a met4 plate over the drain half of the CG row only. The met5 bar sits above it and carries on north over the CG gate sheet (an AC ground), never over the CS drains or CG sources.
+- The CS gate bus is met1, with met2 and met3 inset inside its edges. The CS sources stack up to met5 over each cluster, and met5 alone crosses the bus to the vss strap, at the clusters only. No other supply metal lies over the bus.
+- The tie row and the ties between the clusters are li only, so that no met1 on vss lies under the CS-drain metal.
+
+The CG gates are joined by a met1 sheet north of the CG row, which is stacked up to met4 along its far edge (clear of the drain exit) and continues on met4 into the MIM top plates. The MIM bottom plates reach the vss strap through met3 bands outside the tie ring.
+
+### Quiet group
+
+The detector and the bias generator form a quiet group to the left of the stage, beside the end where the CS gate bus is fed, with its own tie ring. It holds the divider resistors, an nfet row and two pfet rows, and the MIMs. The nfet row holds the follower and its replica in pairs of fingers (ABBA ABBA, a shorted dummy at each end), the sinks, the ibias diode, the pd sink, the divider's foot switch and the two thick-oxide nfets of the inverter and the cg_hi switch. The first pfet row is the mirror with a dummy at each end (XMtail_hi is split into two islands, so that every finger lies within 15 um of a well tie). The second pfet row holds the pair (the rep side between the two halves of the det side, a dummy at each end) in the mirror's thin-oxide well, and the thick-oxide range switches, the inverter's pfet and the cg_hi switch's pfet in an n-well of their own under hvi, 2 um clear of the thin one. The five MIMs (XCvfb, XChold, XCrep, XCref and XCib) share one vss plate above the rows. The group's nets meet each other and the stage on a column of met3 tracks between the group and the stage. Rb and Cdet sit at the foot of that column, a few um from where the CS gate bus leaves the stage.
 
 | Port | Metal | Place |
 |---|---|---|
@@ -95,28 +114,43 @@ The detector and the bias generator form a quiet group to the left of the stage,
 | vdd_pa | met4 | upper edge of the low-range CG MIM's top plate |
 | pa_gate, ibias, range_hi, range_hi_b, vb_drv | met3 | lower edge, on their tracks between the quiet group and the stage |
 
-The straps are sized for the 110 mA peak at P1dB. The peak drop below is from the label to the farthest finger, with the current spread evenly along the row and 0.125, 0.047, 0.047 and 0.0285 ohm/sq for met2 to met5.
+### Straps
+
+The straps are sized for the 110 mA peak at P1dB. The drops below are printed by `python3 layout/strap_drop.py` from the script's dimensions. They run from the label to the farthest finger, with the current spread evenly along the row and 0.125, 0.047, 0.047 and 0.0285 ohm/sq for met2 to met5.
 
 | Strap | Metal | Peak drop |
 |---|---|---|
-| drain | met2 to met5 over the CG drain half (6.2 um), fed at the centre by a 60 um exit (met3 to met5 above the gate bus) | 16 mV |
-| vss_pa | 18.2 um of met5 over the CS sources and gate bus, with met2 to met4 of the source plate and the tie ring, fed at the centre of the lower edge | 10 mV |
+| drain | met4 over the CG drain half (3.2 um) and 13.2 um of met5 from there over the CG gate sheet, fed at the centre by a 60 um exit of met4 and met5 | 17.1 mV (12.4 along the bar, 4.7 in the exit) |
+| vss_pa | 13.5 um of met5 with met2 to met4 of the tie ring, fed at the centre of the lower edge, and a met5 crossing at each cluster | 14.4 mV |
+
+### Checks
+
+The results below are from `signoff run signoff/pa_core.toml -j 2`, which ends SIGNOFF OPEN because the core_envelope bench is not written yet (see `signoff/pending`). Its checks took 103 s (DRC), 36 s (LVS), 31 s (extraction) and 35 s (the planted fault).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| `signoff extract signoff/pa_core.toml pa_core` | 59 s of wall time; 1,067 devices (one a finger, six shorted dummies among them) and 143 capacitors |
+| `signoff extract signoff/pa_core.toml pa_core` | 1,149 devices (one a finger, six shorted dummies among them) and 158 capacitors |
+| planted fault `tests/faults/cs_drain_bar_shorted.patch` | caught by LVS |
 
-Magic finds more wiring capacitance than the wire loads that the schematic carried. Most of it on the CS and CG nets is sidewall capacitance between the interleaved source and drain strips of the rows. Magic also extracts a plate capacitance of about 0.09 fF/um2 between the MIMs' met3 and met4 on top of the MIM devices themselves.
+### Extracted loads
 
-| Net | Estimated load | Extracted |
-|---|---|---|
-| pa_gate | 60 fF | 340 fF (271 fF of it to vss_pa) |
-| drain | 120 fF | 1.90 pF (1.19 pF of it to the CS drains) |
-| CS drains, low and high range | 30 fF each | 1.38 pF and 0.69 pF |
-| vref | none | 287 fF (139 fF of it across XCref) |
+The table sums every capacitor of the extracted netlist (`signoff extract signoff/pa_core.toml pa_core`, then `python3 layout/netcap.py build/extracted/pa_core.spice NET`) that touches the net (the CS drains are named xstage_dcs_lo and xstage_dcs_hi there). The first drawn core is the layout before the rows and straps were rearranged for these loads.
+
+| Net | Estimated in the schematic | First drawn core | Present core |
+|---|---|---|---|
+| pa_gate, total | 60 fF | 340 fF | 262 fF (213 fF of it to vss_pa) |
+| drain to the CS drains | | 1,193 fF | 420 fF |
+| drain, all else | 120 fF | 708 fF | 654 fF (345 fF to vdd_pa, 179 fF to cg_hi, 130 fF to vss_pa) |
+| dcs_lo, total | 30 fF | 1,382 fF | 633 fF |
+| dcs_hi, total | 30 fF | 693 fF | 318 fF |
+| vref, total | none | 287 fF | 267 fF |
+
+Most of what is left sits in the fingers themselves and cannot be moved by the straps. Magic puts about 34 aF per um of finger length between two li strips 0.62 um apart, and a 40-finger CG test row, extracted alone with met1 only at its strip ends, gives 43 aF per um of width between source and drain and 32 aF per um from each strip to the gate. Over the 7.44 mm of CG that is about 320 fF from the drain to the CS drains, and about 240 fF from each of the two to the CG gates, before any strap is drawn. The same holds for pa_gate, whose 1.2 mm of CS fingers, poly bars and 591 um bus give about 170 fF.
+
+An li strip over every CG gate, tied to the gate, would shield the drain from the CG sources. Drawn and extracted, it brought the drain-to-CS-drain coupling to 141 fF but raised the drain's other load to 1.15 pF and dcs_lo to 776 fF, so it is not used.
 
 ## Layout of the repository
 
@@ -126,10 +160,10 @@ Magic finds more wiring capacitance than the wire loads that the schematic carri
 | `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, and the fixture they share |
 | `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, envelope fit, settling, quiescent power |
 | `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
-| `layout/` | `pa_core.py`, the gdstk script that draws the core |
+| `layout/` | `pa_core.py`, the gdstk script that draws the core, `netcap.py`, which sums an extracted netlist's capacitance per net, and `strap_drop.py`, which gives the straps' peak drops |
 | `signoff/` | the locked limits, the configurations (`oshtide.toml` for the whole IP, `pa_core.toml` for the drawn core) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, the design notes, and the drive plot with its generator `plot_drive.py` |
+| `doc/` | the design review, the design notes, the drive plot with its generator `plot_drive.py`, and the layout plot with its generator `plot_layout.py` |
 
 ## Run time
 
