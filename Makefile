@@ -9,10 +9,10 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables gds pytest signoff test crossings plots clean
+.PHONY: typical venv tables gds extract pytest signoff test crossings plots clean
 
 # whole IP at the typical corner, every bench's figures
-typical: venv
+typical: venv extract
 	@for bench in $(BENCHES); do signoff sim signoff/oshtide.toml $$bench --corner tt || exit 1; done
 
 venv: $(VENV)/ready
@@ -31,22 +31,29 @@ gds: build/gds/pa_core.gds
 build/gds/pa_core.gds: layout/pa_core.py $(VENV)/ready
 	python3 layout/pa_core.py $@
 
+# Magic's netlist of the core, then its parallel fingers merged into one device each
+extract: build/extracted/pa_core_merged.spice
+
+build/extracted/pa_core_merged.spice: build/gds/pa_core.gds layout/merge_fingers.py signoff/pa_core.toml $(wildcard cells/*.spice)
+	signoff extract -D merged= signoff/pa_core.toml pa_core
+	python3 -m layout.merge_fingers build/extracted/pa_core.spice $@
+
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+signoff: venv extract
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-test: tables gds pytest signoff
+test: tables extract pytest signoff
 
 # sign-off benches at the corner crossings, once outside CI; the figures land in build/signoff/crossings.sim.*
 CROSSINGS := ff_1v62_85,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow
-crossings: venv
+crossings: venv extract
 	signoff sim design/crossings.toml sparam drive_hi drive_lo envelope --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # the README's drive plot, from both drive benches at the typical corner
 PLOT_RUN := build/signoff/oshtide.sim.drive_hi+drive_lo/spec
-plots: venv
+plots: venv extract
 	signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt -j 2
 	PYTHONPATH=. python3 doc/plot_drive.py doc/drive_tt.png --record "high range" $(PLOT_RUN)/drive_hi/tt/drive.txt --record "low range" $(PLOT_RUN)/drive_lo/tt/drive.txt
 

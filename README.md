@@ -20,7 +20,7 @@ The driver returns to vss_drv and everything else to vss_pa, each through its ow
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads on the core's nets, taken from `signoff run signoff/oshtide.toml` before the core was drawn (its `build/signoff/oshtide/spec/values.csv`). The drawn core has replaced those loads and is not simulated yet (see Drawn core). The worst corner is the least favourable of tt, ss_1v62_m40, ss_1v62_85 and ff_1v98_m40.
+Every figure below is from the schematic, with estimated wire loads on the core's nets, taken from `signoff run signoff/oshtide.toml` before the core was drawn (its `build/signoff/oshtide/spec/values.csv`). The drawn core has replaced those loads, and every row now runs on its extracted netlist, where three locked rows miss (see Figures on the extracted core). The worst corner is the least favourable of tt, ss_1v62_m40, ss_1v62_85 and ff_1v98_m40.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -44,17 +44,18 @@ The drive benches also print figures that no row holds. At the high range's P1dB
 
 The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt` on the schematic. The low range rests deep in class AB, so its gain expands by about 8 dB before it compresses.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints. Two corner crossings outside the sign-off corners miss a P1dB row (see the design notes), and the Verilog-A model, the envelope bench on the extracted core and two planted faults are not built yet.
+Every open item, with its reason, is in `signoff/pending`, which CI prints. Two corner crossings outside the sign-off corners miss a P1dB row on the schematic (see the design notes), both P1dB rows and the high-range mu miss on the extracted core, and the Verilog-A model and two planted faults are not built yet. The bypass fault's patch edits only the schematic, so it no longer reaches the simulated core.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | runs every bench of the whole IP at the typical corner (`signoff sim ... --corner tt`) and prints its figures |
-| `make test` | builds the sizing tables, runs pytest and `signoff run` on every configuration in `signoff/`; this is what CI calls |
+| `make test` | builds the sizing tables, draws and extracts the core, runs pytest and `signoff run` on every configuration in `signoff/`; this is what CI calls |
 | `make plots` | redraws doc/drive_tt.png from both drive benches at tt |
 | `make crossings` | runs four benches once at six corner crossings outside the sign-off corners (see the design notes); not part of CI |
 | `make gds` | draws the core into `build/gds/pa_core.gds` (layout/pa_core.py) |
+| `make extract` | extracts the drawn core with Magic (`signoff extract`) and merges its parallel fingers into `build/extracted/pa_core_merged.spice` |
 | `make tables` | sweeps nfet_01v8 and nfet_g5v0d10v5 in ngspice and writes gm/ID tables under `build/gmid/` |
 | `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables |
 
@@ -98,7 +99,7 @@ The straps are sized for the 110 mA peak at P1dB. The peak drop below is from th
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| `signoff extract signoff/pa_core.toml pa_core` | 59 s of wall time; 1,067 devices (one a finger, six shorted dummies among them) and 143 capacitors |
+| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 59 s of wall time; 1,067 devices (one a finger, six shorted dummies among them) and 143 capacitors |
 
 Magic finds more wiring capacitance than the wire loads that the schematic carried. Most of it on the CS and CG nets is sidewall capacitance between the interleaved source and drain strips of the rows. Magic also extracts a plate capacitance of about 0.09 fF/um2 between the MIMs' met3 and met4 on top of the MIM devices themselves.
 
@@ -109,6 +110,41 @@ Magic finds more wiring capacitance than the wire loads that the schematic carri
 | CS drains, low and high range | 30 fF each | 1.38 pF and 0.69 pF |
 | vref | none | 287 fF (139 fF of it across XCref) |
 
+### Simulated netlist
+
+Magic's netlist has one MOS device for every finger, which would make the whole-IP benches far slower than the schematic. `make extract` therefore runs `signoff extract` and then `python3 -m layout.merge_fingers`, which writes `build/extracted/pa_core_merged.spice`. Fingers with the same model, L and finger width on the same four nets (drain and source either way round) become one device, with w, ad, as, pd and ps summed and nf set to the number of fingers. Capacitors, MIMs, resistors, the subcircuit header and its ports are copied unchanged. Fingers of different width are kept as separate devices, because nf tells the model that every finger is w/nf wide. ngspice picks the model bin by that finger width, so the merged CG devices of 4.96 and 2.48 mm simulate the same current density as the schematic's 620 um devices.
+
+| Netlist | MOS devices | MIMs and resistors | Wiring capacitors |
+|---|---|---|---|
+| Schematic (pa_stage, env_detector, bias_gen) | 35 | 12 | none |
+| Magic's extraction | 1,055 | 12 | 143 (7.83 pF) |
+| Merged | 28 | 12 | 143 (7.83 pF) |
+
+The merged netlist holds fewer devices than the schematic because the twelve CG devices become two and the six shorted dummies become three.
+
+Both configurations give this file as `extracted` for pa_core, so every row is judged on it, with the driver, the coils and the interstage as schematics. signoff matches it against the schematic in netgen and checks that it keeps at least half of Magic's wiring capacitance. The merge step is not run by signoff, so `make test` runs `make extract` first. Once `extracted` is set, `signoff extract` writes that netlist instead of Magic's, so `make extract` clears it with `-D merged=`. Below the unlisted top, signoff does not rename probes of the core's inner nets, so the drive benches probe the flat names of the extracted netlist (`xdut.xcore.xstage_dcs_hi`) and can't run on the schematic with `--schematic`.
+
+### Figures on the extracted core
+
+These figures are from `signoff run signoff/oshtide.toml -j 2` with the merged netlist in place of the core's schematic. The envelope corner is also `core_env_corner` of `signoff/pa_core.toml`, which gave the same values. The worst corner here is the least favourable of all five sign-off corners, fs_1v62_85 included.
+
+| Figure | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| High-range gain at 1.95 GHz | at least 15 dB | 21.0 dB | 15.3 dB (fs_1v62_85) | met |
+| High-range output P1dB | at least 12 dBm | 12.8 dBm | 10.5 dBm (fs_1v62_85) | missed |
+| High-range PAE at P1dB | at least 20 % | 24.5 % | 20.8 % (ff_1v98_m40) | met |
+| Low-range output P1dB | at least 2 dBm | 7.7 dBm | -5.1 dBm (fs_1v62_85) | missed |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.78 to 6.997 mW | (tt only) | met |
+| mu, high range, 0.1 to 10 GHz | above 1.001 | 0.935 | 0.842 (ff_1v98_m40) | missed |
+| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0090 | 1.0085 (ss_1v62_85) | met |
+| Envelope path corner at pa_gate | above 20.01 MHz | 32.6 MHz | 20.04 MHz (ss_1v62_85) | met |
+| Envelope step overshoot | at most 10 % | 2.7 % | 8.6 % (ff_1v98_m40) | met |
+| Whole IP, high-range gain in the top transient | at least 15 dB | 21.9 dB | (tt only) | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 74 ns | 94 ns (fs_1v62_85) | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 11.5 % | 8.4 % (fs_1v62_85) | missed |
+
+The least mu of the high range, found at 1.84 to 1.94 GHz, is below 1 at every corner but fs_1v62_85, so on the extracted core that range is not unconditionally stable in band.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -117,7 +153,7 @@ Magic finds more wiring capacitance than the wire loads that the schematic carri
 | `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, and the fixture they share |
 | `meas/` | measurement code run after each deck: P1dB and PAE, mu, envelope fit, settling, quiescent power |
 | `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
-| `layout/` | `pa_core.py`, the gdstk script that draws the core |
+| `layout/` | `pa_core.py`, the gdstk script that draws the core, and `merge_fingers.py`, which merges the fingers of its extracted netlist |
 | `signoff/` | the locked limits, the configurations (`oshtide.toml` for the whole IP, `pa_core.toml` for the drawn core) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes, and the drive plot with its generator `plot_drive.py` |
@@ -135,4 +171,13 @@ CPU time of each bench at one corner (tt, one ngspice thread, `signoff sim`, on 
 | envelope | 15 s |
 | top | 163 s |
 
-A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 3 min 24 s of wall time (16 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 4 min 38 s.
+The core's netlist was compared on two benches at tt, by rerunning the run.sp that `signoff sim` wrote with ngspice alone, so that signoff's own extraction of the core is not counted. The envelope corner came out at 32.55 MHz on the merged netlist and 32.82 MHz on Magic's, against 35.42 MHz on the schematic.
+
+| Bench | Schematic | Merged extraction | Magic's extraction |
+|---|---|---|---|
+| envelope | 13.4 s | 14.9 s | about 890 s |
+| drive_hi | 28.6 s | 28.2 s | not run |
+
+A `signoff sim` call on a configuration with the core's layout adds 40 to 60 s, in which signoff extracts the core and matches the merged netlist.
+
+A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 3 min 24 s of wall time (16 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 4 min 38 s. On the extracted core, `signoff run signoff/oshtide.toml -j 2` took 11 min 32 s of wall time (19.5 min of CPU), and `signoff run signoff/pa_core.toml -j 2` took 2 min 31 s.
