@@ -180,4 +180,4 @@ The core's netlist was compared on two benches at tt, by rerunning the run.sp th
 
 A `signoff sim` call on a configuration with the core's layout adds 40 to 60 s, in which signoff extracts the core and matches the merged netlist.
 
-A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 3 min 24 s of wall time (16 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 4 min 38 s. On the extracted core, `signoff run signoff/oshtide.toml -j 2` took 11 min 32 s of wall time (19.5 min of CPU), and `signoff run signoff/pa_core.toml -j 2` took 2 min 31 s.
+A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 3 min 24 s of wall time (16 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 4 min 38 s. On the extracted core, two runs of `signoff run signoff/oshtide.toml -j 2` took 11.5 and 14 min of wall time (19.5 and 23.5 min of CPU), and `signoff run signoff/pa_core.toml -j 2` took about 3 min.
