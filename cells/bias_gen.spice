@@ -16,17 +16,17 @@ XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 
 * driver bias: 100 uA
 XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* quiescent current into the reference: 15 uA, and 75 uA more in the high range
+* quiescent current into the reference: 22 uA, and 138 uA more in the high range
 * The range switches here and in the tail are thick-oxide, because their gates swing across the whole supply.
-XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48
 XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* pair tail: 150 uA, and 550 uA more in the high range
+* pair tail: 150 uA, and 825 uA more in the high range
 * The low range's share is small because its rest fraction lands in the quiescent power with the
 * pair's whole offset on it. The quiescent share above makes up its rest current.
 XMtail_lo tail pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMtail_hi tail_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=232.8 ps=243.4
+XMtail_hi tail_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=330 l=0.5 nf=66 ad=47.85 as=49.3 pd=349.1 ps=359.7
 XMtail_sw tail range_hi_b tail_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * envelope V-to-I
@@ -35,12 +35,15 @@ XMtail_sw tail range_hi_b tail_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.
 XMpair_det vss_pa det tail vdd_pa sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMpair_rep vref rep tail vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* reference, 1/60 of the CS width, and the feed to the CS gate
+* reference, 1/40 of the CS width, and the feed to the CS gate
 * 3 pF keeps most of the RF off the reference diode, whose exponential would rectify it and pull
-* vref down at high drive, and the 300 ohm feed into it also damps the interstage
-XMref vref vref vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* vref down at high drive, and the 250 ohm feed into it also damps the interstage. The reference
+* and its currents are 1.5 times what the schematic alone needed, for the envelope corner that
+* the extracted core's wiring takes back. The feed is a wide resistor, so that its body and not
+* its heads sets its value.
+XMref vref vref vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XCref vref vss_pa sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-XRb vref pa_gate vss_pa sky130_fd_pr__res_high_po_2p85 l=1.37
+XRb vref pa_gate vss_pa sky130_fd_pr__res_high_po_5p73 l=3
 
 * range inverter, thick-oxide because it spans the whole supply
 XMinv_p range_hi_b range_hi vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

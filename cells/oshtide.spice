@@ -9,20 +9,21 @@
 * Lint puts the interstage resonance below the band and the 15 ohm gate resistor damps it, because
 * a gate network resonant in band turns the CS's bondwire degeneration into a negative output resistance
 Xdriver rfin drv_out vb_drv range_hi_b vdd_drv vss_drv driver
-Xlint drv_out vdd_drv coil l=9n
+Xlint drv_out vdd_drv coil l=8n
 XCc drv_out gser sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XRg gser pa_gate sky130_fd_pr__res_generic_po w=4 l=1.235
 
 * core
 Xcore pa_gate drain ibias range_hi vb_drv range_hi_b vdd_pa vss_pa pa_core
 
-* output network: 2 nH choke, DC block, then a 3.2 nH series coil and 1.6 pF shunt
-* The 3 ohm in series with the shunt MIM costs 0.15 dB at f0 and keeps mu above 1 up to 10 GHz.
+* output network: 1.8 nH choke, DC block, then a 3.2 nH series coil and 1.6 pF shunt
+* The choke is 1.8 nH rather than 2 nH to tune out the drawn drain's wiring capacitance.
+* The 4.4 ohm in series with the shunt MIM costs 0.2 dB at f0 and keeps mu above 1 up to 10 GHz.
 * The load line sits above the 20 ohm first planned, because the stage runs out of current before swing at ss, 85 C.
-Xlch drain vdd_pa coil l=2n
+Xlch drain vdd_pa coil l=1.8n
 XCblk drain blk sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Xlm blk rfout coil l=3.2n
-XRcm rfout cm_esr sky130_fd_pr__res_generic_po w=20 l=1.2
+XRcm rfout cm_esr sky130_fd_pr__res_generic_po w=20 l=1.8
 XCm cm_esr vss_pa sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * supply decoupling: 39 pF undamped at the coils' cold ends, and an 80 pF, 5 ohm damper for the bondwire

@@ -12,7 +12,7 @@ CG_LO = (10.0, 0.5, 8 * 62)       # XMcg_lo1 to XMcg_lo8
 CG_HI = (10.0, 0.5, 4 * 62)       # XMcg_hi1 to XMcg_hi4
 CG_SWITCH_P = (10.0, 0.5, 4)      # XMcg_p, thick oxide
 CG_SWITCH_N = (8.0, 0.5, 1)       # XMcg_n, thick oxide
-REF = (5.0, 0.15, 4)              # XMref
+REF = (5.0, 0.15, 6)              # XMref
 FOLLOWER = (5.0, 0.15, 8)         # XMdet and XMrep, each
 FOLLOWER_SINK = (5.0, 1.0, 3)     # XMdet_sink and XMrep_sink, each
 DIVIDER_FOOT = (5.0, 0.5, 2)      # XMdiv_foot
@@ -20,11 +20,11 @@ IBIAS_DIODE = (5.0, 1.0, 2)       # XMib
 PD_SINK = (5.0, 1.0, 2)           # XMsink
 PD_DIODE = (5.0, 0.5, 4)          # XMpd
 DRIVER_BIAS = (5.0, 0.5, 8)       # XMdrv
-Q_LO = (6.0, 0.5, 1)              # XMq_lo
-Q_HI = (5.0, 0.5, 6)              # XMq_hi
+Q_LO = (9.0, 0.5, 1)              # XMq_lo
+Q_HI = (5.0, 0.5, 11)             # XMq_hi
 Q_SWITCH = (10.0, 0.5, 2)         # XMq_sw, thick oxide
 TAIL_LO = (5.0, 0.5, 12)          # XMtail_lo
-TAIL_HI = (5.0, 0.5, 44)          # XMtail_hi
+TAIL_HI = (5.0, 0.5, 66)          # XMtail_hi
 TAIL_SWITCH = (10.0, 0.5, 20)     # XMtail_sw, thick oxide
 PAIR_DET = (10.0, 0.15, 8)        # XMpair_det
 PAIR_REP = (5.0, 0.15, 2)         # XMpair_rep
@@ -41,7 +41,7 @@ C_IBIAS = 30.0                    # XCib
 R_TOP = 73.0                      # XRtop, _0p69
 R_BOTTOM = 137.0                  # XRbot, _0p69
 R_FOLLOWER = 5.26                 # XRdet and XRrep, _0p69
-R_FEED = 1.37                     # XRb, _2p85
+R_FEED = (5.73, 3.0)              # XRb, _5p73, as (w, l)
 
 # floorplan
 CS_CLUSTER = 8                    # CS fingers in one cluster under its share of CG
@@ -219,7 +219,7 @@ def ring(d, x0, y0, x1, y1, width=0.5):
     tap(d, x1 - width, y0 + width, x1, y1 - width)
 
 
-RES_SLOTS = {0.69: [0.0], 2.85: [-1.065, -0.355, 0.355, 1.065]}
+RES_SLOTS = {0.69: [0.0], 5.73: [-2.485, -1.775, -1.065, -0.355, 0.355, 1.065, 1.775, 2.485]}
 
 
 def resistor(d, x, y, width, length):
@@ -639,7 +639,7 @@ def draw_quiet(d, spine, x0, y0):
     n_gate.drop("fg", x_det + 2.3, y_n + C_DET + 1.0)
     spine.hook("pa_gate", x_det + 5.0, y_n + 5.3, layer=M4)
     x_feed = x_det + C_DET + 3.5
-    for (x, lo, x1, hi), net in zip(resistor(d, x_feed, y_n + 2.5, 2.85, R_FEED), ("vref", "pa_gate")):
+    for (x, lo, x1, hi), net in zip(resistor(d, x_feed, y_n + 2.5, *R_FEED), ("vref", "pa_gate")):
         d.stack(x, lo, x1, hi, M1, M2)
         spine.hook(net, x1 - 0.5, (lo + hi) / 2)
 
