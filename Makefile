@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables gds extract layout-plot pytest signoff test crossings standby plots clean
+.PHONY: typical venv tables gds extract layout-plot pytest signoff test crossings standby rc plots clean
 
 # whole IP at the typical corner, every bench's figures
 typical: venv extract
@@ -58,6 +58,10 @@ crossings: venv extract
 # supply power with ibias at 0 at the sign-off corners, once outside CI
 standby: venv extract
 	signoff sim design/standby.toml standby --corner tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85 --samples 0 -j $(JOBS)
+
+# drive_hi on the core extracted with resistance, at both slow corners, once outside CI
+rc: venv gds
+	signoff sim design/rc.toml drive_hi --corner ss_1v62_m40,ss_1v62_85 -j 2
 
 # the README's drive plot, from both drive benches at the typical corner
 PLOT_RUN := build/signoff/oshtide.sim.drive_hi+drive_lo/spec
