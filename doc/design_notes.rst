@@ -1,19 +1,19 @@
 Design notes
 ============
 
-These notes describe the first-cut schematic and keep every failure we met on the way, each with its cause and its fix. A figure here comes from ``signoff sim signoff/oshtide.toml BENCH --corner C`` on the schematic, or from ``signoff run signoff/oshtide.toml`` where the note says so.
+These notes describe the design as it stands and keep every failure we met on the way, each with its cause and its fix. A figure comes from ``signoff sim signoff/oshtide.toml BENCH --corner C`` at the commit that made the change, or from the run that the note names. Since the core was drawn, every figure of the whole IP is taken with the core's merged extracted netlist in place of its schematic, and the driver, coils and interstage as schematics.
 
-How the first cut works
------------------------
+How it works
+------------
 
-The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 2 mA in the low range and 6 mA in the high range. Each segment sits under its own g5v0d10v5 switch (150 um and 300 um), so an idle thin-oxide device never sees the interstage swing. A 9 nH interstage coil and a 4 pF coupling capacitor with 15 ohm in series feed the output stage's gate.
+The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 2 mA in the low range and 6 mA in the high range. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 15 ohm in series feed the output stage's gate.
 
-The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 2 nH choke and a 3.2 nH series coil with 1.6 pF to ground at rfout.
+The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.8 nH choke and a 3.2 nH series coil with 1.6 pF to ground at rfout, the last through 4.4 ohm.
 
-The CS gate is fed from a reference diode (1/60 of the CS width) through 300 ohm, with 3 pF on the reference node. The reference carries a quiescent current (10 uA, plus 80 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (250 uA, plus 450 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value.
+The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. The reference carries a quiescent current (22 uA, plus 138 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (150 uA, plus 825 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
 
-Failures and fixes
-------------------
+Failures of the first cut
+-------------------------
 
 In-band instability from the ground bondwires
    The first cut had its interstage (Lint = 5 nH) resonant at 1.95 GHz. S22 was above 0 dB from 1.9 to 2.5 GHz and mu was 0.63 in the high range at tt. With the vss_pa bondwires shorted the same circuit was stable, and with the CS gate terminated in 50 ohm it was stable too. The load current returns through the output stage's own ground bondwires, and a gate network that resonates with the CS gate capacitance turns that ground bounce into a large gate-source voltage with the wrong phase. We detuned the interstage (Lint = 9 nH, resonance below the band), put 15 ohm in series with the CS gate and let the bias feed (300 ohm into 3 pF) damp the gate network too.
@@ -80,6 +80,38 @@ Detector sinks after the ibias diode grew
 
 Standby with ibias at 0
    The detector's divider drew 16 to 26 uA from vdd_pa with ibias at 0. It now ends in an nfet whose gate is the ibias diode's, so it draws nothing when ibias stops. ``make standby`` still reads 0.11 to 0.31 mW over the five corners (0.23 mW at tt), because the bench's 1 Mohm across the reference source feeds 1.25 uA into the ibias pin and the mirrors scale it up, to 71 uA in the driver at tt.
+
+The drawn core
+--------------
+
+Wiring capacitance of the first drawn core
+   Magic found far more wiring than the schematic's estimates: 340 fF on pa_gate against 60 fF, 1.90 pF on the drain of which 1.19 pF went to the CS drains, across the common-gate devices, and 1.38 pF and 0.69 pF on the two CS drains against 30 fF each. On that extraction the high range's P1dB fell to 10.5 dBm at fs_1v62_85, the low range's to -5.1 dBm, and mu_hi to 0.84 in band at ff_1v98_m40 (``signoff run signoff/oshtide.toml``, first merged extraction). Most of it came from metal of one RF net lying over or beside another, with the drain plates above the CS-drain plates and the source and drain strips stacked on several metals. The rows were redrawn to keep the RF nets apart in plan, and the couplings fell to 420 fF from the drain to the CS drains, 633 fF and 318 fF on the CS drains and 262 fF on pa_gate. What is left sits in the fingers themselves, li against li, and an li shield over the CG gates, tried and extracted, only moved the load from one net to another.
+
+Re-closing on the extracted core
+   On the redrawn core the high-range gain was 15.3 dB at fs_1v62_85, mu_hi 0.9925 at ff_1v98_m40 and the envelope corner 20.3 MHz at fs_1v62_85, so the extraction took 2.4 MHz (11 %) of envelope corner against the 1 to 2 % estimated. Per-period means of the detector, the reference and pa_gate at fs_1v62_85 put the detector at 238 MHz, the reference at 27.5 MHz and pa_gate at 20.8 MHz, so the feed into pa_gate's wiring mattered as much as the reference node. We changed six things, each tried on its own first.
+
+   #. The choke went from 2 to 1.8 nH to tune out the drain's wiring, which gave back about 0.5 dB of P1dB.
+   #. The resistor in the output shunt went from 3 to 4.4 ohm, which took the least mu from 0.9925 to 1.004.
+   #. The interstage coil went from 9 to 8 nH, which gave 0.6 dB of gain. At 7 nH the high range was unstable in band at ff_1v98_m40 (mu 0.979 at 2 GHz), and 8 nH keeps mu at 1.12 or more there.
+   #. Rb became a 5.73 um wide high-po resistor 3 um long (250 ohm), whose body sets its value, where the 2.85 um one's heads had set most of it. That took the envelope corner at fs_1v62_85 from 20.8 to 21.7 MHz.
+   #. The reference diode and every current into it grew 1.5 times, the low range's tail excepted, which took the envelope corner at fs_1v62_85 to 26.7 MHz.
+   #. The high range's quiescent share grew from 113 to 138 uA, which gave 1.1 dB of gain with no change in mu.
+
+The first planted fault
+   The whole-IP configuration's planted fault (the high-range CG gates without their bypass) patched the schematic of pa_stage. Once the core was extracted the simulated netlist no longer followed the schematic, so the patch changed nothing that ran. The same slip is now planted in the layout script, where the MIM lands beyond the stage and LVS finds it, and the whole-IP configuration plants the output shunt without its resistor, which fails mu_hi at every corner (0.954 to 0.967).
+
+Thin-oxide stress
+-----------------
+
+Both drive benches print the largest voltage between any two terminals of every thin-oxide transistor in the netlist that ngspice ran, over the whole stepped drive, which ends about 10 dB past P1dB at every corner. The first full list (``signoff run``, before the fixes below) put the high range's worst at the driver's switch-gate inverter (2.35 V at tt, 2.58 V at ff_1v98_m40) and the low range's at the driver's bias pfet (2.83 V and 3.26 V), whose vb_drv the input pulled to -0.9 V. Three changes followed.
+
+#. sw_hi got its 10 pF bypass, which took the inverter to 2.04 V at tt and 2.28 V at ff_1v98_m40.
+#. vb_drv got 13 pF, which took the bias pfet out of the list.
+#. Every inverter and range switch that spans the whole supply (the driver's sw_hi inverter, the cg_hi switch, the range inverter and the two range switches of the bias generator) became a thick-oxide device.
+
+With the core extracted, the high range's worst is now the detector follower's gate against the substrate: 1.83 V at tt, 1.67 V at ss_1v62_m40, 1.64 V at ss_1v62_85 and fs_1v62_85, and 2.005 V at ff_1v98_m40. At that corner the supply itself is 1.98 V, and its on-chip ripple takes every device that spans the rails (the followers' drains and the dummies beside them) to 2.004 to 2.008 V, so no circuit change inside the IP brings that corner below 1.98 V.
+
+The low range's worst is the driver's input transistor, gate to source: 2.76 V at tt and 2.48 to 3.01 V over the corners. The low range gains little before it compresses, so its input P1dB is +3 to +7 dBm and the last step drives the input pin at +16 dBm, which alone swings the driver's gate by 2 V. It stays below 1.98 V up to an input of about +10 dBm at every corner, which is 3.5 dB past the low range's P1dB at fs_1v62_85 and 6 dB past it at tt. Only more low-range gain ahead of the compression would lower it, and raising that gain is later work. Both figures stay listed in signoff/pending.
 
 Corner crossings
 ----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed once, before any circuit was designed. The
+The architecture was first reviewed before any circuit was designed. The
 reviewers had only the specification, the architecture and the locked limits.
 They worked concrete cases by hand from the PDK's model files and reported only
 the faults they could show with a failing case. Nothing was simulated at that
@@ -12,8 +12,9 @@ requirement of the specification was eased.
 Findings
 --------
 
-A sign-off row named under "Covered by" is checked at the four corners tt,
-ss_1v62_m40, ss_1v62_85 and ff_1v98_m40 unless the row says otherwise.
+A sign-off row named under "Covered by" is checked at the five sign-off corners
+tt, ss_1v62_m40, ss_1v62_85, ff_1v98_m40 and fs_1v62_85 unless the row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -134,13 +135,15 @@ ss_1v62_m40, ss_1v62_85 and ff_1v98_m40 unless the row says otherwise.
      - The budget holds the CS drain at 0.25 V or more at peak current at
        ss_1v62_m40, and both devices are sized from the gm/ID tables.
      - op1db_hi at ss_1v62_m40 and ss_1v62_85 (drive_hi). The first cut's
-       2.48 mm CG rows let the CS drain fall to 0.16 V there and the CG is
-       now 3.72 mm a segment, as the design notes record.
+       2.48 mm CG rows let the CS drain fall to 0.16 V there. As built, the
+       CG is 4.96 mm over the 800 um low-range CS segment and 2.48 mm over
+       the 400 um high-range one, 7.44 mm in all, as the design notes
+       record.
 
 Rejected cases
 --------------
 
-The following cases were worked and dropped, each for the reason given:
+The first round worked and dropped the following cases, each for the reason given:
 
 - A runaway loop through the detector's AC coupling was ruled out because the
   loop gain is about 0.1, which leaves a blip under 3% after the poles.
@@ -154,3 +157,124 @@ The following cases were worked and dropped, each for the reason given:
 - The output network's reactances with the bondwires are absorbed by Lm and Cm.
 - The coil values and MIM areas are reasonable (Lm about 2 nH, Cm about
   1,200 µm²).
+
+Review of the first cut
+-----------------------
+
+A second round looked at the first cut as built, on the schematic, and at the
+plan for drawing the core. One reviewer read the plan, the netlists, the
+testbenches and the PDK's files and worked cases by hand, and separate decks
+checked stability, overdrive and corner crossings on the project's netlists.
+The fixes are in the design as it now stands. Unless a row says otherwise, a
+sign-off row under "Covered by" is judged at the five corners tt, ss_1v62_m40,
+ss_1v62_85, ff_1v98_m40 and fs_1v62_85, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The bench's 1 pF across the ibias source held mu up. With a plain
+       source, mu was 0.9988 at 10 GHz in the low range at ff_1v98_m40.
+     - serious
+     - The fixture keeps the source's 1 Mohm and drops the capacitor, and
+       the core decouples the ibias pin (and with it the sinks' gates) with a
+       1.8 pF MIM. That MIM did not move mu, because the bench's capacitor had
+       been a second return to the board's ground, so the output match's
+       shunt MIM now has about 4 ohm in series, which keeps mu above 1 up to
+       10 GHz.
+     - mu_hi and mu_lo rows (sparam bench) with that fixture.
+   * - R11
+     - RF reached the driver's switch gate sw_hi through the 300 um switch,
+       and the 1 to 2 um inverter driving it saw 2.52 V at high drive.
+     - serious
+     - An undamped 10 pF MIM bypasses sw_hi. The inverters and range switches
+       that span the whole supply are thick-oxide devices. The stress figure
+       covers every thin-oxide transistor of the simulated netlist.
+     - stress_max_v and the stress_worst line of drive_hi and drive_lo, every
+       corner, in the README. No sign-off row holds them.
+   * - R12
+     - vb_drv had 1.8 pF, 45 ohm at f0, so the input's RF reached the bias
+       pfet (2.37 V) and the driver's bias.
+     - moderate
+     - 13 pF on vb_drv. It also took the envelope overshoot below 0.1 % and
+       was the first half of the low range's fix at fs_1v62_85.
+     - drive_lo's stress figure, op1db_lo and env_overshoot rows.
+   * - R13
+     - At fs_1v62_85, where nfet_01v8 is slowest, the low-range P1dB was
+       0.95 dBm and the driver's CS drain fell to 0.12 V.
+     - serious
+     - fs_1v62_85 is a sign-off corner. The driver's low switch is 300 um, so
+       its CS drain keeps its headroom, and vb_drv is an AC ground.
+     - op1db_lo and every row at fs_1v62_85.
+   * - R14
+     - The envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and
+       cap low, from the driver's bias sagging after a step.
+     - serious
+     - The sag came from RF rectified on vb_drv, which 13 pF removed.
+     - ``make crossings`` (ff_1v62_m40 among fifteen crossings), recorded in
+       the design notes.
+   * - R15
+     - One device a finger in the extracted netlist would make the top bench
+       take over an hour a corner.
+     - serious
+     - ``make extract`` merges parallel fingers into one device each
+       (layout/merge_fingers.py), and signoff simulates that netlist through
+       ``extracted``. The top bench ramps the supplies on a coarse step.
+     - The README's CPU table and CI wall time.
+   * - R16
+     - Magic extracts high-po resistors as width classes that LVS keeps apart
+       from the generic model, and the classes' heads dominate a short
+       resistor's value.
+     - serious
+     - The core's resistors are written as their classes. Rb is a 5.73 um
+       wide resistor 3 um long, so its body sets its value, and the
+       envelope path is closed on the extracted core.
+     - LVS of pa_core; env_corner, env_overshoot and core_env_corner rows.
+   * - R17
+     - The plan's margin rule did not close, and extraction loads pa_gate
+       and the reference node.
+     - moderate
+     - The schematic was closed with margin, then re-closed on the
+       extracted core. The extraction took 2.4 MHz of envelope corner, more
+       than estimated, which the reference and its currents at 1.5 times
+       and the wider Rb gave back.
+     - env_corner and core_env_corner rows.
+   * - R18
+     - A strap sized for electromigration alone drops 60 to 120 mV at the
+       110 mA peak, which a capacitance-only extraction cannot see.
+     - serious
+     - The drain and vss_pa straps drop 17 mV and 14 mV at 110 mA
+       (layout/strap_drop.py).
+     - ``make rc``: drive_hi at ss_1v62_m40 and ss_1v62_85 on the core
+       extracted with resistance, recorded in the design notes.
+   * - R19
+     - pq_lo sat 2.3 to 2.5 sigma below 7 mW.
+     - serious
+     - Larger ibias and pfet mirror devices and a smaller low-range tail,
+       chosen from each device's share of the spread.
+     - pq_lo row (20 samples in CI), and a 300-sample run outside CI
+       recorded in the design notes.
+   * - R20
+     - The low range's small-signal gain is negative at most corners and no
+       row or table showed it.
+     - moderate
+     - Shown, not raised: the README lists the low range's gain and
+       expansion at every corner.
+     - sparam prints gain_lo_db at every corner.
+   * - R21
+     - With ibias at 0 the detector's divider still drew 16 to 26 uA.
+     - minor
+     - The divider ends in an nfet gated by the ibias diode, and the port
+       table states the standby power.
+     - ``make standby`` (design/standby.toml), recorded in the design notes.
+
+The second round dropped three cases: extra capacitance on the CS drains and
+the drain (at most 0.2 dB of P1dB), a thermal gradient across the rows (1 to
+2 K, 2 % on the mirror), and the MIM plate order and the thick-beside-thin
+oxide split in LVS.
