@@ -116,11 +116,37 @@ The low range's worst is the driver's input transistor, gate to source: 2.76 V a
 Corner crossings
 ----------------
 
-``make crossings`` runs sparam, drive_hi, drive_lo and envelope once, outside CI, at six crossings of the specification's ranges that the sign-off corners do not cover (design/crossings.toml). They are ff at 1.62 V and 85 C, the passives at the far side of the transistors (ss with res and cap low at both temperatures, ff at -40 C with res and cap high), and tt with res and cap high and low. Slow and cold is the sign-off corner ss_1v62_m40 itself.
+``make crossings`` runs sparam, drive_hi, drive_lo and envelope once, outside CI, at fifteen crossings of the specification's ranges that the sign-off corners do not cover (design/crossings.toml). They are ff at 1.62 V, hot and cold, with res and cap low; the passives at the far side of the transistors (ss with res and cap low at both temperatures, ff at -40 C with res and cap high, and tt with res and cap high and low); and the kit's skewed sections fs and sf at both ends of supply and temperature with typical passives. Slow and cold is the sign-off corner ss_1v62_m40 itself.
 
-Every row that these benches feed was met at every crossing except two, both at 1.62 V and 85 C:
+The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at the commit that carries this note), every row that these benches feed is met at every crossing. The thinnest are the high-range P1dB at ff_1v62_85 (12.18 dBm), mu_hi at fs_1v98_m40_rctyp (1.0018), the high-range gain at fs_1v62_85_rctyp (16.65 dB) and the envelope corner at sf_1v62_85_rctyp (26.0 MHz). The low-range P1dB is 7.36 dBm or more and the overshoot 0.05 % or less.
 
-- The high-range P1dB is 11.87 dBm at ff with res and cap low.
-- The low-range P1dB is 1.31 dBm at ss with res and cap low, against 3.2 dBm at ss_1v62_85, where res and cap are high.
+Mismatch
+--------
 
-Both are listed in signoff/pending under the key crossings, which the sign-off configuration does not read, so CI prints them without gating on them. The next step for both is the interstage, whose loss is set by the damping that stability needs.
+The low-range quiescent power, over 300 samples at tt on the extracted core (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt``), has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW, against 7 mW. The samples span 5.20 to 6.69 mW. CI keeps its 20 samples.
+
+Twenty samples of drive_hi and envelope at tt and fs_1v62_85 (``signoff sim signoff/oshtide.toml drive_hi envelope --samples 20 --corner tt,fs_1v62_85``, extracted core) give these spreads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fs_1v62_85
+   * - High-range P1dB
+     - 14.00 to 14.24 dBm (sigma 0.044)
+     - 12.57 to 12.76 dBm (sigma 0.045)
+   * - High-range PAE at P1dB
+     - 28.1 to 29.0 % (sigma 0.20)
+     - 24.6 to 25.4 % (sigma 0.18)
+   * - Envelope corner
+     - 31.1 to 33.1 MHz (sigma 0.48)
+     - 25.5 to 27.5 MHz (sigma 0.45)
+   * - Envelope overshoot
+     - 0.002 to 0.080 %
+     - 0.001 to 0.012 %
+   * - Gain of the first drive step (-23 dBm)
+     - 20.1 to 22.7 dB (sigma 0.65)
+     - 15.5 to 18.1 dB (sigma 0.64)
+
+The gain's spread is the one to watch. The high range's quiescent current comes from the reference, whose current moves with the offsets of the pfet mirror and of the pair, and at fs_1v62_85 the stage's gm follows its current closely. Three sigma below the mean takes the gain at fs_1v62_85 under 15 dB. The gain row is judged without mismatch in CI, where it is 16.7 dB at that corner.
