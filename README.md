@@ -20,40 +20,49 @@ The driver returns to vss_drv and everything else to vss_pa, each through its ow
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads on the core's nets, taken from `signoff run signoff/oshtide.toml` before the core was drawn (its `build/signoff/oshtide/spec/values.csv`). The drawn core has replaced those loads, and every row now runs on its extracted netlist, where three locked rows miss (see Figures on the extracted core). The worst corner is the least favourable of tt, ss_1v62_m40, ss_1v62_85 and ff_1v98_m40.
+Every figure in this section comes from the CI run of commit 3cd92c8 (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' post logs. The core (output stage, detector and bias generator) is its merged extracted netlist; the driver, the coils and the interstage are schematics, as the specification asks. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout.
 
-| Figure | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| High-range gain at 1.95 GHz | at least 15 dB | 22.2 dB | 19.6 dB (ss_1v62_85) | met |
-| High-range output P1dB | at least 12 dBm | 14.8 dBm | 12.6 dBm (ss_1v62_85) | met |
-| High-range PAE at P1dB | at least 20 % | 33.2 % | 27.9 % (ss_1v62_85) | met |
-| Low-range output P1dB | at least 2 dBm | 11.0 dBm | 3.2 dBm (ss_1v62_85) | met |
-| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.57 to 6.80 mW | (tt only) | met |
-| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0091 | 1.0081 (ss_1v62_m40) | met |
-| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0048 | 1.0033 (ff_1v98_m40) | met |
-| Envelope path corner at pa_gate | above 20.01 MHz | 35.0 MHz | 20.7 MHz (ss_1v62_85) | met |
-| Envelope step overshoot | at most 10 % | 2.8 % | 9.6 % (ff_1v98_m40) | met |
-| Whole IP, high-range gain in the top transient | at least 15 dB | 23.7 dB | (tt only) | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 60 ns | 70 ns (ss_1v62_m40) | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 15.3 % | 11.7 % (ss_1v62_85) | met |
-| ACLR at 5 MHz and the model's agreement | see the limits | | | model not built, pending |
+| Figure | Limit | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Status |
+|---|---|---|---|---|---|---|---|
+| High-range gain at 1.95 GHz | at least 15 dB | 21.3 dB | 20.0 dB | 18.6 dB | 27.2 dB | 16.7 dB | met |
+| High-range output P1dB | at least 12 dBm | 14.08 dBm | 13.50 dBm | 12.62 dBm | 13.10 dBm | 12.72 dBm | met |
+| High-range PAE at P1dB | at least 20 % | 28.4 % | 30.6 % | 25.1 % | 24.9 % | 25.1 % | met |
+| Low-range output P1dB | at least 2 dBm | 13.8 dBm | 12.2 dBm | 8.6 dBm | 14.8 dBm | 7.3 dBm | met |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.23 to 6.15 mW | | | | | met |
+| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0083 | 1.0043 | 1.0130 | 1.0053 | 1.0226 | met |
+| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0735 | 1.0755 | 1.0879 | 1.0504 | 1.0879 | met |
+| Envelope path corner at pa_gate | above 20.01 MHz | 32.4 MHz | 27.9 MHz | 25.8 MHz | 33.4 MHz | 26.7 MHz | met |
+| Envelope step overshoot | at most 10 % | 0.03 % | 0.03 % | 0.02 % | 0.05 % | 0.003 % | met |
+| Whole IP, high-range gain in the top transient | at least 15 dB | 22.3 dB | | | | | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 94 ns | 142 ns | 146 ns | 60 ns | 147 ns | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.3 % | 14.1 % | 11.1 % | 10.6 % | 11.3 % | met |
+| ACLR at 5 MHz and the model's agreement | see the limits | | | | | | model not built, pending |
 
-The drive benches also print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 40 mA at ss_1v62_85, and the output network loses 1.04 to 1.28 dB over the corners.
+A run of 300 mismatch samples at tt outside CI gives a low-range quiescent power of 5.87 mW mean and 0.238 mW sigma, so the mean plus three sigma is 6.58 mW (see the design notes, which also give the spread of the high range's P1dB, PAE and envelope corner over 20 samples, and the fifteen corner crossings run by `make crossings`).
 
-Each drive bench also prints stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line that names the device, the pair and the instant. The figure is above the 1.98 V that thin oxide takes at every sign-off corner, and the circuit has not been changed for it yet.
+The low range rests deep in class AB. Its small-signal gain is low and its gain expands strongly before it compresses. The table gives S21 from the sparam bench, the gain of the first drive step (-10 dBm available) and the peak gain of the stepped drive, which is the gain at P1dB plus 1 dB.
 
-| Bench | Worst device | tt | ff_1v98_m40 | Least over the corners |
-|---|---|---|---|---|
-| drive_hi | driver switch-gate inverter, Msw_n drain to source | 2.35 V | 2.58 V | 2.02 V (ss_1v62_m40) |
-| drive_lo | driver bias pfet Mdrv in bias_gen, source to drain | 2.83 V | 3.26 V | 2.36 V (fs_1v62_85) |
+| Low range | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 |
+|---|---|---|---|---|---|
+| S21 at 1.95 GHz | -13.1 dB | -16.5 dB | -18.2 dB | -4.3 dB | -20.3 dB |
+| Gain at -10 dBm in | -4.3 dB | -3.6 dB | -10.1 dB | 6.9 dB | -13.2 dB |
+| Peak gain | 9.3 dB | 8.9 dB | 3.3 dB | 12.7 dB | 1.4 dB |
+| Input power at P1dB | 5.4 dBm | 4.3 dBm | 6.3 dBm | 3.2 dBm | 6.9 dBm |
 
-In the high range the switch gate sw_hi should sit at vdd_drv, but the thick switch's gate capacitance couples the interstage swing into it and the small inverter cannot hold it (1.07 to 2.41 V at tt). In the low range the input swing reaches vb_drv through the 50 ohm match and pulls it to -0.9 V at the last step.
+The drive benches print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 41 to 45 mA at the other corners, and the output network loses 1.54 to 1.69 dB. Both also print stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line naming the device, the pair and the instant. Extracted devices are named by Magic's numbers, so the table names them by what they are.
+
+| Bench | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Worst device |
+|---|---|---|---|---|---|---|
+| drive_hi | 1.83 V | 1.67 V | 1.64 V | 2.005 V | 1.64 V | detector follower, gate to substrate (a rail-spanning dummy's drain at ss_1v62_85 and fs_1v62_85) |
+| drive_lo | 2.76 V | 2.92 V | 3.01 V | 2.48 V | 3.00 V | driver input transistor Mlo, gate to source |
+
+The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip ripple takes every device that spans the rails to 2.004 to 2.008 V. In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself; it stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
-The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt` on the schematic. The low range rests deep in class AB, so its gain expands by about 8 dB before it compresses.
+The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt`, with the core extracted.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints. Two corner crossings outside the sign-off corners miss a P1dB row (see the design notes), and the Verilog-A model, the envelope bench on the extracted core and the planted fault that moves a model figure are not built yet.
+Every open item, with its reason, is in `signoff/pending`, which CI prints: the five model rows, the Verilog-A model and its planted fault, which are not built yet, and the two stress figures above.
 
 ## Use
 
@@ -62,7 +71,9 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints. Two 
 | `make` | runs every bench of the whole IP at the typical corner (`signoff sim ... --corner tt`) and prints its figures |
 | `make test` | builds the sizing tables, draws and extracts the core, runs pytest and `signoff run` on every configuration in `signoff/`; this is what CI calls |
 | `make plots` | redraws doc/drive_tt.png from both drive benches at tt |
-| `make crossings` | runs four benches once at six corner crossings outside the sign-off corners (see the design notes); not part of CI |
+| `make crossings` | runs four benches once at fifteen corner crossings outside the sign-off corners, on the extracted core (see the design notes); not part of CI |
+| `make standby` | supply power with ibias at 0 at the five sign-off corners; not part of CI |
+| `make rc` | drive_hi at ss_1v62_m40 and ss_1v62_85 with the core extracted with resistance as well, unmerged (about an hour); not part of CI |
 | `make gds` | draws the core into `build/gds/pa_core.gds` (layout/pa_core.py) |
 | `make layout-plot` | redraws doc/layout.png from the drawn core |
 | `make extract` | extracts the drawn core with Magic (`signoff extract`) and merges its parallel fingers into `build/extracted/pa_core_merged.spice` |
@@ -79,12 +90,14 @@ The project needs these tools on the machine: ngspice (45), the SKY130 PDK under
 | rfout | output | RF output, 50 ohm, AC coupled |
 | vdd_drv, vdd_pa | supply | 1.62 to 1.98 V, each pin with its own bondwire |
 | vss_drv, vss_pa | ground | each through a pair of parallel 1 nH bondwires |
-| ibias | input | 50 uA reference current into a diode-connected nfet |
+| ibias | input | 50 uA reference current into a diode-connected nfet; 0 turns the IP off |
 | range_hi | input | CMOS level, 1 selects the high range |
+
+With ibias at 0 no bias branch draws current. The testbench's 1 Mohm across the reference source still pushes 1.25 uA into the pin, which the mirrors scale up, so `make standby` reads 0.23 mW at tt and 0.11 to 0.31 mW over the five corners.
 
 ## Drawn core
 
-The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 721 by 195 um.
+The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 742 by 195 um.
 
 ![Plan view of the drawn core](doc/layout.png)
 
@@ -92,7 +105,7 @@ The picture is drawn by `make layout-plot` (doc/plot_layout.py) from build/gds/p
 
 ### Output stage
 
-The output stage is one slice, 591 um long. From south to north it holds the vss strap, the CS gate bus, the CS row, a substrate tie row, the CG row, the drain's met5 bar over the CG gate sheet, and the two 140 um bypass MIMs with the drain exit between them. The CS fingers sit in 30 clusters of eight, each centred under its own 19.6 um of CG row, so that the current runs straight up from a cluster into its share of CG fingers. The reference diode's four fingers sit as two pairs inside the CS clusters at a quarter and three quarters of the row, so they run at the stage's temperature.
+The output stage is one slice, 591 um long. From south to north it holds the vss strap, the CS gate bus, the CS row, a substrate tie row, the CG row, the drain's met5 bar over the CG gate sheet, and the two 140 um bypass MIMs with the drain exit between them. The CS fingers sit in 30 clusters of eight, each centred under its own 19.6 um of CG row, so that the current runs straight up from a cluster into its share of CG fingers. The reference diode's six fingers sit as three pairs inside the CS clusters at a sixth, a half and five sixths of the row, so they run at the stage's temperature.
 
 We keep the RF nets apart in plan, because most of the first extraction's coupling came from metal of one net lying over or beside metal of another.
 
@@ -126,28 +139,30 @@ The straps are sized for the 110 mA peak at P1dB. The drops below are printed by
 
 ### Checks
 
-The results below are from `signoff run signoff/pa_core.toml -j 2`, which ends SIGNOFF OPEN because the core_envelope bench is not written yet (see `signoff/pending`). Its checks took 103 s (DRC), 36 s (LVS), 31 s (extraction) and 35 s (the planted fault).
+The results below are from the same CI run (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 61 s (DRC), 34 s (LVS), 31 s (extraction), 51 s (the core_envelope bench at five corners) and 33 s (the two planted faults).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| `signoff extract signoff/pa_core.toml pa_core` | 1,149 devices (one a finger, six shorted dummies among them) and 158 capacitors |
-| planted fault `tests/faults/cs_drain_bar_shorted.patch` | caught by LVS |
+| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,178 devices (one a finger, shorted dummies among them) and 159 wiring capacitors, 7.22 pF in all |
+| core_env_corner, the envelope corner at pa_gate with the core extracted | 32.4 MHz at tt, 25.8 MHz at ss_1v62_85 (least), 20.01 MHz the limit |
+| planted fault `tests/faults/cs_drain_bar_shorted.patch` (the CS drain bar drawn once for both ranges) | caught by LVS |
+| planted fault `tests/faults/cg_bypass_missing.patch` (the high-range CG bypass MIM placed from the wrong edge) | caught by LVS |
 
 ### Extracted loads
 
-The table sums every capacitor of the extracted netlist (`signoff extract signoff/pa_core.toml pa_core`, then `python3 layout/netcap.py build/extracted/pa_core.spice NET`) that touches the net (the CS drains are named xstage_dcs_lo and xstage_dcs_hi there). The first drawn core is the layout before the rows and straps were rearranged for these loads.
+The table sums every capacitor of the extracted netlist that touches the net (`python3 layout/netcap.py build/extracted/pa_core.spice NET` after `make extract`; the CS drains are named xstage_dcs_lo and xstage_dcs_hi there). The present core's column is from the CI run of commit 3cd92c8, and the first drawn core is the layout before the rows and straps were rearranged for these loads.
 
 | Net | Estimated in the schematic | First drawn core | Present core |
 |---|---|---|---|
-| pa_gate, total | 60 fF | 340 fF | 262 fF (213 fF of it to vss_pa) |
+| pa_gate, total | 60 fF | 340 fF | 266 fF (215 fF of it to vss_pa) |
 | drain to the CS drains | | 1,193 fF | 420 fF |
 | drain, all else | 120 fF | 708 fF | 654 fF (345 fF to vdd_pa, 179 fF to cg_hi, 130 fF to vss_pa) |
 | dcs_lo, total | 30 fF | 1,382 fF | 633 fF |
 | dcs_hi, total | 30 fF | 693 fF | 318 fF |
-| vref, total | none | 287 fF | 267 fF |
+| vref, total | none | 287 fF | 288 fF |
 
 Most of what is left sits in the fingers themselves and cannot be moved by the straps. Magic puts about 34 aF per um of finger length between two li strips 0.62 um apart, and a 40-finger CG test row, extracted alone with met1 only at its strip ends, gives 43 aF per um of width between source and drain and 32 aF per um from each strip to the gate. Over the 7.44 mm of CG that is about 320 fF from the drain to the CS drains, and about 240 fF from each of the two to the CG gates, before any strap is drawn. The same holds for pa_gate, whose 1.2 mm of CS fingers, poly bars and 591 um bus give about 170 fF.
 
@@ -159,34 +174,13 @@ Magic's netlist has one MOS device for every finger, which would make the whole-
 
 | Netlist | MOS devices | MIMs and resistors | Wiring capacitors |
 |---|---|---|---|
-| Schematic (pa_stage, env_detector, bias_gen) | 35 | 12 | none |
-| Magic's extraction | 1,055 | 12 | 143 (7.83 pF) |
-| Merged | 28 | 12 | 143 (7.83 pF) |
+| Schematic (pa_stage, env_detector, bias_gen) | 36 | 13 | none |
+| Magic's extraction | 1,165 | 13 | 159 (7.22 pF) |
+| Merged | 29 | 13 | 159 (7.22 pF) |
 
 The merged netlist holds fewer devices than the schematic because the twelve CG devices become two and the six shorted dummies become three.
 
-Both configurations give this file as `extracted` for pa_core, so every row is judged on it, with the driver, the coils and the interstage as schematics. signoff matches it against the schematic in netgen and checks that it keeps at least half of Magic's wiring capacitance. The merge step is not run by signoff, so `make test` runs `make extract` first. Once `extracted` is set, `signoff extract` writes that netlist instead of Magic's, so `make extract` clears it with `-D merged=`. Below the unlisted top, signoff does not rename probes of the core's inner nets, so the drive benches probe the flat names of the extracted netlist (`xdut.xcore.xstage_dcs_hi`) and can't run on the schematic with `--schematic`.
-
-### Figures on the extracted core
-
-These figures are from `signoff run signoff/oshtide.toml -j 2` with the merged netlist in place of the core's schematic. The envelope corner is also `core_env_corner` of `signoff/pa_core.toml`, which gave the same values. The worst corner here is the least favourable of all five sign-off corners, fs_1v62_85 included.
-
-| Figure | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| High-range gain at 1.95 GHz | at least 15 dB | 21.0 dB | 15.3 dB (fs_1v62_85) | met |
-| High-range output P1dB | at least 12 dBm | 12.8 dBm | 10.5 dBm (fs_1v62_85) | missed |
-| High-range PAE at P1dB | at least 20 % | 24.5 % | 20.8 % (ff_1v98_m40) | met |
-| Low-range output P1dB | at least 2 dBm | 7.7 dBm | -5.1 dBm (fs_1v62_85) | missed |
-| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.78 to 6.997 mW | (tt only) | met |
-| mu, high range, 0.1 to 10 GHz | above 1.001 | 0.935 | 0.842 (ff_1v98_m40) | missed |
-| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0090 | 1.0085 (ss_1v62_85) | met |
-| Envelope path corner at pa_gate | above 20.01 MHz | 32.6 MHz | 20.04 MHz (ss_1v62_85) | met |
-| Envelope step overshoot | at most 10 % | 2.7 % | 8.6 % (ff_1v98_m40) | met |
-| Whole IP, high-range gain in the top transient | at least 15 dB | 21.9 dB | (tt only) | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 74 ns | 94 ns (fs_1v62_85) | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 11.5 % | 8.4 % (fs_1v62_85) | missed |
-
-The least mu of the high range, found at 1.84 to 1.94 GHz, is below 1 at every corner but fs_1v62_85, so on the extracted core that range is not unconditionally stable in band.
+Both configurations give this file as `extracted` for pa_core, so every row is judged on it, with the driver, the coils and the interstage as schematics. signoff matches it against the schematic in netgen and checks that it keeps at least half of Magic's wiring capacitance. The merge step is not run by signoff, so `make test` runs `make extract` first. Once `extracted` is set, `signoff extract` writes that netlist instead of Magic's, so `make extract` clears it with `-D merged=`. The benches probe only nets of the top level (pa_gate, drain), which the schematic and the extracted netlist share.
 
 ## Layout of the repository
 
@@ -203,24 +197,18 @@ The least mu of the high range, found at 1.84 to 1.94 GHz, is below 1 at every c
 
 ## Run time
 
-CPU time of each bench at one corner (tt, one ngspice thread, `signoff sim`, on this project's 8-core machine):
+CPU time of each bench at tt, taken by rerunning with ngspice alone the run.sp that the CI run of commit 3cd92c8 wrote (one ngspice thread, the core extracted and merged). A `signoff sim` call adds 30 to 60 s in which signoff extracts the core and matches the merged netlist, and each post script takes 1 to 2 s.
 
 | Bench | CPU time |
 |---|---|
-| sparam | 2.2 s |
-| drive_hi | 28 s |
-| drive_lo | 32 s |
-| idle (20 mismatch samples) | 25 s |
-| envelope | 15 s |
-| top | 163 s |
+| sparam | 0.7 s |
+| drive_hi | 34 s |
+| drive_lo | 34 s |
+| idle (one mismatch sample of the 20) | 0.9 s |
+| envelope | 16 s |
+| core_envelope (signoff/pa_core.toml) | 13 s |
+| top | 150 s |
 
-The core's netlist was compared on two benches at tt, by rerunning the run.sp that `signoff sim` wrote with ngspice alone, so that signoff's own extraction of the core is not counted. The envelope corner came out at 32.55 MHz on the merged netlist and 32.82 MHz on Magic's, against 35.42 MHz on the schematic.
+Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-| Bench | Schematic | Merged extraction | Magic's extraction |
-|---|---|---|---|
-| envelope | 13.4 s | 14.9 s | about 890 s |
-| drive_hi | 28.6 s | 28.2 s | not run |
-
-A `signoff sim` call on a configuration with the core's layout adds 40 to 60 s, in which signoff extracts the core and matches the merged netlist.
-
-A whole `signoff run signoff/oshtide.toml -j 8`, with its planted fault, took 3 min 24 s of wall time (16 min of CPU), and the whole CI (`bash .ci/run` on a fresh clone, with the venv built from nothing) took 4 min 38 s. On the extracted core, two runs of `signoff run signoff/oshtide.toml -j 2` took 11.5 and 14 min of wall time (19.5 and 23.5 min of CPU), and `signoff run signoff/pa_core.toml -j 2` took about 3 min.
+The CI run of commit 3cd92c8 (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing) took 8 min 32 s of wall time and 30 min of CPU on this project's 8-core machine, while two other simulations held two of the cores. `signoff run signoff/oshtide.toml` spent 280 s on its rows and 31 s on its planted fault, and `signoff run signoff/pa_core.toml` about 3.5 min.
