@@ -8,7 +8,9 @@ SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, ""
 
 
 def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text.strip().lower())
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a capacitance")
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
@@ -16,10 +18,14 @@ def capacitors(path):
     """Every two-terminal capacitor card (C...) of the netlist as (net, net, farads)."""
     found = []
     with open(path) as netlist:
-        for line in netlist:
+        for number, line in enumerate(netlist, start=1):
             fields = line.split()
-            if len(fields) >= 4 and fields[0][0] in "cC":
+            if fields and fields[0][0] in "cC":
+                if len(fields) < 4:
+                    raise ValueError(f"{path}:{number}: a capacitor card needs two nets and a value")
                 found.append((fields[1], fields[2], value(fields[3])))
+    if not found:
+        raise ValueError(f"{path}: no capacitor card")
     return found
 
 
@@ -42,7 +48,10 @@ def main():
     parser.add_argument("--top", type=int, default=8, help="partners listed for each net")
     args = parser.parse_args()
 
-    pairs, totals = tally(capacitors(args.netlist))
+    try:
+        pairs, totals = tally(capacitors(args.netlist))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"netcap: {error}")
     nets = args.nets or [net for net, _ in totals.most_common(5)]
     for net in nets:
         print(f"{net}: {totals[net] * 1e15:.1f} fF")
