@@ -14,7 +14,7 @@ Rgnd_pa1 gnd_pa1 0 0.1
 Lgnd_pa2 vss_pa gnd_pa2 1n
 Rgnd_pa2 gnd_pa2 0 0.1
 
-* reference current source's own shunt, and no capacitor: the IP decouples its own bias nodes
+* reference current source's own shunt, with no capacitor, because the IP decouples its bias pin itself
 Rbias_src sup_bias ibias 1meg
 
 * range pin through its source resistance

@@ -3,7 +3,7 @@
 .subckt bias_gen ibias vref pa_gate vb_drv det rep range_hi range_hi_b vdd_pa vss_pa
 
 * ibias diode and the nfet sink into the pfet diode
-* L = 1 and 10 um each: their match sets every pfet current, so area goes where it counts
+* Both are 10 by 1 um, because their match sets every pfet current.
 * The IP decouples the ibias pin itself, so that no capacitor at the source is needed.
 XMib ibias ibias vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XCib ibias vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30

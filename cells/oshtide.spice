@@ -18,7 +18,7 @@ Xcore pa_gate drain ibias range_hi vb_drv range_hi_b vdd_pa vss_pa pa_core
 
 * output network: 1.8 nH choke, DC block, then a 3.2 nH series coil and 1.6 pF shunt
 * The choke is 1.8 nH rather than 2 nH to tune out the drawn drain's wiring capacitance.
-* The 4.4 ohm in series with the shunt MIM costs 0.2 dB at f0 and keeps mu above 1 up to 10 GHz.
+* The 4.4 ohm in series with the shunt MIM costs about 0.2 dB at f0 and keeps mu above 1 up to 10 GHz.
 * The load line sits above the 20 ohm first planned, because the stage runs out of current before swing at ss, 85 C.
 Xlch drain vdd_pa coil l=1.8n
 XCblk drain blk sky130_fd_pr__cap_mim_m3_1 w=100 l=100
