@@ -116,7 +116,13 @@ The low range's worst is the driver's input transistor, gate to source: 2.76 V a
 Corner crossings
 ----------------
 
-``make crossings`` runs sparam, drive_hi, drive_lo and envelope once, outside CI, at fifteen crossings of the specification's ranges that the sign-off corners do not cover (design/crossings.toml). They are ff at 1.62 V, hot and cold, with res and cap low; the passives at the far side of the transistors (ss with res and cap low at both temperatures, ff at -40 C with res and cap high, and tt with res and cap high and low); and the kit's skewed sections fs and sf at both ends of supply and temperature with typical passives. Slow and cold is the sign-off corner ss_1v62_m40 itself.
+``make crossings`` runs sparam, drive_hi, drive_lo and envelope once, outside CI, at fifteen crossings of the specification's ranges that the sign-off corners do not cover (design/crossings.toml). They are:
+
+- ff at 1.62 V, hot and cold, with res and cap low
+- the passives at the far side of the transistors (ss with res and cap low at both temperatures, ff at -40 C with res and cap high, and tt with res and cap high and low)
+- the kit's skewed sections fs and sf at both ends of supply and temperature, with typical passives
+
+Slow and cold is the sign-off corner ss_1v62_m40 itself.
 
 The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at the commit that carries this note), every row that these benches feed is met at every crossing. The thinnest are the high-range P1dB at ff_1v62_85 (12.18 dBm), mu_hi at fs_1v98_m40_rctyp (1.0018), the high-range gain at fs_1v62_85_rctyp (16.65 dB) and the envelope corner at sf_1v62_85_rctyp (26.0 MHz). The low-range P1dB is 7.36 dBm or more and the overshoot 0.05 % or less.
 

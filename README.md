@@ -20,7 +20,7 @@ The driver returns to vss_drv and everything else to vss_pa, each through its ow
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 3cd92c8 (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' post logs. The core (output stage, detector and bias generator) is its merged extracted netlist; the driver, the coils and the interstage are schematics, as the specification asks. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout.
+Every figure in this section comes from the CI run of commit 3cd92c8 (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' post logs. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout.
 
 | Figure | Limit | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The drive benches print figures that no row holds. At the high range's P1dB the 
 | drive_hi | 1.83 V | 1.67 V | 1.64 V | 2.005 V | 1.64 V | detector follower, gate to substrate (a rail-spanning dummy's drain at ss_1v62_85 and fs_1v62_85) |
 | drive_lo | 2.76 V | 2.92 V | 3.01 V | 2.48 V | 3.00 V | driver input transistor Mlo, gate to source |
 
-The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip ripple takes every device that spans the rails to 2.004 to 2.008 V. In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself; it stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
+The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip ripple takes every device that spans the rails to 2.004 to 2.008 V. In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself. It stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
