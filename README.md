@@ -73,7 +73,7 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints: the 
 | `make plots` | redraws doc/drive_tt.png from both drive benches at tt |
 | `make crossings` | runs four benches once at fifteen corner crossings outside the sign-off corners, on the extracted core (see the design notes); not part of CI |
 | `make standby` | supply power with ibias at 0 at the five sign-off corners; not part of CI |
-| `make rc` | drive_hi at ss_1v62_m40 and ss_1v62_85 with the core extracted with resistance as well, unmerged (about an hour); not part of CI |
+| `make rc` | drive_hi at ss_1v62_m40 and ss_1v62_85 with the core extracted with resistance as well, unmerged (one to two hours); not part of CI |
 | `make gds` | draws the core into `build/gds/pa_core.gds` (layout/pa_core.py) |
 | `make layout-plot` | redraws doc/layout.png from the drawn core |
 | `make extract` | extracts the drawn core with Magic (`signoff extract`) and merges its parallel fingers into `build/extracted/pa_core_merged.spice` |
