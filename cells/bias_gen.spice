@@ -16,10 +16,10 @@ XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 
 * driver bias: 100 uA
 XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* quiescent current into the reference: 22 uA, and 138 uA more in the high range
+* quiescent current into the reference: 22 uA, and 162 uA more in the high range
 * The range switches here and in the tail are thick-oxide, because their gates swing across the whole supply.
 XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=55 l=0.5 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48
+XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=65 l=0.5 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06
 XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * pair tail: 150 uA, and 825 uA more in the high range
