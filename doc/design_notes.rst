@@ -8,9 +8,9 @@ How it works
 
 The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 2 mA in the low range and 6 mA in the high range. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 15 ohm in series feed the output stage's gate.
 
-The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.8 nH choke and a 3.2 nH series coil with 1.6 pF to ground at rfout, the last through 4.4 ohm.
+The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 3.2 nH series coil with 1.6 pF to ground at rfout, the last through 6 ohm.
 
-The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. The reference carries a quiescent current (22 uA, plus 138 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (150 uA, plus 825 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
+The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. The reference carries a quiescent current (22 uA, plus 162 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (150 uA, plus 825 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
 
 Failures of the first cut
 -------------------------
@@ -100,6 +100,9 @@ Re-closing on the extracted core
    #. The reference diode and every current into it grew 1.5 times, the low range's tail excepted, which took the envelope corner at fs_1v62_85 to 26.7 MHz.
    #. The high range's quiescent share grew from 113 to 138 uA, which gave 1.1 dB of gain with no change in mu.
 
+Stability and gain under mismatch
+   With every row met at the five corners, 20 mismatch samples of the sparam bench (outside CI, commit 3cd92c8) took mu_hi to 0.9946 at ss_1v62_m40, 0.9986 at ff_1v98_m40 and 0.9992 at tt, and the high-range gain to 15.00 dB at fs_1v62_85. The sigma was 0.004 to 0.007 on mu and 0.6 to 0.7 dB on the gain, from the spread of the high range's quiescent current, whose margins at the band's edge were only 0.004 to 0.008. Twice the area in the pair and in the driver's bias diode left the gain's sigma at 0.58 dB and took mu lower, so we bought margin instead. The resistor in the output shunt went from 4.4 to 6 ohm and the high range's quiescent share from 138 to 162 uA, and the choke from 1.8 to 1.6 nH won back the P1dB that the resistor cost. Without the smaller choke the high-range P1dB at the crossing ff, 1.62 V, 85 C with res and cap low was 11.87 dBm.
+
 The first planted fault
    The whole-IP configuration's planted fault (the high-range CG gates without their bypass) patched the schematic of pa_stage. Once the core was extracted the simulated netlist no longer followed the schematic, so the patch changed nothing that ran. The same slip is now planted in the layout script, where the MIM lands beyond the stage and LVS finds it, and the whole-IP configuration plants the output shunt without its resistor, which fails mu_hi at every corner (0.954 to 0.967).
 
@@ -127,14 +130,14 @@ Corner crossings
 
 Slow and cold is the sign-off corner ss_1v62_m40 itself.
 
-The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at the commit that carries this note), every row that these benches feed is met at every crossing. The thinnest are the high-range P1dB at ff_1v62_85 (12.18 dBm), mu_hi at fs_1v98_m40_rctyp (1.0018), the high-range gain at fs_1v62_85_rctyp (16.65 dB) and the envelope corner at sf_1v62_85_rctyp (26.0 MHz). The low-range P1dB is 7.36 dBm or more and the overshoot 0.05 % or less.
+The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at commit 7eee158), every row that these benches feed is met at every crossing. The thinnest are the high-range P1dB at ff_1v62_85 (12.61 dBm), mu_hi at fs_1v98_m40_rctyp (1.0167), the high-range gain at fs_1v62_85_rctyp (17.05 dB) and the envelope corner at sf_1v62_85_rctyp (26.4 MHz). The low-range P1dB is 6.88 dBm or more and the overshoot 0.06 % or less.
 
 Mismatch
 --------
 
-The low-range quiescent power, over 300 samples at tt on the extracted core (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt``), has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW, against 7 mW. The samples span 5.20 to 6.69 mW. CI keeps its 20 samples.
+The low-range quiescent power, over 300 samples at tt on the extracted core (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 3cd92c8), has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW, against 7 mW. The samples span 5.20 to 6.69 mW. The low range's bias has not changed since. CI keeps its 20 samples.
 
-Twenty samples of drive_hi and envelope at tt and fs_1v62_85 (``signoff sim signoff/oshtide.toml drive_hi envelope --samples 20 --corner tt,fs_1v62_85``, extracted core) give these spreads.
+Twenty samples at commit 7eee158, on the extracted core and outside CI, give these spreads. The drive and envelope figures are from ``signoff sim signoff/oshtide.toml drive_hi envelope --samples 20 --corner tt,fs_1v62_85``, and the last two rows from ``signoff sim signoff/oshtide.toml sparam --samples 20`` at the five sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -143,19 +146,22 @@ Twenty samples of drive_hi and envelope at tt and fs_1v62_85 (``signoff sim sign
      - tt
      - fs_1v62_85
    * - High-range P1dB
-     - 14.00 to 14.24 dBm (sigma 0.044)
-     - 12.57 to 12.76 dBm (sigma 0.045)
+     - 14.31 to 14.41 dBm (sigma 0.030)
+     - 12.63 to 12.81 dBm (sigma 0.045)
    * - High-range PAE at P1dB
-     - 28.1 to 29.0 % (sigma 0.20)
-     - 24.6 to 25.4 % (sigma 0.18)
+     - 28.8 to 29.5 % (sigma 0.17)
+     - 24.3 to 25.1 % (sigma 0.19)
    * - Envelope corner
-     - 31.1 to 33.1 MHz (sigma 0.48)
-     - 25.5 to 27.5 MHz (sigma 0.45)
+     - 29.2 to 33.4 MHz (sigma 0.86)
+     - 26.6 to 27.9 MHz (sigma 0.32)
    * - Envelope overshoot
-     - 0.002 to 0.080 %
-     - 0.001 to 0.012 %
-   * - Gain of the first drive step (-23 dBm)
-     - 20.1 to 22.7 dB (sigma 0.65)
-     - 15.5 to 18.1 dB (sigma 0.64)
+     - 0.002 to 0.084 %
+     - 0.001 to 0.005 %
+   * - High-range gain at 1.95 GHz (sparam)
+     - 20.3 to 22.2 dB (sigma 0.49)
+     - 16.0 to 17.8 dB (sigma 0.47)
+   * - Least mu, high range (sparam)
+     - 1.0145 to 1.0313
+     - 1.0271 to 1.0519
 
-The gain's spread is the one to watch. The high range's quiescent current comes from the reference, whose current moves with the offsets of the pfet mirror and of the pair, and at fs_1v62_85 the stage's gm follows its current closely. Three sigma below the mean takes the gain at fs_1v62_85 under 15 dB. The gain row is judged without mismatch in CI, where it is 16.7 dB at that corner.
+Over the five corners the least mu_hi of any sample is 1.0105 (ss_1v62_m40) and the least high-range gain 16.0 dB (fs_1v62_85).

@@ -186,9 +186,11 @@ ss_1v62_85, ff_1v98_m40 and fs_1v62_85, with the core extracted.
        the core decouples the ibias pin (and with it the sinks' gates) with a
        1.8 pF MIM. That MIM did not move mu, because the bench's capacitor had
        been a second return to the board's ground, so the output match's
-       shunt MIM now has about 4 ohm in series, which keeps mu above 1 up to
+       shunt MIM now has 6 ohm in series, which keeps mu above 1 up to
        10 GHz.
-     - mu_hi and mu_lo rows (sparam bench) with that fixture.
+     - mu_hi and mu_lo rows (sparam bench) with that fixture, and 20
+       mismatch samples of sparam at every corner outside CI, recorded in the
+       design notes.
    * - R11
      - RF reached the driver's switch gate sw_hi through the 300 um switch,
        and the 1 to 2 um inverter driving it saw 2.52 V at high drive.
