@@ -115,9 +115,9 @@ Both drive benches print the largest voltage between any two terminals of every 
 #. vb_drv got 13 pF, which took the bias pfet out of the list.
 #. Every inverter and range switch that spans the whole supply (the driver's sw_hi inverter, the cg_hi switch, the range inverter and the two range switches of the bias generator) became a thick-oxide device.
 
-With the core extracted, the high range's worst is now the detector follower's gate against the substrate: 1.83 V at tt, 1.67 V at ss_1v62_m40, 1.64 V at ss_1v62_85 and fs_1v62_85, and 2.005 V at ff_1v98_m40. At that corner the supply itself is 1.98 V, and its on-chip ripple takes every device that spans the rails (the followers' drains and the dummies beside them) to 2.004 to 2.008 V, so no circuit change inside the IP brings that corner below 1.98 V.
+With the core extracted (the CI run of commit 845c7b5), the high range's worst is the detector follower's gate against the substrate at tt (1.83 V) and ss_1v62_m40 (1.67 V), and elsewhere a device that spans the rails: 1.65 V at ss_1v62_85 and fs_1v62_85 and 2.016 V at ff_1v98_m40. At that corner the supply itself is 1.98 V, and its on-chip ripple takes every device that spans the rails (the followers' drains, the pair's bodies, the dummies) above it, so no circuit change inside the IP brings that corner below 1.98 V.
 
-The low range's worst is the driver's input transistor, gate to source: 2.76 V at tt and 2.48 to 3.01 V over the corners. The low range gains little before it compresses, so its input P1dB is +3 to +7 dBm and the last step drives the input pin at +16 dBm, which alone swings the driver's gate by 2 V. It stays below 1.98 V up to an input of about +10 dBm at every corner, which is 3.5 dB past the low range's P1dB at fs_1v62_85 and 6 dB past it at tt. Only more low-range gain ahead of the compression would lower it, and raising that gain is later work. Both figures stay listed in signoff/pending.
+The low range's worst is the driver's input transistor, gate to source: 2.76 V at tt and 2.48 to 3.01 V over the corners. The low range gains little before it compresses, so its input P1dB is +4 to +7 dBm and the last step drives the input pin at +16 dBm, which alone swings the driver's gate by 2 V. It stays below 1.98 V up to an input of about +10 dBm at every corner, which is 3.5 dB past the low range's P1dB at fs_1v62_85 and 6 dB past it at tt. Only more low-range gain ahead of the compression would lower it, and raising that gain is later work. Both figures stay listed in signoff/pending.
 
 Corner crossings
 ----------------

@@ -20,43 +20,43 @@ The driver returns to vss_drv and everything else to vss_pa, each through its ow
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 3cd92c8 (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' post logs. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout.
+Every figure in this section comes from the CI run of commit 845c7b5 (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' post logs. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout.
 
 | Figure | Limit | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Status |
 |---|---|---|---|---|---|---|---|
-| High-range gain at 1.95 GHz | at least 15 dB | 21.3 dB | 20.0 dB | 18.6 dB | 27.2 dB | 16.7 dB | met |
-| High-range output P1dB | at least 12 dBm | 14.08 dBm | 13.50 dBm | 12.62 dBm | 13.10 dBm | 12.72 dBm | met |
-| High-range PAE at P1dB | at least 20 % | 28.4 % | 30.6 % | 25.1 % | 24.9 % | 25.1 % | met |
-| Low-range output P1dB | at least 2 dBm | 13.8 dBm | 12.2 dBm | 8.6 dBm | 14.8 dBm | 7.3 dBm | met |
-| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.23 to 6.15 mW | | | | | met |
-| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0083 | 1.0043 | 1.0130 | 1.0053 | 1.0226 | met |
-| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0735 | 1.0755 | 1.0879 | 1.0504 | 1.0879 | met |
-| Envelope path corner at pa_gate | above 20.01 MHz | 32.4 MHz | 27.9 MHz | 25.8 MHz | 33.4 MHz | 26.7 MHz | met |
-| Envelope step overshoot | at most 10 % | 0.03 % | 0.03 % | 0.02 % | 0.05 % | 0.003 % | met |
-| Whole IP, high-range gain in the top transient | at least 15 dB | 22.3 dB | | | | | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 94 ns | 142 ns | 146 ns | 60 ns | 147 ns | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.3 % | 14.1 % | 11.1 % | 10.6 % | 11.3 % | met |
+| High-range gain at 1.95 GHz | at least 15 dB | 21.3 dB | 20.0 dB | 18.7 dB | 27.1 dB | 17.0 dB | met |
+| High-range output P1dB | at least 12 dBm | 14.33 dBm | 13.82 dBm | 12.68 dBm | 13.65 dBm | 12.74 dBm | met |
+| High-range PAE at P1dB | at least 20 % | 29.1 % | 30.9 % | 24.7 % | 26.5 % | 24.8 % | met |
+| Low-range output P1dB | at least 2 dBm | 14.0 dBm | 12.0 dBm | 8.0 dBm | 15.3 dBm | 6.7 dBm | met |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.46 to 6.23 mW | | | | | met |
+| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0243 | 1.0210 | 1.0314 | 1.0193 | 1.0409 | met |
+| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0720 | 1.0841 | 1.0842 | 1.0602 | 1.0842 | met |
+| Envelope path corner at pa_gate | above 20.01 MHz | 32.8 MHz | 28.1 MHz | 26.2 MHz | 34.3 MHz | 27.2 MHz | met |
+| Envelope step overshoot | at most 10 % | 0.003 % | 0.03 % | 0.02 % | 0.06 % | 0.003 % | met |
+| Whole IP, high-range gain in the top transient | at least 15 dB | 22.1 dB | | | | | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 93 ns | 142 ns | 148 ns | 59 ns | 150 ns | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.2 % | 14.0 % | 10.6 % | 11.0 % | 10.9 % | met |
 | ACLR at 5 MHz and the model's agreement | see the limits | | | | | | model not built, pending |
 
-A run of 300 mismatch samples at tt outside CI gives a low-range quiescent power of 5.87 mW mean and 0.238 mW sigma, so the mean plus three sigma is 6.58 mW (see the design notes, which also give the spread of the high range's P1dB, PAE and envelope corner over 20 samples, and the fifteen corner crossings run by `make crossings`).
+A run of 300 mismatch samples at tt outside CI gives a low-range quiescent power of 5.87 mW mean and 0.238 mW sigma, so the mean plus three sigma is 6.58 mW. Over 20 mismatch samples at every corner, outside CI, the least mu_hi is 1.0105 and the least high-range gain 16.0 dB. The design notes give these runs, the spread of the high range's P1dB, PAE and envelope corner, and the fifteen corner crossings run by `make crossings`.
 
 The low range rests deep in class AB. Its small-signal gain is low and its gain expands strongly before it compresses. The table gives S21 from the sparam bench, the gain of the first drive step (-10 dBm available) and the peak gain of the stepped drive, which is the gain at P1dB plus 1 dB.
 
 | Low range | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 |
 |---|---|---|---|---|---|
-| S21 at 1.95 GHz | -13.1 dB | -16.5 dB | -18.2 dB | -4.3 dB | -20.3 dB |
-| Gain at -10 dBm in | -4.3 dB | -3.6 dB | -10.1 dB | 6.9 dB | -13.2 dB |
-| Peak gain | 9.3 dB | 8.9 dB | 3.3 dB | 12.7 dB | 1.4 dB |
-| Input power at P1dB | 5.4 dBm | 4.3 dBm | 6.3 dBm | 3.2 dBm | 6.9 dBm |
+| S21 at 1.95 GHz | -13.4 dB | -17.0 dB | -18.7 dB | -4.6 dB | -20.7 dB |
+| Gain at -10 dBm in | -4.8 dB | -4.2 dB | -10.5 dB | 6.2 dB | -13.5 dB |
+| Peak gain | 9.0 dB | 8.3 dB | 2.6 dB | 12.4 dB | 0.7 dB |
+| Input power at P1dB | 6.0 dBm | 4.7 dBm | 6.4 dBm | 3.9 dBm | 7.0 dBm |
 
-The drive benches print figures that no row holds. At the high range's P1dB the whole IP draws 50 mA at tt and 41 to 45 mA at the other corners, and the output network loses 1.54 to 1.69 dB. Both also print stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line naming the device, the pair and the instant. Extracted devices are named by Magic's numbers, so the table names them by what they are.
+The drive benches print figures that no row holds. At the high range's P1dB the whole IP draws 52 mA at tt and 44 to 48 mA at the other corners, and the output network loses 1.80 to 2.02 dB. Both also print stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line naming the device, the pair and the instant. Extracted devices are named by Magic's numbers, so the table names them by what they are.
 
 | Bench | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Worst device |
 |---|---|---|---|---|---|---|
-| drive_hi | 1.83 V | 1.67 V | 1.64 V | 2.005 V | 1.64 V | detector follower, gate to substrate (a rail-spanning dummy's drain at ss_1v62_85 and fs_1v62_85) |
+| drive_hi | 1.83 V | 1.67 V | 1.65 V | 2.016 V | 1.64 V | detector follower, gate to substrate, at tt and ss_1v62_m40; elsewhere a device across the rails (the pair's det side, body to source) |
 | drive_lo | 2.76 V | 2.92 V | 3.01 V | 2.48 V | 3.00 V | driver input transistor Mlo, gate to source |
 
-The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip ripple takes every device that spans the rails to 2.004 to 2.008 V. In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself. It stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
+The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip ripple takes every device that spans the rails to 2.016 V. In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself. It stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
@@ -139,21 +139,21 @@ The straps are sized for the 110 mA peak at P1dB. The drops below are printed by
 
 ### Checks
 
-The results below are from the same CI run (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 61 s (DRC), 34 s (LVS), 31 s (extraction), 51 s (the core_envelope bench at five corners) and 33 s (the two planted faults).
+The results below are from the same CI run (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 73 s (DRC), 34 s (LVS), 30 s (extraction), 56 s (the core_envelope bench at five corners) and 38 s (the two planted faults).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,178 devices (one a finger, shorted dummies among them) and 159 wiring capacitors, 7.22 pF in all |
-| core_env_corner, the envelope corner at pa_gate with the core extracted | 32.4 MHz at tt, 25.8 MHz at ss_1v62_85 (least), 20.01 MHz the limit |
+| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,180 devices (one a finger, shorted dummies among them) and 159 wiring capacitors, 7.23 pF in all |
+| core_env_corner, the envelope corner at pa_gate with the core extracted | 32.8 MHz at tt, 26.2 MHz at ss_1v62_85 (least), 20.01 MHz the limit |
 | planted fault `tests/faults/cs_drain_bar_shorted.patch` (the CS drain bar drawn once for both ranges) | caught by LVS |
 | planted fault `tests/faults/cg_bypass_missing.patch` (the high-range CG bypass MIM placed from the wrong edge) | caught by LVS |
 
 ### Extracted loads
 
-The table sums every capacitor of the extracted netlist that touches the net (`python3 layout/netcap.py build/extracted/pa_core.spice NET` after `make extract`; the CS drains are named xstage_dcs_lo and xstage_dcs_hi there). The present core's column is from the CI run of commit 3cd92c8, and the first drawn core is the layout before the rows and straps were rearranged for these loads.
+The table sums every capacitor of the extracted netlist that touches the net (`python3 layout/netcap.py build/extracted/pa_core.spice NET` after `make extract`; the CS drains are named xstage_dcs_lo and xstage_dcs_hi there). The present core's column is from the CI run of commit 845c7b5, and the first drawn core is the layout before the rows and straps were rearranged for these loads.
 
 | Net | Estimated in the schematic | First drawn core | Present core |
 |---|---|---|---|
@@ -175,8 +175,8 @@ Magic's netlist has one MOS device for every finger, which would make the whole-
 | Netlist | MOS devices | MIMs and resistors | Wiring capacitors |
 |---|---|---|---|
 | Schematic (pa_stage, env_detector, bias_gen) | 36 | 13 | none |
-| Magic's extraction | 1,165 | 13 | 159 (7.22 pF) |
-| Merged | 29 | 13 | 159 (7.22 pF) |
+| Magic's extraction | 1,167 | 13 | 159 (7.23 pF) |
+| Merged | 29 | 13 | 159 (7.23 pF) |
 
 The merged netlist holds fewer devices than the schematic because the twelve CG devices become two and the six shorted dummies become three.
 
@@ -197,18 +197,18 @@ Both configurations give this file as `extracted` for pa_core, so every row is j
 
 ## Run time
 
-CPU time of each bench at tt, taken by rerunning with ngspice alone the run.sp that the CI run of commit 3cd92c8 wrote (one ngspice thread, the core extracted and merged). A `signoff sim` call adds 30 to 60 s in which signoff extracts the core and matches the merged netlist, and each post script takes 1 to 2 s.
+CPU time of each bench at tt, taken by rerunning with ngspice alone the run.sp that the CI run of commit 845c7b5 wrote (one ngspice thread, the core extracted and merged, with other simulations running beside). A `signoff sim` call adds 30 to 60 s in which signoff extracts the core and matches the merged netlist, and each post script takes 1 to 2 s.
 
 | Bench | CPU time |
 |---|---|
-| sparam | 0.7 s |
-| drive_hi | 34 s |
-| drive_lo | 34 s |
-| idle (one mismatch sample of the 20) | 0.9 s |
-| envelope | 16 s |
-| core_envelope (signoff/pa_core.toml) | 13 s |
-| top | 150 s |
+| sparam | 0.9 s |
+| drive_hi | 37 s |
+| drive_lo | 42 s |
+| idle (one mismatch sample of the 20) | 1.6 s |
+| envelope | 18 s |
+| core_envelope (signoff/pa_core.toml) | 16 s |
+| top | 178 s |
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The CI run of commit 3cd92c8 (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing) took 8 min 32 s of wall time and 30 min of CPU on this project's 8-core machine, while two other simulations held two of the cores. `signoff run signoff/oshtide.toml` spent 280 s on its rows and 31 s on its planted fault, and `signoff run signoff/pa_core.toml` about 3.5 min.
+The CI run of commit 845c7b5 (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing) took 9 min 0 s of wall time and 32 min of CPU on this project's 8-core machine, while two other simulations held two of the cores. `signoff run signoff/oshtide.toml` spent 304 s on its rows and 33 s on its planted fault, and `signoff run signoff/pa_core.toml` about 4 min.
