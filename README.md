@@ -60,7 +60,7 @@ The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip r
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
-The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt`, with the core extracted.
+The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt`, with the core extracted, at commit e42aaed.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints: the five model rows, the Verilog-A model and its planted fault, which are not built yet, and the two stress figures above.
 
