@@ -165,3 +165,93 @@ Twenty samples at commit 7eee158, on the extracted core and outside CI, give the
      - 1.0271 to 1.0519
 
 Over the five corners the least mu_hi of any sample is 1.0105 (ss_1v62_m40) and the least high-range gain 16.0 dB (fs_1v62_85).
+
+Resistance in the core
+----------------------
+
+``make rc`` runs drive_hi at the two slow corners with the core extracted with resistance as well (design/rc.toml: Magic's netlist unmerged, 1,191 devices and about 39,700 resistors, KLU). It was run once, outside CI, at commit 2d20d20, whose circuit and layout are those of the CI run of commit 845c7b5. It took 1 h 50 min on two cores. Beside the capacitance-only figures of that CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_m40, capacitance only
+     - ss_1v62_m40, with resistance
+     - ss_1v62_85, capacitance only
+     - ss_1v62_85, with resistance
+   * - High-range P1dB (at least 12 dBm)
+     - 13.82 dBm
+     - 12.47 dBm
+     - 12.68 dBm
+     - 11.07 dBm
+   * - High-range PAE at P1dB (at least 20 %)
+     - 30.9 %
+     - 23.7 %
+     - 24.7 %
+     - 18.1 %
+   * - PAE at 6 dB back-off (stretch, at least 10 %)
+     - 14.0 %
+     - 10.5 %
+     - 10.6 %
+     - 7.5 %
+   * - Small-signal gain of the stepped drive
+     - 20.8 dB
+     - 18.3 dB
+     - 19.2 dB
+     - 17.0 dB
+   * - Largest thin-oxide stress
+     - 1.67 V
+     - 1.81 V
+     - 1.65 V
+     - 1.69 V
+
+With resistance, P1dB and PAE miss their limits at ss_1v62_85, so the core as drawn does not meet the high range's rows once its resistance is counted. Both stay listed in signoff/pending.
+
+To find where the gain goes, a copy of the sparam bench's deck at ss_1v62_85 was run by hand with ngspice (a scratch deck, not kept in the project), reading S21 of the high range at 1.95 GHz, and then again with the resistors of one net at a thousandth of their value or with some device terminals moved onto the pin's node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core netlist
+     - S21 at ss_1v62_85
+     - S21 at tt
+   * - merged, capacitance only (what the sign-off runs use)
+     - 18.69 dB
+     - 21.34 dB
+   * - Magic's own, capacitance only, unmerged
+     - 19.51 dB
+     - 21.99 dB
+   * - with resistance
+     - 16.87 dB
+     - 19.77 dB
+   * - with resistance, every nfet body on the vss_pa pin
+     - 19.07 dB
+     - 21.70 dB
+   * - with resistance, the CS sources on the vss_pa pin
+     - 17.20 dB
+     -
+   * - with resistance, bodies and CS sources on the pin
+     - 19.49 dB
+     -
+   * - with resistance, the CS gates on the pa_gate pin
+     - 18.08 dB
+     -
+   * - with resistance, the drain's resistors at a thousandth
+     - 17.16 dB
+     -
+   * - with resistance, vdd_pa's resistors at a thousandth
+     - 17.19 dB
+     -
+
+Solving each net's resistor network alone, with 1 A spread evenly over the terminals, gives the mean resistance from the pin: 15 ohm to the CS bodies and 14 ohm to the CG bodies, 22 ohm to the CS gates, 0.34 ohm to the CS sources (0.54 ohm at the farthest) and 0.46 ohm to the CG drains (0.70 ohm at the farthest).
+
+Two causes stand out.
+
+#. **Body ties on li only.** The tie row between the CS and CG rows and the ties between the CS clusters are drawn on li alone, so that no vss met1 lies under the CS-drain metal, and they reach metal only at the tie ring's sides. The bodies of the stage therefore sit behind about 15 ohm of li. The drain's swing drives the CG drain junctions (about a picofarad) into that resistance, which costs about 2 dB of gain. In silicon the substrate's own spreading resistance, which Magic does not extract, adds to it.
+#. **Gate bus fed from one end.** The CS gate bus is 591 um of 1.14 um met1 with 0.4 um of met2 and met3 inset, about 28 ohm end to end, fed from its left end, in series with the CS gate capacitance. It costs about 1.2 dB.
+
+The drops at the 110 mA peak from these mean resistances are 37 mV on vss_pa (60 mV at the farthest CS source) and 51 mV on the drain (77 mV at the farthest CG drain), against 14.4 mV and 17.1 mV that layout/strap_drop.py gives for the straps alone. The rest lies in the vias and the li and met1 of the fingers, and in where Magic puts each device's terminal; these runs do not separate the two.
+
+The merged netlist also reads 0.6 to 0.8 dB less gain than Magic's own unmerged netlist, both with capacitance only. The sign-off figures are on the low side of Magic's by that much; the cause is not traced.
+
+No fix has been tried yet. The next layout carries the ties on metal down to the vss strap at every gap between CS clusters, and feeds a wider gate bus nearer its middle, then reruns ``make rc``.

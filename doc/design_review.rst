@@ -251,10 +251,15 @@ ss_1v62_85, ff_1v98_m40 and fs_1v62_85, with the core extracted.
      - A strap sized for electromigration alone drops 60 to 120 mV at the
        110 mA peak, which a capacitance-only extraction cannot see.
      - serious
-     - The drain and vss_pa straps drop 17 mV and 14 mV at 110 mA
-       (layout/strap_drop.py).
-     - ``make rc``: drive_hi at ss_1v62_m40 and ss_1v62_85 on the core
-       extracted with resistance, recorded in the design notes.
+     - Open. The drain and vss_pa straps alone drop 17 mV and 14 mV at
+       110 mA (layout/strap_drop.py), but the netlist extracted with
+       resistance gives 77 mV and 60 mV to the farthest fingers, and its
+       li-only body ties and one-end-fed gate bus take the high-range P1dB
+       at ss_1v62_85 to 11.07 dBm and its PAE to 18.1 %. Listed in
+       signoff/pending; no fix tried yet.
+     - ``make rc`` at commit 2d20d20: drive_hi at ss_1v62_m40 and
+       ss_1v62_85 on the core extracted with resistance, recorded in the
+       design notes with the scratch S21 runs that found the causes.
    * - R19
      - pq_lo sat 2.3 to 2.5 sigma below 7 mW.
      - serious

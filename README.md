@@ -62,7 +62,9 @@ The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip r
 
 The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt`, with the core extracted, at commit e42aaed.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints: the five model rows, the Verilog-A model and its planted fault, which are not built yet, and the two stress figures above.
+With the core extracted with resistance as well, the high range misses its P1dB and PAE rows at ss_1v62_85 (11.07 dBm and 18.1 %); see "Resistance" below.
+
+Every open item, with its reason, is in `signoff/pending`, which CI prints: the five model rows, the Verilog-A model and its planted fault, which are not built yet, the two stress figures above and the three figures with resistance extracted.
 
 ## Use
 
@@ -130,12 +132,24 @@ The detector and the bias generator form a quiet group to the left of the stage,
 
 ### Straps
 
-The straps are sized for the 110 mA peak at P1dB. The drops below are printed by `python3 layout/strap_drop.py` from the script's dimensions. They run from the label to the farthest finger, with the current spread evenly along the row and 0.125, 0.047, 0.047 and 0.0285 ohm/sq for met2 to met5.
+The straps are sized for the 110 mA peak at P1dB. The drops below, of the straps alone, are printed by `python3 layout/strap_drop.py` from the script's dimensions. They run from the label to the farthest finger, with the current spread evenly along the row and 0.125, 0.047, 0.047 and 0.0285 ohm/sq for met2 to met5.
 
 | Strap | Metal | Peak drop |
 |---|---|---|
 | drain | met4 over the CG drain half (3.2 um) and 13.2 um of met5 from there over the CG gate sheet, fed at the centre by a 60 um exit of met4 and met5 | 17.1 mV (12.4 along the bar, 4.7 in the exit) |
 | vss_pa | 13.5 um of met5 with met2 to met4 of the tie ring, fed at the centre of the lower edge, and a met5 crossing at each cluster | 14.4 mV |
+
+### Resistance
+
+`make rc` (outside CI) runs drive_hi at the two slow corners with the core extracted with resistance as well, unmerged. Its run at commit 2d20d20, whose circuit and layout are those of the CI run of commit 845c7b5, gives:
+
+| Figure | ss_1v62_m40, capacitance only | ss_1v62_m40, with resistance | ss_1v62_85, capacitance only | ss_1v62_85, with resistance |
+|---|---|---|---|---|
+| High-range P1dB (at least 12 dBm) | 13.82 dBm | 12.47 dBm | 12.68 dBm | 11.07 dBm, missed |
+| High-range PAE at P1dB (at least 20 %) | 30.9 % | 23.7 % | 24.7 % | 18.1 %, missed |
+| Small-signal gain of the stepped drive | 20.8 dB | 18.3 dB | 19.2 dB | 17.0 dB |
+
+The extracted resistance from the pins to the farthest fingers gives 60 mV on vss_pa and 77 mV on the drain at the 110 mA peak, against the 14 and 17 mV of the straps alone in the table above. Most of the lost gain comes from the body ties, which are drawn on li only and reach metal only at the tie ring's sides (about 15 ohm to the stage's bodies), and the rest from the CS gate bus, which is fed from one end (about 22 ohm to the CS gates). The design notes give the runs that found this. No fix has been tried yet, and the three figures are listed in `signoff/pending`.
 
 ### Checks
 
