@@ -3,16 +3,16 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam drive_hi drive_lo idle envelope top
+BENCHES := sparam drive_hi drive_lo idle envelope top model
 JOBS ?= $(shell nproc)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables gds extract layout-plot pytest signoff test crossings standby rc plots clean
+.PHONY: typical venv tables model gds extract layout-plot pytest signoff test crossings standby rc plots clean
 
 # whole IP at the typical corner, every bench's figures
-typical: venv extract
+typical: venv model extract
 	@for bench in $(BENCHES); do signoff sim signoff/oshtide.toml $$bench --corner tt || exit 1; done
 
 venv: $(VENV)/ready
@@ -24,6 +24,13 @@ $(VENV)/ready: requirements.txt
 
 tables: venv
 	python3 design/gmid.py
+
+# the PA model, compiled for ngspice
+model: build/model/oshtide_pa.osdi
+
+build/model/oshtide_pa.osdi: model/oshtide_pa.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # the drawn core
 gds: build/gds/pa_core.gds
@@ -45,10 +52,10 @@ layout-plot: gds
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv extract
+signoff: venv model extract
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-test: tables extract pytest signoff
+test: tables model extract pytest signoff
 
 # sign-off benches at the corner crossings, once outside CI; the figures land in build/signoff/crossings.sim.*
 CROSSINGS := ff_1v62_85,ff_1v62_m40,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow,fs_1v62_m40_rctyp,fs_1v62_85_rctyp,fs_1v98_m40_rctyp,fs_1v98_85_rctyp,sf_1v62_m40_rctyp,sf_1v62_85_rctyp,sf_1v98_m40_rctyp,sf_1v98_85_rctyp
