@@ -27,9 +27,11 @@ FIRST_EDGE = 40e-9
 SETTLE = 2.5e-9
 BIAS_WINDOW = 40e-9
 
+# The high range's first two levels are the envelope bench's. The low range's lowest level
+# stays inside its stepped drive, where its model is fitted.
 RANGES = {
     "hi": {"range": "{vdd}", "pstart": -23, "hold": 120e-9, "levels": lambda pin: (-25, -9, pin, pin - 10)},
-    "lo": {"range": "0", "pstart": -10, "hold": 240e-9, "levels": lambda pin: (pin - 20, pin - 4, pin, pin - 10)},
+    "lo": {"range": "0", "pstart": -10, "hold": 240e-9, "levels": lambda pin: (max(pin - 16, -10), pin - 4, pin, pin - 10)},
 }
 
 CHIPS = 2560
@@ -267,7 +269,8 @@ def measure():
             f"corner_{name}_mhz": corner_hz / 1e6,
             f"op1db_{name}_dbm": op1db,
         })
-        saved[name] = {"card": fit.card(f"pa_{name}", model, corner_hz), "op1db_dbm": op1db,
+        parameters = {key: np.asarray(value).tolist() for key, value in model.items()}
+        saved[name] = {"card": fit.card(f"pa_{name}", model, corner_hz), "fit": parameters, "op1db_dbm": op1db,
                        "levels": steps["levels"], "envelope": response["record"]}
         if name == "hi":
             result = aclr_run(folder, model, corner_hz, op1db)
