@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables gds extract layout-plot pytest signoff test crossings standby rc plots clean
+.PHONY: typical venv tables gds extract layout-plot pytest signoff test crossings standby rc plots plot-runs drive-plots sparam-plot clean
 
 # whole IP at the typical corner, every bench's figures
 typical: venv extract
@@ -63,11 +63,26 @@ standby: venv extract
 rc: venv gds
 	signoff sim design/rc.toml drive_hi --corner ss_1v62_m40,ss_1v62_85 -j 2
 
-# the README's drive plot, from both drive benches at the typical corner
-PLOT_RUN := build/signoff/oshtide.sim.drive_hi+drive_lo/spec
-plots: venv extract
-	signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt -j 2
-	PYTHONPATH=. python3 doc/plot_drive.py doc/drive_tt.png --record "high range" $(PLOT_RUN)/drive_hi/tt/drive.txt --record "low range" $(PLOT_RUN)/drive_lo/tt/drive.txt
+# the drive and S-parameter plots, from sparam and both drive benches at tt and the slowest corner
+PLOT_CORNERS := tt,fs_1v62_85
+PLOT_RUN := build/signoff/oshtide.sim.sparam+drive_hi+drive_lo/spec
+PLOT := PYTHONPATH=. python3
+plots: plot-runs
+	$(MAKE) drive-plots sparam-plot
+
+plot-runs: venv extract
+	signoff sim signoff/oshtide.toml sparam drive_hi drive_lo --corner $(PLOT_CORNERS) -j $(JOBS)
+
+drive-plots: venv
+	$(PLOT) doc/plot_drive.py doc/drive_tt.png --record "high range" $(PLOT_RUN)/drive_hi/tt/drive.txt --record "low range" $(PLOT_RUN)/drive_lo/tt/drive.txt
+	$(PLOT) doc/plot_drive.py doc/drive_worst.png --against-input \
+		--record "high range, tt" $(PLOT_RUN)/drive_hi/tt/drive.txt \
+		--record "high range, fs_1v62_85" $(PLOT_RUN)/drive_hi/fs_1v62_85/drive.txt \
+		--record "low range, tt" $(PLOT_RUN)/drive_lo/tt/drive.txt \
+		--record "low range, fs_1v62_85" $(PLOT_RUN)/drive_lo/fs_1v62_85/drive.txt
+
+sparam-plot: venv
+	$(PLOT) doc/plot_sparam.py doc/sparam.png --record "high range" $(PLOT_RUN)/sparam/tt/sparam_hi.txt --record "low range" $(PLOT_RUN)/sparam/tt/sparam_lo.txt
 
 clean:
 	rm -rf build

@@ -44,12 +44,16 @@ def measure(net, label, f0=signals.F0):
     }
 
 
-def measure_file(path, label, f0=signals.F0):
+def read_network(path):
     data = wrdata.read(path, PARAMETERS, scale="frequency")
     real = [name for name in PARAMETERS if not np.iscomplexobj(data[name])]
     if real:
         raise MeasureError(f"{path}: {', '.join(real)} written as real, a single column each")
-    return measure(network(data["frequency"], *(data[name] for name in PARAMETERS)), label, f0)
+    return network(data["frequency"], *(data[name] for name in PARAMETERS))
+
+
+def measure_file(path, label, f0=signals.F0):
+    return measure(read_network(path), label, f0)
 
 
 def main(argv=None):

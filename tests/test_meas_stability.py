@@ -102,6 +102,12 @@ def test_f0_outside_the_sweep_fails():
 
 # Files and command line
 
+def test_network_read_from_ngspice_is_reciprocal():
+    net = stability.read_network(CASES / "ladder_sp.txt")
+    assert net.s.shape == (len(net.f), 2, 2)
+    assert np.allclose(net.s[:, 0, 1], net.s[:, 1, 0], rtol=1e-6, atol=1e-9)
+
+
 def test_real_columns_fail(tmp_path):
     path = tmp_path / "sp.txt"
     vectors = {name: np.full(3, 0.5) for name in stability.PARAMETERS}
