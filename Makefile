@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables gds extract layout-plot pytest signoff test crossings standby rc plots plot-runs drive-plots sparam-plot clean
+.PHONY: typical venv tables gds extract layout-plot pytest signoff test crossings standby rc plots plot-runs drive-plots sparam-plot datasheet-table clean
 
 # whole IP at the typical corner, every bench's figures
 typical: venv extract
@@ -83,6 +83,14 @@ drive-plots: venv
 
 sparam-plot: venv
 	$(PLOT) doc/plot_sparam.py doc/sparam.png --record "high range" $(PLOT_RUN)/sparam/tt/sparam_hi.txt --record "low range" $(PLOT_RUN)/sparam/tt/sparam_lo.txt
+
+# the datasheet's table of sign-off rows from a signoff run's values; RUN names that run in the caption
+VALUES := build/signoff/oshtide/spec/values.csv
+TRANSISTOR_BENCHES := sparam,drive_hi,drive_lo,idle,envelope,top
+datasheet-table: venv
+	@test -n "$(RUN)" || { echo 'datasheet-table: give the run, as RUN="CI run of commit abc1234"' >&2; exit 1; }
+	python3 doc/datasheet_table.py $(VALUES) --limits signoff/oshtide.limits.toml --run "$(RUN)" \
+		--source "$(TRANSISTOR_BENCHES)=extracted core" --source "model=model" --output doc/datasheet_table.rst
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ def three_panels(records):
         axes.set_ylabel(name)
         axes.grid(True, alpha=0.3)
     panels[2].set_ylim(bottom=0)
-    panels[0].legend(loc="upper left", fontsize=7)
+    figure.legend(*panels[0].get_legend_handles_labels(), loc="outside upper center", ncol=len(records), fontsize=8)
     return figure
 
 

@@ -9,3 +9,5 @@ The `.txt` and `.raw` files are ngspice output, written by the deck beside them 
 | stress_tran.raw | stress_tran.cir |
 
 The stress tests also read stress_tran.cir itself as the netlist that ngspice ran.
+
+datasheet_values.csv and datasheet_limits.toml are made up by hand, in the layout of a signoff run's values and of the limits file, for the datasheet table's tests.
