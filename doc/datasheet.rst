@@ -3,7 +3,7 @@ oshtide-relay datasheet
 
 oshtide-relay is a linear power-amplifier driver for 1.95 GHz on SKY130, made for the uplink transmitter of a fixed multi-hop relay node. The range_hi pin selects one of two ranges. The high range gives at least 12 dBm of output P1dB into 50 ohm for the hop from the relay to the base station, and the low range serves the short hop from the user to the relay on less than 7 mW of quiescent supply power.
 
-A common-source driver with a resistive 50 ohm input match drives a cascode class-AB output stage. The stage is linearized by adaptive bias, which raises its class-AB bias with the signal envelope. Both RF ports are matched to 50 ohm and AC coupled. The output stage, its envelope detector and its bias generator make up the drawn core (pa_core). The driver, the interstage and the output network sit around the core, and their coils are not part of the drawn core.
+A common-source driver with a resistive 50 ohm input match drives a cascode class-AB output stage. The stage is linearized by adaptive bias, which raises its class-AB bias with the signal envelope. The input is matched to 50 ohm, the output drives a 50 ohm load, and both are AC coupled. The output stage, its envelope detector and its bias generator make up the drawn core (pa_core). The driver, the interstage and the output network sit around the core, and their coils are not part of the drawn core.
 
 Pins
 ----
@@ -113,9 +113,9 @@ The Source column says what a figure was simulated on. "extracted core" means th
 
 .. include:: datasheet_table.rst
 
-The rows are judged with the core's wiring capacitance only. With the core's resistance extracted as well (``make rc``, run at commit 2d20d20 on the same circuit and layout as the CI run of commit 845c7b5), the high range gives 11.07 dBm of P1dB and 18.1 % PAE at ss_1v62_85, below both rows, and 12.47 dBm and 23.7 % at ss_1v62_m40. The design notes give the cause in "Resistance in the core".
+The rows are judged with the core's wiring capacitance only. With the core's resistance extracted as well (``make rc``, run at commit 2d20d20 on the same circuit and layout as the CI run of commit 845c7b5), the high range gives 11.07 dBm of P1dB and 18.1 % PAE at ss_1v62_85, below both rows, and 12.47 dBm and 23.7 % at ss_1v62_m40. The design notes give the cause in the section "Resistance in the core".
 
-The mismatch spread outside CI is given in the design notes under "Mismatch". Over 300 samples at tt the low-range quiescent power has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW.
+Over 300 mismatch samples at tt (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 3cd92c8, outside CI, with the core extracted) the low-range quiescent power has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW. The design notes give the spread of the other figures in the section "Mismatch".
 
 Small-signal response
 ---------------------
@@ -125,7 +125,36 @@ Small-signal response
 
    S11, S21, S22 and mu of both ranges from 0.1 to 10 GHz at tt, with the core extracted. The grey line marks 1.95 GHz.
 
-The plot is drawn by ``make plots`` (doc/plot_sparam.py) from the records of ``signoff sim signoff/oshtide.toml sparam drive_hi drive_lo --corner tt,fs_1v62_85`` at commit 3aff5d7. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 10 GHz in the high range and at 0.1 GHz in the low range.
+The plot is drawn by ``make plots`` (doc/plot_sparam.py) from the records of ``signoff sim signoff/oshtide.toml sparam drive_hi drive_lo --corner tt,fs_1v62_85`` at commit 3aff5d7. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 10 GHz in the high range and at 0.1 GHz in the low range. The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.6 to -5.8 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At 1.95 GHz
+     - High range, tt
+     - High range, fs_1v62_85
+     - Low range, tt
+     - Low range, fs_1v62_85
+   * - S11
+     - -21.9 dB
+     - -25.5 dB
+     - -23.9 dB
+     - -22.3 dB
+   * - S21
+     - 21.3 dB
+     - 17.0 dB
+     - -13.4 dB
+     - -20.7 dB
+   * - S12
+     - -52.8 dB
+     - -53.3 dB
+     - -53.4 dB
+     - -53.8 dB
+   * - S22
+     - -3.6 dB
+     - -4.3 dB
+     - -5.4 dB
+     - -5.8 dB
 
 Large-signal response
 ---------------------
@@ -206,4 +235,4 @@ Both drive benches print the largest voltage between any two terminals of any th
      - 3.00 V
      - the driver's input transistor (Mlo), gate to source
 
-At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip ripple takes every device that spans the rails to 2.016 V. In the low range the last step drives rfin at +16 dBm available, 10 dB past the range's input P1dB, and that alone swings the driver's gate by 2 V. The low range stays below 1.98 V up to about +10 dBm of available input power at every corner, so it should not be driven harder than that. The design notes give the reasons under "Thin-oxide stress".
+At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip ripple takes every device that spans the rails to 2.016 V. In the low range the last step drives rfin at +16 dBm available, 10 dB past the range's input P1dB, and that alone swings the driver's gate by 2 V. The low range stays below 1.98 V up to about +10 dBm of available input power at every corner, so it should not be driven harder than that. The design notes give the reasons in the section "Thin-oxide stress".
