@@ -1,5 +1,7 @@
 """S11, S21, S22 and Edwards-Sinsky mu against frequency, from the sparam bench's records."""
 import argparse
+import tomllib
+from pathlib import Path
 
 import matplotlib
 
@@ -20,11 +22,19 @@ def decibels(values):
         return 20 * np.log10(np.abs(values))
 
 
+def mu_limit(path):
+    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    bounds = {row["min"] for row in rows if row.get("figure", "").startswith("sparam.mu_min") and "min" in row}
+    if len(bounds) != 1:
+        raise SystemExit(f"{path}: expected one lower bound on the sparam.mu_min rows, found {sorted(bounds)}")
+    return bounds.pop()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
     parser.add_argument("--record", nargs=2, action="append", metavar=("LABEL", "FILE"), required=True)
-    parser.add_argument("--mu-limit", type=float, default=1.001)
+    parser.add_argument("--limits", default="signoff/oshtide.limits.toml")
     args = parser.parse_args()
     if len(args.record) > len(STYLES):
         parser.error(f"at most {len(STYLES)} records")
@@ -47,7 +57,8 @@ def main():
         axes.grid(True, alpha=0.3)
     sparam.set_ylabel("magnitude (dB)")
     sparam.legend(loc="lower left", fontsize=7, ncol=2)
-    stable.axhline(args.mu_limit, color="C3", linewidth=0.8, label=f"limit {args.mu_limit:g}")
+    limit = mu_limit(args.limits)
+    stable.axhline(limit, color="C3", linewidth=0.8, label=f"limit {limit:g}")
     stable.set_ylabel("mu")
     stable.legend(loc="upper right", fontsize=7)
     palette_png.save(figure, args.output)
