@@ -11,9 +11,9 @@ export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: typical venv tables model gds extract layout-plot pytest signoff test crossings standby rc plots plot-runs drive-plots sparam-plot model-plots datasheet-table clean
 
-# whole IP at the typical corner, every bench's figures
+# whole IP at the typical corner, every bench's figures, the benches side by side
 typical: venv model extract
-	@for bench in $(BENCHES); do signoff sim signoff/oshtide.toml $$bench --corner tt || exit 1; done
+	signoff sim signoff/oshtide.toml $(BENCHES) --corner tt -j $(JOBS)
 
 venv: $(VENV)/ready
 
@@ -75,7 +75,7 @@ PLOT_CORNERS := tt,fs_1v62_85
 PLOT_RUN := build/signoff/oshtide.sim.sparam+drive_hi+drive_lo/spec
 PLOT := PYTHONPATH=. python3
 plots: plot-runs
-	$(MAKE) drive-plots sparam-plot
+	$(MAKE) drive-plots sparam-plot model-plots
 
 plot-runs: venv extract
 	signoff sim signoff/oshtide.toml sparam drive_hi drive_lo --corner $(PLOT_CORNERS) -j $(JOBS)
@@ -90,6 +90,12 @@ drive-plots: venv
 
 sparam-plot: venv
 	$(PLOT) doc/plot_sparam.py doc/sparam.png --record "high range" $(PLOT_RUN)/sparam/tt/sparam_hi.txt --record "low range" $(PLOT_RUN)/sparam/tt/sparam_lo.txt
+
+# AM-AM and AM-PM, envelope step and ACLR spectrum of the model against its transistors at tt
+MODEL_RUN := build/signoff/oshtide.sim.model/spec/model/tt
+model-plots: venv model extract
+	signoff sim signoff/oshtide.toml model --corner tt
+	$(PLOT) doc/plot_model.py $(MODEL_RUN) --am doc/model_am.png --step doc/model_step.png --spectrum doc/aclr_spectrum.png
 
 # the datasheet's table of sign-off rows from a signoff run's values; RUN names that run in the caption
 VALUES := build/signoff/oshtide/spec/values.csv

@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import palette_png
 from meas import aclr
 from model import bench, fit, qpsk
 
@@ -24,7 +25,7 @@ def load(folder):
 
 
 def am_curves(saved, output):
-    figure, (gain_axis, phase_axis) = plt.subplots(1, 2, figsize=(8, 3.2), constrained_layout=True)
+    figure, (gain_axis, phase_axis) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, constrained_layout=True)
     for name, item in saved.items():
         levels, model = item["levels"], item["fit"]
         power = np.array(levels["pin_dbm"])
@@ -48,12 +49,12 @@ def am_curves(saved, output):
     for axis in (gain_axis, phase_axis):
         axis.grid(True, alpha=0.3)
     gain_axis.legend(fontsize=7)
-    figure.savefig(output, dpi=110)
+    palette_png.save(figure, output)
 
 
 def step_response(saved, output):
     """Output power after the first step down, where the bias still sits at the higher level."""
-    figure, axes = plt.subplots(1, len(saved), figsize=(8, 3.2), constrained_layout=True)
+    figure, axes = plt.subplots(1, len(saved), figsize=(8, 3.2), dpi=100, constrained_layout=True)
     for axis, (name, item) in zip(np.atleast_1d(axes), saved.items()):
         record = item["envelope"]
         edge = record["edges_s"][1]
@@ -67,7 +68,7 @@ def step_response(saved, output):
         axis.set_ylabel("output power (dBm)")
         axis.grid(True, alpha=0.3)
     np.atleast_1d(axes)[0].legend(fontsize=7)
-    figure.savefig(output, dpi=110)
+    palette_png.save(figure, output)
 
 
 def spectrum(folder, saved, output):
@@ -79,7 +80,7 @@ def spectrum(folder, saved, output):
     frequency, density = aclr.spectrum_db(out, rate)
     shaped, _ = qpsk.record(bench.CHIPS, bench.SEED, bench.OVERSAMPLE)
     clean_frequency, clean = aclr.spectrum_db(shaped, rate)
-    figure, axis = plt.subplots(figsize=(6, 3.2), constrained_layout=True)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100, constrained_layout=True)
     axis.plot(clean_frequency / 1e6, clean, color="0.6", label="input record")
     axis.plot(frequency / 1e6, density, label=f"model output, ACLR {saved['hi']['aclr']['aclr5_db']:.1f} dB")
     for centre in (-5, 0, 5):
@@ -90,7 +91,7 @@ def spectrum(folder, saved, output):
     axis.set_ylabel("power in 30 kHz (dB)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    figure.savefig(output, dpi=110)
+    palette_png.save(figure, output)
 
 
 def main():
