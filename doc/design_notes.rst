@@ -8,7 +8,7 @@ How it works
 
 The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 2 mA in the low range and 6 mA in the high range. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 15 ohm in series feed the output stage's gate.
 
-The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 3.2 nH series coil with 1.6 pF to ground at rfout, the last through 6 ohm.
+The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 2 nH series coil with 1.9 pF to ground at rfout, the last through 6 ohm.
 
 The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. The reference carries a quiescent current (22 uA, plus 162 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (150 uA, plus 825 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
 
@@ -115,7 +115,7 @@ Both drive benches print the largest voltage between any two terminals of every 
 #. vb_drv got 13 pF, which took the bias pfet out of the list.
 #. Every inverter and range switch that spans the whole supply (the driver's sw_hi inverter, the cg_hi switch, the range inverter and the two range switches of the bias generator) became a thick-oxide device.
 
-With the core extracted (the CI run of commit 845c7b5), the high range's worst is the detector follower's gate against the substrate at tt (1.83 V) and ss_1v62_m40 (1.67 V), and elsewhere a device that spans the rails: 1.65 V at ss_1v62_85 and fs_1v62_85 and 2.016 V at ff_1v98_m40. At that corner the supply itself is 1.98 V, and its on-chip ripple takes every device that spans the rails (the followers' drains, the pair's bodies, the dummies) above it, so no circuit change inside the IP brings that corner below 1.98 V.
+With the core extracted (the CI run of commit 845c7b5), the high range's worst is the detector follower's gate against the substrate at tt (1.83 V) and ss_1v62_m40 (1.67 V), and elsewhere a device that spans the rails: 1.65 V at ss_1v62_85 and fs_1v62_85 and 2.016 V at ff_1v98_m40. At that corner the supply itself is 1.98 V, and its on-chip ripple takes every device that spans the rails (the followers' drains, the pair's bodies, the dummies) above it, so no circuit change inside the IP brings that corner below 1.98 V. Three attempts at drive_hi, ff_1v98_m40 (``signoff sim`` on copies of commit ff5fd2c, outside CI) each changed vdd_pa's decoupling in the top level. A four times larger undamped MIM (about 160 pF) gave 1.996 V, the damper's resistor at 2 ohm instead of 5 gave 2.009 V, and both MIMs four times larger gave 1.992 V. The worst instant falls 3.5 ns after a drive step in every case, and the device is the envelope pair's det side, whose body sits on vdd_pa and whose source on vss_pa. A quarter of a square millimetre more MIM buys 20 mV, so we keep the decoupling as it was.
 
 The low range's worst is the driver's input transistor, gate to source: 2.76 V at tt and 2.48 to 3.01 V over the corners. The low range gains little before it compresses, so its input P1dB is +4 to +7 dBm and the last step drives the input pin at +16 dBm, which alone swings the driver's gate by 2 V. It stays below 1.98 V up to an input of about +10 dBm at every corner, which is 3.5 dB past the low range's P1dB at fs_1v62_85 and 6 dB past it at tt. Only more low-range gain ahead of the compression would lower it, and raising that gain is later work. Both figures stay listed in signoff/pending.
 
@@ -255,3 +255,25 @@ The drops at the 110 mA peak from these mean resistances are 37 mV on vss_pa (60
 The merged netlist also reads 0.6 to 0.8 dB less gain than Magic's own unmerged netlist, both with capacitance only. The sign-off figures are on the low side of Magic's by that much; the cause is not traced.
 
 No fix has been tried yet. The next layout carries the ties on metal down to the vss strap at every gap between CS clusters, and feeds a wider gate bus nearer its middle, then reruns ``make rc``.
+
+The model and the ACLR
+----------------------
+
+``model/oshtide_pa.va`` holds one range of the IP as a complex-baseband block. Its ports carry the I and Q of the incident wave at rfin (half the source's open-circuit voltage) and of the voltage on the 50 ohm load. Gain (dB) and phase (deg) are polynomials of degree 8 in the available input power, and a bias term adds a change per dB that the envelope lags the drive, quadratic in the drive. The envelope follows the input amplitude through one pole, whose corner the bench measures at pa_gate from the first two edges of its envelope stimulus (in the high range, the envelope bench's own levels). Below the fitted range the gain is held and above it the output power is held.
+
+The command bench ``model`` (model/bench.py) runs, at each corner and for each range, two stepped drives on the transistors (the drive bench's levels and levels 1 dB between them) and an envelope stimulus of five edges. It fits the static part to the interleaved levels and to the drive bench's levels outside the five compared ones, which are the last five steps at or below the input P1dB. It fits the bias term to the output envelope from 2.5 to 40 ns after each edge of the envelope stimulus, where the bias still lags. The compiled model then runs in ngspice on the stepped drive, on the envelope stimulus and, in the high range, on 2,560 chips of QPSK (seed 3840, RRC 0.22, eight samples a chip, 64 chips of cyclic prefix) at an average output 3 dB below the transistors' P1dB. The bench prints the agreement at the compared levels, the step-response error of the model with and without its bias term, and the ACLR of the worse side.
+
+ACLR below 33 dB with the first output match
+   The first run of the model bench (commit bf063d6) gave 29.7 dB at tt, 30.3 at ff_1v98_m40 and 31.6 at ss_1v62_m40, and 33.8 at both hot corners. The model itself agreed with its transistors within 0.11 dB and 0.9 degrees. With the static AM-AM alone the ACLR at tt was 37.8 dB and with the AM-PM alone 30.5 dB, so the phase set it. The gain's phase rose by 8 degrees in the expansion and then fell by 22 degrees toward P1dB, nearly all of it between pa_gate and the drain (the phase at pa_gate moved by 6 degrees). A scratch sweep of the output network (a static model fitted to both stepped drives of each candidate, about a minute of transistor simulation each) showed that a lower load line cuts the phase swing: a larger choke helped too but cost P1dB, while a smaller series coil and a larger shunt MIM helped both. Lm went from 3.2 to 2 nH and Cm from 28 to 31 um on a side (1.6 to 1.9 pF). The phase swing up to P1dB fell from 20 to 9 degrees at tt. The whole configuration at the commit of the change (``signoff run signoff/oshtide.toml`` at commit 3e68bff, outside CI) gave 34.3 dB of ACLR at fs_1v62_85, the least, and every other row still met. The high-range gain fell by 0.4 to 1 dB (16.04 dB at fs_1v62_85), P1dB rose by 0.1 to 0.7 dB (12.85 dBm at fs_1v62_85), PAE at P1dB fell to 22.7 % at fs_1v62_85, and the stretch row's PAE at 6 dB back-off to 10.2 %.
+
+The low range's envelope edge that would not settle
+   The low range's envelope path falls more slowly than it rises (about 11 MHz against 20 MHz at tt), and with the high range's 120 ns per level the falling edge had not settled to the envelope measurement's 0.1 % at the end of its window. The low range now holds each level for 240 ns.
+
+A low-range level outside the fitted range
+   The low range's envelope stimulus first stepped down to 20 dB below its input P1dB, below its stepped drive's first level, where the model holds its gain. The step-response error there was 4 dB. The lowest level now stays inside the stepped drive (16 dB below the input P1dB, or the drive's first level), which took the error to 1.3 dB at tt.
+
+The model at zero drive
+   The first compiled model failed its operating point in ngspice, because Newton starts with every node at 0 V, where the derivative of the input amplitude is infinite. The amplitude now carries a 1 nV floor.
+
+The planted fault that moves a model figure
+   The interstage coupling MIM drawn 15 um on a side instead of 45 (``tests/faults/interstage_cap_small.patch``) moves the interstage resonance up toward the band. Run with ``signoff sim`` at tt, ss_1v62_85 and fs_1v62_85 (commit 3e68bff with the patch applied, outside CI), the ACLR fell to 20.0, 23.6 and 25.4 dB, and the model's phase agreement failed too (4.3 degrees at tt). The whole-IP configuration plants it against aclr_hi.

@@ -111,8 +111,10 @@ otherwise.
      - The model's bias term is fitted from the envelope bench's RF output in
        the first nanoseconds after each amplitude step, and the model's step
        response is compared with that of the transistors.
-     - Not covered yet. The model bench, which makes this comparison, is not
-       built and is listed in signoff/pending.
+     - The model bench fits the bias term to the output envelope from 2.5 to
+       40 ns after each edge of its envelope stimulus and prints the
+       step-response error with and without it (0.32 against 1.81 dB in the
+       high range at tt, in the CI run the README names).
    * - R8
      - An idle driver segment had an nfet_01v8 drain switch with its gate at
        0 V while its drain followed the interstage swing. Under high-range
