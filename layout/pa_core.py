@@ -51,7 +51,8 @@ DRAIN_BAR = 10.0                  # the drain's met5 north of the CG fingers
 VSS_GAP = 6.5                     # from the CS fingers' bottom down to the vss strap
 VSS_STRAP = 13.5                  # width of the vss strap's met5
 VSS_BAND = 0.6                    # lower edge of the CS source band above the fingers' bottom
-VREF_TRACK = 4.0                  # from the CS fingers' bottom down to the reference track
+VREF_TRACK = 6.3                  # from the CS fingers' bottom down to the reference track
+GATE_BUS = 2.4                    # from the CS fingers' bottom down to the gate bus's met3
 
 # met1 spans of the (source, drain) strips inside the rows; each strip carries its current on li
 # for the rest of the finger, so that source and drain met1 face each other over 1 to 2 um only.
@@ -349,12 +350,21 @@ def draw_stage(d, x_left, y_cs):
         d.stack(row.x0, y_cs + VSS_BAND, row.x1, y_vss, M2, M5)
         d.box(M5, row.x0, y_cs - VSS_GAP, row.x1, y_vss)
 
-    # substrate ties between the clusters and between the rows, on li only under the RF metal
+    # substrate ties between the clusters, on met1 joined to the clusters' outer source strips, and
+    # a tie row between the CS and CG rows with met1 from gap to gap; under the clusters the row
+    # keeps to li, so that no vss met1 lies under the CS drains' met2
     ties = [lo_x0 - 1.0] + [(a[1] + b[0]) / 2 - 0.25 for a, b in zip(extents, extents[1:])] + [hi_x1 - 0.5]
     for x in ties:
         x = snap(x)
-        tap(d, x, y_cs, x + 0.5, y_cs + cs_w + 0.8, metal=False)
-    tap(d, x_left + 0.5, y_cs + cs_w + 0.8, x_right - 0.5, y_cs + cs_w + 1.3, metal=False)
+        tap(d, x, y_cs, x + 0.5, y_cs + cs_w + 0.8)
+    y_row = y_cs + cs_w + 0.8
+    tap(d, x_left + 0.5, y_row, x_right - 0.5, y_row + 0.5, metal=False)
+    edges = [x_left] + [edge for extent in extents for edge in extent] + [x_right]
+    for left, right in zip(edges[::2], edges[1::2]):
+        d.box(M1, max(left - 0.275, x_left), y_cs + 2.6, min(right + 0.275, x_right), y_cs + 3.1)
+        d.box(M1, left, y_row, right, y_row + 0.5)
+        d.cuts(MCON, max(left, x_left + 0.5) + 0.12, y_row + 0.12, min(right, x_right - 0.5) - 0.12, y_row + 0.38,
+               0.17, 0.19)
 
     # tie ring; its lower side is wide enough to stack up to the vss strap
     y_ring0, y_ring1 = y_cs - VSS_GAP - 2.4, y_mim - 1.0
@@ -364,7 +374,8 @@ def draw_stage(d, x_left, y_cs):
     tap(d, x_right - 0.5, y_ring0 + 2.2, x_right, y_ring1 - 0.5)
     d.stack(x_left + 0.1, y_ring0 + 0.1, x_right - 0.1, y_ring0 + 2.1, M1, M5)
 
-    # CS gate bus on met1 to met3, parted on met1 where the reference drains drop to their track
+    # CS gate bus on met1 to met3, parted on met1 where the reference drains drop to their track;
+    # met3, the least loaded metal, widens down towards the track
     gaps = sorted((x - 0.43, x + 0.43) for x in ref_drains)
     bus_x0, bus_x1 = lo_x0 - 1.5, hi_x1
     edges = [bus_x0] + [edge for gap in gaps for edge in gap] + [bus_x1]
@@ -372,6 +383,7 @@ def draw_stage(d, x_left, y_cs):
         d.box(M1, left, y_cs - 1.3, right, y_cs - 0.16)
         d.cuts(VIA1, left + 0.085, y_cs - 1.0, right - 0.085, y_cs - 0.6, 0.15, 0.17)
     d.stack(bus_x0, y_cs - 1.0, bus_x1, y_cs - 0.6, M2, M3)
+    d.box(M3, bus_x0, y_cs - GATE_BUS, bus_x1, y_cs - 0.6)
     y_vref = y_cs - VREF_TRACK
     d.box(M1, x_left + 1.0, y_vref - 0.2, max(ref_drains) + 0.13, y_vref + 0.2)
     d.stack(x_left + 1.0, y_vref - 0.2, x_left + 1.6, y_vref + 0.2, M1, M2)
@@ -404,7 +416,7 @@ def draw_stage(d, x_left, y_cs):
     d.box(M5, x_left - 6.0, y_bottom, x_right + 6.0, y_cs - VSS_GAP)
 
     return dict(y_cg=y_cg, mim_top=mim_top, centre=centre, lo_x0=lo_x0, mims=mims, y_bottom=y_bottom,
-                y_gate_strip=y_bar + 0.9)
+                y_gate_strip=y_bar + 0.9, gate_bus=(bus_x0, y_cs - GATE_BUS, y_cs - 0.6))
 
 
 class Spine:
@@ -682,8 +694,16 @@ def main(path):
     stage = draw_stage(d, 0.0, y_cs)
     spine = Spine(d, -9.0, SPINE, band=-3.5)
 
-    # stage to spine: CS gate and reference on met2, vdd_pa from the CG gate strip on met4
-    spine.hook("pa_gate", 1.5, y_cs - 0.8)
+    # stage to spine: the reference on met2, vdd_pa from the CG gate strip on met4, and the CS gate
+    # bus on met4 across the vss band to a met3 and met4 plate beside its track, which reaches
+    # down to the pin; the plate's cuts keep clear of the track's own
+    x_pa = spine.x["pa_gate"]
+    bus_x0, bus_y0, bus_y1 = stage["gate_bus"]
+    for layer in (M3, M4):
+        d.box(layer, x_pa - 0.25, stage["y_bottom"], x_pa + 2.55, bus_y1)
+    d.stack(x_pa + 0.4, stage["y_bottom"], x_pa + 2.55, bus_y1, M3, M4)
+    d.box(M4, x_pa - 0.25, bus_y0, bus_x0 + 8.0, bus_y1)
+    d.stack(bus_x0, bus_y0, bus_x0 + 8.0, bus_y1, M3, M4)
     spine.hook("vref", 1.6, y_cs - VREF_TRACK)
     spine.hook("vdd", stage["lo_x0"] + 1.0, stage["y_gate_strip"], layer=M4)
     trial = Drawing("trial")
