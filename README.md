@@ -114,8 +114,8 @@ We keep the RF nets apart in plan, because most of the first extraction's coupli
 - Inside the rows every source and drain strip has li over the whole finger, but met1 only over one part of it. CS sources carry met1 over the lower 3.5 um and CS drains over the upper 3.5 um. CG sources carry it over the lower 5.5 um and CG drains from 4.5 um up, so the two kinds of met1 face each other over 1 um only. The rest of each strip carries its current on li (12.8 ohm/sq). At the 110 mA peak that drops up to 23 mV at the far end of a CG strip (7 mV averaged over the finger) and up to 15 mV on a CS strip.
 - The CS drains rise on narrow met2 fingers to a met2 bar between the rows, and narrow met2 fingers rise from that bar onto the CG source strips. Neither the bar nor the fingers lie over a CG drain strip, and no met3 or higher is used on these nets.
 - The CG drains climb on a met2 and met3 comb into a met4 plate over the drain half of the CG row only. The met5 bar sits above it and carries on north over the CG gate sheet (an AC ground), never over the CS drains or CG sources.
-- The CS gate bus is met1, with met2 and met3 inset inside its edges. The CS sources stack up to met5 over each cluster, and met5 alone crosses the bus to the vss strap, at the clusters only. No other supply metal lies over the bus.
-- The tie row and the ties between the clusters are li only, so that no met1 on vss lies under the CS-drain metal.
+- The CS gate bus is met1, with met2 and met3 inset inside its edges and the met3 widened down toward the reference track. pa_gate reaches the bus's left end on a met3 and met4 plate and crosses the vss band on met4. The CS sources stack up to met5 over each cluster, and met5 alone crosses the bus to the vss strap, at the clusters only. No other supply metal lies over the bus.
+- The ties between the clusters carry met1 and join the clusters' outer source strips, so the bodies reach the vss strap through the source stacks. The tie row between the rows carries met1 from gap to gap and keeps to li under the clusters, so that no met1 on vss lies under the CS-drain metal.
 
 The CG gates are joined by a met1 sheet north of the CG row, which is stacked up to met4 along its far edge (clear of the drain exit) and continues on met4 into the MIM top plates. The MIM bottom plates reach the vss strap through met3 bands outside the tie ring.
 
