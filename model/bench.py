@@ -1,12 +1,11 @@
 """The model bench: fit the PA model of each range to its transistors, compare, and find the ACLR."""
 import json
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from meas import MeasureError, aclr, command, drive, envelope, signals, wrdata
+from meas import MeasureError, aclr, command, drive, envelope, wrdata
 from model import fit, qpsk, runs
 
 OSDI = runs.ROOT / "build" / "model" / "oshtide_pa.osdi"
@@ -16,8 +15,7 @@ STEP_TIME = 40e-9
 COMPARED = 5
 RAMP = 1e-9
 
-# Envelope stimulus: five edges, each level held for the range's hold time. In the high
-# range the first two edges are the envelope bench's, which give the pole. The low range's
+# Envelope stimulus: five edges, each level held for the range's hold time. The low range's
 # envelope path falls more slowly, so it holds each level longer.
 EDGE_COUNT = 5
 FIRST_EDGE = 40e-9
@@ -27,8 +25,8 @@ FIRST_EDGE = 40e-9
 SETTLE = 2.5e-9
 BIAS_WINDOW = 40e-9
 
-# The high range's first two levels are the envelope bench's. The low range's lowest level
-# stays inside its stepped drive, where its model is fitted.
+# The first two edges give the pole, and in the high range they are the envelope bench's own.
+# The low range's lowest level stays inside its stepped drive, where its model is fitted.
 RANGES = {
     "hi": {"range": "{vdd}", "pstart": -23, "hold": 120e-9, "levels": lambda pin: (-25, -9, pin, pin - 10)},
     "lo": {"range": "0", "pstart": -10, "hold": 240e-9, "levels": lambda pin: (max(pin - 16, -10), pin - 4, pin, pin - 10)},
@@ -209,7 +207,7 @@ def aclr_run(folder, model, corner_hz, op1db):
     def average(level):
         incident = amplitude(level) / 2 * repeated
         state = fit.envelope(time, np.abs(incident), corner_hz)
-        gain, phase = fit.response(model, fit.dbm(incident), fit.dbm(state))
+        gain, _ = fit.response(model, fit.dbm(incident), fit.dbm(state))
         held = np.where(fit.dbm(incident) > model["p_high"], 10 ** ((model["p_high"] - fit.dbm(incident)) / 20), 1)
         out = incident * 10 ** (gain / 20) * held
         return 10 * np.log10(np.mean(np.abs(out[shaped.size:]) ** 2) / (2 * fit.Z0) / 1e-3)
