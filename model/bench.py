@@ -10,7 +10,7 @@ from model import fit, qpsk, runs
 
 OSDI = runs.ROOT / "build" / "model" / "oshtide_pa.osdi"
 
-STEPS = 14
+STEP = 2.0
 STEP_TIME = 40e-9
 COMPARED = 5
 RAMP = 1e-9
@@ -25,11 +25,16 @@ FIRST_EDGE = 40e-9
 SETTLE = 2.5e-9
 BIAS_WINDOW = 40e-9
 
-# The first two edges give the pole, and in the high range they are the envelope bench's own.
-# The low range's lowest level stays inside its stepped drive, where its model is fitted.
+# Stepped drives: the drive bench's levels, and in the high range two more below them, so
+# that five levels lie below the input P1dB even when a fault compresses the stage early.
+# The first two edges of the envelope stimulus give the pole, and in the high range they are
+# the envelope bench's own. The low range's lowest level stays inside its stepped drive,
+# where its model is fitted.
 RANGES = {
-    "hi": {"range": "{vdd}", "pstart": -23, "hold": 120e-9, "levels": lambda pin: (-25, -9, pin, pin - 10)},
-    "lo": {"range": "0", "pstart": -10, "hold": 240e-9, "levels": lambda pin: (max(pin - 16, -10), pin - 4, pin, pin - 10)},
+    "hi": {"range": "{vdd}", "pstart": -27, "steps": 16, "hold": 120e-9,
+           "levels": lambda pin: (-25, -9, pin, pin - 10)},
+    "lo": {"range": "0", "pstart": -10, "steps": 14, "hold": 240e-9,
+           "levels": lambda pin: (max(pin - 16, -10), pin - 4, pin, pin - 10)},
 }
 
 CHIPS = 2560
@@ -62,15 +67,27 @@ def envelope_schedule(levels, hold):
     return points
 
 
+def drive_schedule(first, count):
+    """(time, dBm) corners of a stepped drive from first dBm in STEP dB steps."""
+    levels = first + STEP * np.arange(count)
+    points = [(0.0, levels[0])]
+    for step in range(1, count):
+        points += [(step * STEP_TIME, levels[step - 1]), (step * STEP_TIME + RAMP, levels[step])]
+    return points
+
+
 def transistors(name, settings, folder, base):
-    """Stepped drives (the drive bench's levels and levels 1 dB between them) and the envelope stimulus."""
+    """Stepped drives (the bench's levels and levels 1 dB between them) and the envelope stimulus."""
     records = {}
+    count = settings["steps"]
     for tag, offset in (("a", 0), ("b", 1)):
         record = f"drive_{name}_{tag}.txt"
+        schedule = drive_schedule(settings["pstart"] + offset, count)
         runs.run("model_drive.sp", f"drive_{name}_{tag}", folder,
-                 {**base, "range": settings["range"], "pstart": settings["pstart"] + offset, "record": record})
+                 {**base, "range": settings["range"], "record": record, "stop": f"{count * STEP_TIME:.6g}",
+                  "pwl": pwl([(time, amplitude(level)) for time, level in schedule])})
         data = wrdata.read(folder / record, ["vs", "vout"])
-        records[tag] = fit.steps(data["time"], data["vs"], data["vout"], STEPS, STEP_TIME)
+        records[tag] = fit.steps(data["time"], data["vs"], data["vout"], count, STEP_TIME)
 
     incident, output = records["a"]
     power = fit.dbm(incident)
@@ -151,9 +168,9 @@ def compare_steps(name, folder, model, corner_hz, records, compared):
     for step in range(1, len(incident)):
         points += [(step * STEP_TIME, abs(incident[step - 1])), (step * STEP_TIME + RAMP, abs(incident[step]))]
     source = f"Vin_i in_i 0 pwl({pwl(points)})\nVin_q in_q 0 0"
-    data = run_model(f"model_steps_{name}", folder, model, corner_hz, source, 0.1e-9, STEPS * STEP_TIME)
+    data = run_model(f"model_steps_{name}", folder, model, corner_hz, source, 0.1e-9, len(incident) * STEP_TIME)
 
-    ends = STEP_TIME * np.arange(1, STEPS + 1) - 0.2e-9
+    ends = STEP_TIME * np.arange(1, len(incident) + 1) - 0.2e-9
     model_out = np.interp(ends, data["time"], data["out_i"]) + 1j * np.interp(ends, data["time"], data["out_q"])
     model_in = np.interp(ends, data["time"], data["in_i"])
     model_gain = 20 * np.log10(np.abs(model_out) / model_in)

@@ -85,3 +85,10 @@ def test_envelope_schedule_and_time_since_edge():
     assert schedule[-1][0] == pytest.approx(521e-9)
     since = bench.since_edge([10e-9, 45e-9, 170e-9], bench.edges(120e-9))
     assert since[0] < 0 and since[1] == pytest.approx(5e-9) and since[2] == pytest.approx(10e-9)
+
+
+def test_drive_schedule_steps_two_db_every_40_ns():
+    schedule = bench.drive_schedule(-27, 16)
+    assert schedule[0] == (0.0, -27)
+    assert schedule[1] == (40e-9, -27) and schedule[2][0] == pytest.approx(41e-9) and schedule[2][1] == -25
+    assert schedule[-1][0] == pytest.approx(15 * 40e-9 + 1e-9) and schedule[-1][1] == 3
