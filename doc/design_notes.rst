@@ -261,7 +261,7 @@ The model and the ACLR
 
 ``model/oshtide_pa.va`` holds one range of the IP as a complex-baseband block. Its ports carry the I and Q of the incident wave at rfin (half the source's open-circuit voltage) and of the voltage on the 50 ohm load. Gain (dB) and phase (deg) are polynomials of degree 8 in the available input power, and a bias term adds a change per dB that the envelope lags the drive, quadratic in the drive. The envelope follows the input amplitude through one pole, whose corner the bench measures at pa_gate from the first two edges of its envelope stimulus (in the high range, the envelope bench's own levels). Below the fitted range the gain is held and above it the output power is held.
 
-The command bench ``model`` (model/bench.py) runs, at each corner and for each range, two stepped drives on the transistors (the drive bench's levels and levels 1 dB between them) and an envelope stimulus of five edges. It fits the static part to the interleaved levels and to the drive bench's levels outside the five compared ones, which are the last five steps at or below the input P1dB. It fits the bias term to the output envelope from 2.5 to 40 ns after each edge of the envelope stimulus, where the bias still lags. The compiled model then runs in ngspice on the stepped drive, on the envelope stimulus and, in the high range, on 2,560 chips of QPSK (seed 3840, RRC 0.22, eight samples a chip, 64 chips of cyclic prefix) at an average output 3 dB below the transistors' P1dB. The bench prints the agreement at the compared levels, the step-response error of the model with and without its bias term, and the ACLR of the worse side.
+The command bench ``model`` (model/bench.py) runs, at each corner and for each range, two stepped drives on the transistors (the drive bench's levels, with two more below them in the high range, and levels 1 dB between them) and an envelope stimulus of five edges. The two ranges' transistor runs go side by side. It fits the static part to the interleaved levels and to the drive bench's levels outside the five compared ones, which are the last five steps at or below the input P1dB. It fits the bias term to the output envelope from 2.5 to 40 ns after each edge of the envelope stimulus, where the bias still lags. The compiled model then runs in ngspice on the stepped drive, on the envelope stimulus and, in the high range, on 2,560 chips of QPSK (seed 3840, RRC 0.22, eight samples a chip, 64 chips of cyclic prefix) at an average output 3 dB below the transistors' P1dB. The bench prints the agreement at the compared levels, the step-response error of the model with and without its bias term, and the ACLR of the worse side.
 
 ACLR below 33 dB with the first output match
    The first run of the model bench (commit bf063d6) gave 29.7 dB at tt, 30.3 at ff_1v98_m40 and 31.6 at ss_1v62_m40, and 33.8 at both hot corners. The model itself agreed with its transistors within 0.11 dB and 0.9 degrees. With the static AM-AM alone the ACLR at tt was 37.8 dB and with the AM-PM alone 30.5 dB, so the phase set it. The gain's phase rose by 8 degrees in the expansion and then fell by 22 degrees toward P1dB, nearly all of it between pa_gate and the drain (the phase at pa_gate moved by 6 degrees). A scratch sweep of the output network (a static model fitted to both stepped drives of each candidate, about a minute of transistor simulation each) showed that a lower load line cuts the phase swing: a larger choke helped too but cost P1dB, while a smaller series coil and a larger shunt MIM helped both. Lm went from 3.2 to 2 nH and Cm from 28 to 31 um on a side (1.6 to 1.9 pF). The phase swing up to P1dB fell from 20 to 9 degrees at tt. The whole configuration at the commit of the change (``signoff run signoff/oshtide.toml`` at commit 3e68bff, outside CI) gave 34.3 dB of ACLR at fs_1v62_85, the least, and every other row still met. The high-range gain fell by 0.4 to 1 dB (16.04 dB at fs_1v62_85), P1dB rose by 0.1 to 0.7 dB (12.85 dBm at fs_1v62_85), PAE at P1dB fell to 22.7 % at fs_1v62_85, and the stretch row's PAE at 6 dB back-off to 10.2 %.
@@ -277,3 +277,6 @@ The model at zero drive
 
 The planted fault that moves a model figure
    The interstage coupling MIM drawn 15 um on a side instead of 45 (``tests/faults/interstage_cap_small.patch``) moves the interstage resonance up toward the band. Run with ``signoff sim`` at tt, ss_1v62_85 and fs_1v62_85 (commit 3e68bff with the patch applied, outside CI), the ACLR fell to 20.0, 23.6 and 25.4 dB, and the model's phase agreement failed too (4.3 degrees at tt). The whole-IP configuration plants it against aclr_hi.
+
+The model bench stopped under that fault
+   In the first CI run with the fault planted (commit 0fd5f4d), the high range compressed at -15 dBm of input at ss_1v62_m40, so only four of the drive bench's levels lay below its input P1dB, and the bench stopped without a figure. signoff counts a bench that stops as no catch. The model bench now runs its own stepped drive, which in the high range starts two levels lower (-27 dBm), and the same fault then gave 23.2 dB at ss_1v62_m40 and 21.3 dB at ff_1v98_m40 (``signoff sim`` on a patched copy of commit 3c8df92, outside CI). The levels at and above -23 dBm are the drive bench's, so the P1dB and the compared levels are unchanged.

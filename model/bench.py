@@ -1,6 +1,7 @@
 """The model bench: fit the PA model of each range to its transistors, compare, and find the ACLR."""
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -264,10 +265,15 @@ def measure():
     base = {"header": runs.environment("SIGNOFF_HEADER"), "netlist": runs.environment("SIGNOFF_NETLIST"),
             "top": runs.write_top(folder)}
 
+    # the two ranges' transistor runs side by side, each ngspice on one thread
+    with ThreadPoolExecutor(len(RANGES)) as pool:
+        jobs = {name: pool.submit(transistors, name, settings, folder, base) for name, settings in RANGES.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
     values = {}
     saved = {}
     for name, settings in RANGES.items():
-        records, pin, schedule, stimulus = transistors(name, settings, folder, base)
+        records, pin, schedule, stimulus = results[name]
         model, corner_hz, compared = fit_range(records, pin, stimulus, settings["hold"])
         steps = compare_steps(name, folder, model, corner_hz, records, compared)
         response = compare_envelope(name, folder, model, corner_hz, schedule, stimulus, settings["hold"])
