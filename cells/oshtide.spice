@@ -16,18 +16,18 @@ XRg gser pa_gate sky130_fd_pr__res_generic_po w=4 l=1.235
 * core
 Xcore pa_gate drain ibias range_hi vb_drv range_hi_b vdd_pa vss_pa pa_core
 
-* output network: 1.6 nH choke, DC block, then a 2 nH series coil and 1.9 pF shunt
+* output network: 1.6 nH choke, DC block, then a 1.6 nH series coil and 1.6 pF shunt
 * The choke is 1.6 nH rather than 2 nH to tune out the drawn drain's wiring capacitance.
-* Lm and Cm set a lower load line than the most gain would, because the stage's AM-PM sets the
-* ACLR: with 3.2 nH and 1.6 pF the phase swung 18 to 20 degrees up to P1dB and ACLR was 29.7 dB at tt.
+* Lm is half the 3.2 nH first used, because the stage's AM-PM sets the ACLR: with 3.2 nH the
+* phase swung 18 to 20 degrees up to P1dB and ACLR was 29.7 dB at tt.
 * The 6 ohm in series with the shunt MIM costs about 0.3 dB at f0 and keeps mu above 1 up to 10 GHz,
 * with room for the spread that mismatch gives the high range's quiescent current.
 * The load line sits above the 20 ohm first planned, because the stage runs out of current before swing at ss, 85 C.
 Xlch drain vdd_pa coil l=1.6n
 XCblk drain blk sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-Xlm blk rfout coil l=2n
+Xlm blk rfout coil l=1.6n
 XRcm rfout cm_esr sky130_fd_pr__res_generic_po w=20 l=2.4
-XCm cm_esr vss_pa sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCm cm_esr vss_pa sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * supply decoupling: 39 pF undamped at the coils' cold ends, and an 80 pF, 5 ohm damper for the bondwire
 XCdec_drv vdd_drv vss_drv sky130_fd_pr__cap_mim_m3_1 w=140 l=140

@@ -8,7 +8,7 @@ How it works
 
 The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 2 mA in the low range and 6 mA in the high range. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 15 ohm in series feed the output stage's gate.
 
-The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 2 nH series coil with 1.9 pF to ground at rfout, the last through 6 ohm.
+The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 1.6 nH series coil with 1.6 pF to ground at rfout, the last through 6 ohm.
 
 The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. The reference carries a quiescent current (22 uA, plus 162 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (150 uA, plus 825 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
 
@@ -264,7 +264,10 @@ The model and the ACLR
 The command bench ``model`` (model/bench.py) runs, at each corner and for each range, two stepped drives on the transistors (the drive bench's levels, with two more below them in the high range, and levels 1 dB between them) and an envelope stimulus of five edges. The two ranges' transistor runs go side by side. It fits the static part to the interleaved levels and to the drive bench's levels outside the five compared ones, which are the last five steps at or below the input P1dB. It fits the bias term to the output envelope from 2.5 to 40 ns after each edge of the envelope stimulus, where the bias still lags. The compiled model then runs in ngspice on the stepped drive, on the envelope stimulus and, in the high range, on 2,560 chips of QPSK (seed 3840, RRC 0.22, eight samples a chip, 64 chips of cyclic prefix) at an average output 3 dB below the transistors' P1dB. The bench prints the agreement at the compared levels, the step-response error of the model with and without its bias term, and the ACLR of the worse side.
 
 ACLR below 33 dB with the first output match
-   The first run of the model bench (commit bf063d6) gave 29.7 dB at tt, 30.3 at ff_1v98_m40 and 31.6 at ss_1v62_m40, and 33.8 at both hot corners. The model itself agreed with its transistors within 0.11 dB and 0.9 degrees. With the static AM-AM alone the ACLR at tt was 37.8 dB and with the AM-PM alone 30.5 dB, so the phase set it. The gain's phase rose by 8 degrees in the expansion and then fell by 22 degrees toward P1dB, nearly all of it between pa_gate and the drain (the phase at pa_gate moved by 6 degrees). A scratch sweep of the output network (a static model fitted to both stepped drives of each candidate, about a minute of transistor simulation each) showed that a lower load line cuts the phase swing: a larger choke helped too but cost P1dB, while a smaller series coil and a larger shunt MIM helped both. Lm went from 3.2 to 2 nH and Cm from 28 to 31 um on a side (1.6 to 1.9 pF). The phase swing up to P1dB fell from 20 to 9 degrees at tt. The whole configuration at the commit of the change (``signoff run signoff/oshtide.toml`` at commit 3e68bff, outside CI) gave 34.3 dB of ACLR at fs_1v62_85, the least, and every other row still met. The high-range gain fell by 0.4 to 1 dB (16.04 dB at fs_1v62_85), P1dB rose by 0.1 to 0.7 dB (12.85 dBm at fs_1v62_85), PAE at P1dB fell to 22.7 % at fs_1v62_85, and the stretch row's PAE at 6 dB back-off to 10.2 %.
+   The first run of the model bench (commit bf063d6) gave 29.7 dB at tt, 30.3 at ff_1v98_m40 and 31.6 at ss_1v62_m40, and 33.8 at both hot corners. The model itself agreed with its transistors within 0.11 dB and 0.9 degrees. With the static AM-AM alone the ACLR at tt was 37.8 dB and with the AM-PM alone 30.5 dB, so the phase set it. The gain's phase rose by 8 degrees in the expansion and then fell by 22 degrees toward P1dB, nearly all of it between pa_gate and the drain (the phase at pa_gate moved by 6 degrees). A scratch sweep of the output network (a static model fitted to both stepped drives of each candidate, about a minute of transistor simulation each) showed that a lower load line cuts the phase swing: a larger choke helped too but cost P1dB, while a smaller series coil and a larger shunt MIM helped both. Lm went from 3.2 to 2 nH and Cm from 28 to 31 um on a side (1.6 to 1.9 pF), which took the phase swing up to P1dB from 20 to 9 degrees at tt. The whole configuration at that commit (``signoff run signoff/oshtide.toml`` at commit 3e68bff, outside CI) gave 34.3 dB of ACLR at fs_1v62_85, the least, with every other row met.
+
+Gain under mismatch after the first retune
+   The larger shunt MIM cost the high range 0.4 to 1 dB of gain, and 20 mismatch samples of the sparam bench at fs_1v62_85 (``signoff sim ... sparam --samples 20`` at commit 590e61b, outside CI) reached 14.92 dB against 15, with a sigma of 0.47 dB. The same scratch sweep at fs_1v62_85 and ss_1v62_m40 found that a still smaller series coil with the first shunt MIM gives the gain back and keeps the phase swing small. Lm is now 1.6 nH and Cm 28 um on a side again (1.6 pF). On the same 20 samples the least high-range gain is 15.87 dB at fs_1v62_85 and the least mu_hi 1.0143 at ff_1v98_m40, and the ACLR is 35.3 dB or more at tt, ss_1v62_85, ff_1v98_m40 and fs_1v62_85 (``signoff sim`` of sparam, drive_hi and model at the commit of the change, outside CI). Against the first output match, P1dB moved by -0.3 to +0.1 dB and PAE at P1dB fell by up to 2 points.
 
 The low range's envelope edge that would not settle
    The low range's envelope path falls more slowly than it rises (about 11 MHz against 20 MHz at tt), and with the high range's 120 ns per level the falling edge had not settled to the envelope measurement's 0.1 % at the end of its window. The low range now holds each level for 240 ns.
