@@ -267,7 +267,7 @@ ACLR below 33 dB with the first output match
    The first run of the model bench (commit bf063d6) gave 29.7 dB at tt, 30.3 at ff_1v98_m40 and 31.6 at ss_1v62_m40, and 33.8 at both hot corners. The model itself agreed with its transistors within 0.11 dB and 0.9 degrees. With the static AM-AM alone the ACLR at tt was 37.8 dB and with the AM-PM alone 30.5 dB, so the phase set it. The gain's phase rose by 8 degrees in the expansion and then fell by 22 degrees toward P1dB, nearly all of it between pa_gate and the drain (the phase at pa_gate moved by 6 degrees). A scratch sweep of the output network (a static model fitted to both stepped drives of each candidate, about a minute of transistor simulation each) showed that a lower load line cuts the phase swing: a larger choke helped too but cost P1dB, while a smaller series coil and a larger shunt MIM helped both. Lm went from 3.2 to 2 nH and Cm from 28 to 31 um on a side (1.6 to 1.9 pF), which took the phase swing up to P1dB from 20 to 9 degrees at tt. The whole configuration at that commit (``signoff run signoff/oshtide.toml`` at commit 3e68bff, outside CI) gave 34.3 dB of ACLR at fs_1v62_85, the least, with every other row met.
 
 Gain under mismatch after the first retune
-   The larger shunt MIM cost the high range 0.4 to 1 dB of gain, and 20 mismatch samples of the sparam bench at fs_1v62_85 (``signoff sim ... sparam --samples 20`` at commit 590e61b, outside CI) reached 14.92 dB against 15, with a sigma of 0.47 dB. The same scratch sweep at fs_1v62_85 and ss_1v62_m40 found that a still smaller series coil with the first shunt MIM gives the gain back and keeps the phase swing small. Lm is now 1.6 nH and Cm 28 um on a side again (1.6 pF). On the same 20 samples the least high-range gain is 15.87 dB at fs_1v62_85 and the least mu_hi 1.0143 at ff_1v98_m40, and the ACLR is 35.3 dB or more at tt, ss_1v62_85, ff_1v98_m40 and fs_1v62_85 (``signoff sim`` of sparam, drive_hi and model at the commit of the change, outside CI). Against the first output match, P1dB moved by -0.3 to +0.1 dB and PAE at P1dB fell by up to 2 points.
+   The larger shunt MIM cost the high range 0.4 to 1 dB of gain, and 20 mismatch samples of the sparam bench at fs_1v62_85 (``signoff sim ... sparam --samples 20`` at commit 590e61b, outside CI) reached 14.92 dB against 15, with a sigma of 0.47 dB. The same scratch sweep at fs_1v62_85 and ss_1v62_m40 found that a still smaller series coil with the first shunt MIM gives the gain back and keeps the phase swing small. Lm is now 1.6 nH and Cm 28 um on a side again (1.6 pF). On the same 20 samples the least high-range gain is 15.87 dB at fs_1v62_85 and the least mu_hi 1.0143 at ff_1v98_m40, (``signoff sim`` of sparam at the commit of the change, outside CI). In the CI run of commit 3a4817e the ACLR is 35.3 dB or more at every corner, the least at ss_1v62_m40 and ff_1v98_m40. Against the first output match, P1dB moved by -0.3 to +0.1 dB and PAE at P1dB fell by up to 2 points.
 
 The low range's envelope edge that would not settle
    The low range's envelope path falls more slowly than it rises (about 11 MHz against 20 MHz at tt), and with the high range's 120 ns per level the falling edge had not settled to the envelope measurement's 0.1 % at the end of its window. The low range now holds each level for 240 ns.
@@ -279,7 +279,7 @@ The model at zero drive
    The first compiled model failed its operating point in ngspice, because Newton starts with every node at 0 V, where the derivative of the input amplitude is infinite. The amplitude now carries a 1 nV floor.
 
 The planted fault that moves a model figure
-   The interstage coupling MIM drawn 15 um on a side instead of 45 (``tests/faults/interstage_cap_small.patch``) moves the interstage resonance up toward the band. Run with ``signoff sim`` at tt, ss_1v62_85 and fs_1v62_85 (commit 3e68bff with the patch applied, outside CI), the ACLR fell to 20.0, 23.6 and 25.4 dB, and the model's phase agreement failed too (4.3 degrees at tt). The whole-IP configuration plants it against aclr_hi.
+   The interstage coupling MIM drawn 15 um on a side instead of 45 (``tests/faults/interstage_cap_small.patch``) moves the interstage resonance up toward the band. Run with ``signoff sim`` at tt, ss_1v62_85 and fs_1v62_85 (commit 3e68bff with the patch applied, outside CI), the ACLR fell to 20.0, 23.6 and 25.4 dB, and the model's phase agreement failed too (4.3 degrees at tt). The whole-IP configuration plants it against aclr_hi. In the CI run of commit 3a4817e, on the final output match, it gave 20.9 to 26.2 dB at the five corners.
 
 The model bench stopped under that fault
    In the first CI run with the fault planted (commit 0fd5f4d), the high range compressed at -15 dBm of input at ss_1v62_m40, so only four of the drive bench's levels lay below its input P1dB, and the bench stopped without a figure. signoff counts a bench that stops as no catch. The model bench now runs its own stepped drive, which in the high range starts two levels lower (-27 dBm), and the same fault then gave 23.2 dB at ss_1v62_m40 and 21.3 dB at ff_1v98_m40 (``signoff sim`` on a patched copy of commit 3c8df92, outside CI). The levels at and above -23 dBm are the drive bench's, so the P1dB and the compared levels are unchanged.

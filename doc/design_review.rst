@@ -113,8 +113,8 @@ otherwise.
        response is compared with that of the transistors.
      - The model bench fits the bias term to the output envelope from 2.5 to
        40 ns after each edge of its envelope stimulus and prints the
-       step-response error with and without it (0.32 against 1.81 dB in the
-       high range at tt, in the CI run the README names).
+       step-response error with and without it (0.37 against 2.04 dB in the
+       high range at tt, in the CI run of commit 3a4817e).
    * - R8
      - An idle driver segment had an nfet_01v8 drain switch with its gate at
        0 V while its drain followed the interstage swing. Under high-range

@@ -18,61 +18,70 @@ A common-source driver with a resistive 50 ohm input match feeds a cascode class
 
 The driver returns to vss_drv and everything else to vss_pa, each through its own pair of 1 nH bondwires.
 
+A Verilog-A model of each range (`model/oshtide_pa.va`, compiled by OpenVAF) carries the AM-AM and AM-PM of the transistors and the memory of the adaptive bias. The model bench fits it at every corner to the transistors of that corner, checks it at five drive levels that it leaves out of the fit, and finds the ACLR from a QPSK record. The datasheet (`doc/datasheet.rst`) gives the IP's pins, conditions and results for a designer who uses it.
+
 ## Results
 
-Every figure in this section comes from the CI run of commit 845c7b5 (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' post logs. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout.
+Every figure in this section comes from the CI run of commit 3a4817e (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' logs. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout.
 
 | Figure | Limit | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Status |
 |---|---|---|---|---|---|---|---|
-| High-range gain at 1.95 GHz | at least 15 dB | 21.3 dB | 20.0 dB | 18.7 dB | 27.1 dB | 17.0 dB | met |
-| High-range output P1dB | at least 12 dBm | 14.33 dBm | 13.82 dBm | 12.68 dBm | 13.65 dBm | 12.74 dBm | met |
-| High-range PAE at P1dB | at least 20 % | 29.1 % | 30.9 % | 24.7 % | 26.5 % | 24.8 % | met |
-| Low-range output P1dB | at least 2 dBm | 14.0 dBm | 12.0 dBm | 8.0 dBm | 15.3 dBm | 6.7 dBm | met |
+| High-range gain at 1.95 GHz | at least 15 dB | 21.4 dB | 20.1 dB | 18.7 dB | 27.2 dB | 16.9 dB | met |
+| High-range output P1dB | at least 12 dBm | 14.33 dBm | 13.82 dBm | 12.78 dBm | 13.39 dBm | 12.80 dBm | met |
+| High-range PAE at P1dB | at least 20 % | 27.5 % | 29.8 % | 24.1 % | 24.8 % | 23.9 % | met |
+| Low-range output P1dB | at least 2 dBm | 13.8 dBm | 11.6 dBm | 7.7 dBm | 15.2 dBm | 6.3 dBm | met |
 | Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.46 to 6.23 mW | | | | | met |
-| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0243 | 1.0210 | 1.0314 | 1.0193 | 1.0409 | met |
-| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0720 | 1.0841 | 1.0842 | 1.0602 | 1.0842 | met |
-| Envelope path corner at pa_gate | above 20.01 MHz | 32.8 MHz | 28.1 MHz | 26.2 MHz | 34.3 MHz | 27.2 MHz | met |
-| Envelope step overshoot | at most 10 % | 0.003 % | 0.03 % | 0.02 % | 0.06 % | 0.003 % | met |
+| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0317 | 1.0276 | 1.0385 | 1.0267 | 1.0481 | met |
+| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0469 | 1.0546 | 1.0547 | 1.0393 | 1.0547 | met |
+| ACLR at 5 MHz, high range, on the model | at least 33 dB | 35.8 dB | 35.3 dB | 37.2 dB | 35.4 dB | 35.5 dB | met |
+| Envelope path corner at pa_gate | above 20.01 MHz | 32.7 MHz | 28.1 MHz | 26.0 MHz | 34.6 MHz | 27.0 MHz | met |
+| Envelope step overshoot | at most 10 % | 0.0027 % | 0.03 % | 0.015 % | 0.061 % | 0.0029 % | met |
 | Whole IP, high-range gain in the top transient | at least 15 dB | 22.1 dB | | | | | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 93 ns | 142 ns | 148 ns | 59 ns | 150 ns | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.2 % | 14.0 % | 10.6 % | 11.0 % | 10.9 % | met |
-| ACLR at 5 MHz and the model's agreement | see the limits | | | | | | model not built, pending |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 94 ns | 141 ns | 152 ns | 60 ns | 156 ns | met |
+| Model against transistors, high range, output power | at most 0.5 dB | 0.03 dB | 0.04 dB | 0.03 dB | 0.06 dB | 0.06 dB | met |
+| Model against transistors, high range, phase | at most 3 deg | 0.74 deg | 0.86 deg | 0.63 deg | 0.55 deg | 0.51 deg | met |
+| Model against transistors, low range, output power | at most 0.5 dB | 0.07 dB | 0.06 dB | 0.07 dB | 0.07 dB | 0.07 dB | met |
+| Model against transistors, low range, phase | at most 3 deg | 0.73 deg | 0.30 deg | 0.14 deg | 0.25 deg | 0.18 deg | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.3 % | 14.3 % | 10.8 % | 10.7 % | 10.9 % | met |
 
-A run of 300 mismatch samples at tt outside CI gives a low-range quiescent power of 5.87 mW mean and 0.238 mW sigma, so the mean plus three sigma is 6.58 mW. Over 20 mismatch samples at every corner, outside CI, the least mu_hi is 1.0105 and the least high-range gain 16.0 dB. The design notes give these runs, the spread of the high range's P1dB, PAE and envelope corner, and the fifteen corner crossings run by `make crossings`.
+A run of 300 mismatch samples at tt outside CI (commit 3cd92c8, before the output match and the body ties changed, neither of which draws quiescent current) gives a low-range quiescent power of 5.87 mW mean and 0.238 mW sigma, so the mean plus three sigma is 6.58 mW. Over 20 mismatch samples of the sparam bench at every corner (commit 3a4817e, outside CI), the least mu_hi is 1.0143 and the least high-range gain 15.87 dB, both at the corners where their nominal is least. The design notes give these runs, the spread of the high range's P1dB, PAE and envelope corner, and the fifteen corner crossings run by `make crossings`.
 
 The low range rests deep in class AB. Its small-signal gain is low and its gain expands strongly before it compresses. The table gives S21 from the sparam bench, the gain of the first drive step (-10 dBm available) and the peak gain of the stepped drive, which is the gain at P1dB plus 1 dB.
 
 | Low range | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 |
 |---|---|---|---|---|---|
-| S21 at 1.95 GHz | -13.4 dB | -17.0 dB | -18.7 dB | -4.6 dB | -20.7 dB |
-| Gain at -10 dBm in | -4.8 dB | -4.2 dB | -10.5 dB | 6.2 dB | -13.5 dB |
-| Peak gain | 9.0 dB | 8.3 dB | 2.6 dB | 12.4 dB | 0.7 dB |
-| Input power at P1dB | 6.0 dBm | 4.7 dBm | 6.4 dBm | 3.9 dBm | 7.0 dBm |
+| S21 at 1.95 GHz | -13.3 dB | -17.2 dB | -19.0 dB | -4.5 dB | -21.5 dB |
+| Gain at -10 dBm in | -4.8 dB | -4.2 dB | -10.6 dB | 6.1 dB | -13.9 dB |
+| Peak gain | 8.6 dB | 7.9 dB | 2.3 dB | 12.0 dB | 0.3 dB |
+| Input power at P1dB | 6.2 dBm | 4.7 dBm | 6.4 dBm | 4.2 dBm | 7.0 dBm |
 
-The drive benches print figures that no row holds. At the high range's P1dB the whole IP draws 52 mA at tt and 44 to 48 mA at the other corners, and the output network loses 1.80 to 2.02 dB. Both also print stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line naming the device, the pair and the instant. Extracted devices are named by Magic's numbers, so the table names them by what they are.
+The drive benches print figures that no row holds. At the high range's P1dB the whole IP draws 54 mA at tt and 44 to 50 mA at the other corners, and the output network loses 1.66 to 1.80 dB. Both also print stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line naming the device, the pair and the instant. Extracted devices are named by Magic's numbers, so the table names them by what they are.
 
 | Bench | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Worst device |
 |---|---|---|---|---|---|---|
-| drive_hi | 1.83 V | 1.67 V | 1.65 V | 2.016 V | 1.64 V | detector follower, gate to substrate, at tt and ss_1v62_m40; elsewhere a device across the rails (the pair's det side, body to source) |
+| drive_hi | 1.83 V | 1.65 V | 1.64 V | 2.010 V | 1.64 V | detector follower, gate to substrate, at ss_1v62_m40; elsewhere a device across the rails (the pair's det side, body to source) |
 | drive_lo | 2.76 V | 2.92 V | 3.01 V | 2.48 V | 3.00 V | driver input transistor Mlo, gate to source |
 
-The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip ripple takes every device that spans the rails to 2.016 V. In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself. It stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
+The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip bounce just after a drive step takes every device that spans the rails to 2.010 V; three attempts at more decoupling brought it to 1.992 V at best. In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself. It stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
-The plot is drawn by `make plots` (doc/plot_drive.py) from the stepped-drive records of `signoff sim signoff/oshtide.toml drive_hi drive_lo --corner tt`, with the core extracted, at commit e42aaed.
+The plot is drawn by doc/plot_drive.py (`make plots` redraws it) from the stepped-drive records of the CI run of commit 3a4817e. The datasheet holds the same curves at fs_1v62_85, the S-parameters, and the model's AM-AM, AM-PM, step response and ACLR spectrum.
 
 With the core extracted with resistance as well, the high range misses its P1dB and PAE rows at ss_1v62_85 (11.07 dBm and 18.1 %); see "Resistance" below.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints: the five model rows, the Verilog-A model and its planted fault, which are not built yet, the two stress figures above and the three figures with resistance extracted.
+Every open item, with its reason, is in `signoff/pending`, which CI prints: the two stress figures above, with the attempts made on the high range's, and the figures with resistance extracted. No row of the specification is open.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench of the whole IP at the typical corner (`signoff sim ... --corner tt`) and prints its figures |
+| `make` | runs every bench of the whole IP at the typical corner side by side on the machine's cores (`signoff sim ... --corner tt -j N`) and prints its figures |
 | `make test` | builds the sizing tables, draws and extracts the core, runs pytest and `signoff run` on every configuration in `signoff/`; this is what CI calls |
-| `make plots` | redraws doc/drive_tt.png from both drive benches at tt |
+| `make plots` | reruns sparam and both drive benches at tt and fs_1v62_85 and the model bench at tt, and redraws the datasheet's plots |
+| `make model` | compiles the Verilog-A model into `build/model/oshtide_pa.osdi` with OpenVAF |
+| `make model-plots` | reruns the model bench at tt and redraws its three plots |
+| `make datasheet-table RUN="CI run of commit abc1234"` | writes the datasheet's table of sign-off rows from `build/signoff/oshtide/spec/values.csv` |
 | `make crossings` | runs four benches once at fifteen corner crossings outside the sign-off corners, on the extracted core (see the design notes); not part of CI |
 | `make standby` | supply power with ibias at 0 at the five sign-off corners; not part of CI |
 | `make rc` | drive_hi at ss_1v62_m40 and ss_1v62_85 with the core extracted with resistance as well, unmerged (one to two hours); not part of CI |
@@ -82,7 +91,7 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints: the 
 | `make tables` | sweeps nfet_01v8 and nfet_g5v0d10v5 in ngspice and writes gm/ID tables under `build/gmid/` |
 | `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables |
 
-The project needs these tools on the machine: ngspice (45), the SKY130 PDK under `$PDK_ROOT`, GNU make, patch, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest and gdstk, pinned in `requirements.txt`) are installed by `make` into `.venv`.
+The project needs these tools on the machine: ngspice (45), OpenVAF, the SKY130 PDK under `$PDK_ROOT`, GNU make, patch, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest and gdstk, pinned in `requirements.txt`) are installed by `make` into `.venv`.
 
 ## Ports
 
@@ -153,30 +162,30 @@ The extracted resistance from the pins to the farthest fingers gives 60 mV on vs
 
 ### Checks
 
-The results below are from the same CI run (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 73 s (DRC), 34 s (LVS), 30 s (extraction), 56 s (the core_envelope bench at five corners) and 38 s (the two planted faults).
+The results below are from the same CI run (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 85 s (DRC), 43 s (LVS), 39 s (extraction), 68 s (the core_envelope bench at five corners) and 41 s (the two planted faults), with other simulations running beside.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,180 devices (one a finger, shorted dummies among them) and 159 wiring capacitors, 7.23 pF in all |
-| core_env_corner, the envelope corner at pa_gate with the core extracted | 32.8 MHz at tt, 26.2 MHz at ss_1v62_85 (least), 20.01 MHz the limit |
+| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,180 devices (one a finger, shorted dummies among them) and 159 wiring capacitors, 7.33 pF in all |
+| core_env_corner, the envelope corner at pa_gate with the core extracted | 32.7 MHz at tt, 26.0 MHz at ss_1v62_85 (least), 20.01 MHz the limit |
 | planted fault `tests/faults/cs_drain_bar_shorted.patch` (the CS drain bar drawn once for both ranges) | caught by LVS |
 | planted fault `tests/faults/cg_bypass_missing.patch` (the high-range CG bypass MIM placed from the wrong edge) | caught by LVS |
 
 ### Extracted loads
 
-The table sums every capacitor of the extracted netlist that touches the net (`python3 layout/netcap.py build/extracted/pa_core.spice NET` after `make extract`; the CS drains are named xstage_dcs_lo and xstage_dcs_hi there). The present core's column is from the CI run of commit 845c7b5, and the first drawn core is the layout before the rows and straps were rearranged for these loads.
+The table sums every capacitor of the extracted netlist that touches the net (`python3 layout/netcap.py build/extracted/pa_core.spice NET` after `make extract`; the CS drains are named xstage_dcs_lo and xstage_dcs_hi there). The present core's column is from the CI run of commit 3a4817e, and the first drawn core is the layout before the rows and straps were rearranged for these loads.
 
 | Net | Estimated in the schematic | First drawn core | Present core |
 |---|---|---|---|
-| pa_gate, total | 60 fF | 340 fF | 266 fF (215 fF of it to vss_pa) |
+| pa_gate, total | 60 fF | 340 fF | 292 fF (244 fF of it to vss_pa) |
 | drain to the CS drains | | 1,193 fF | 420 fF |
-| drain, all else | 120 fF | 708 fF | 654 fF (345 fF to vdd_pa, 179 fF to cg_hi, 130 fF to vss_pa) |
-| dcs_lo, total | 30 fF | 1,382 fF | 633 fF |
-| dcs_hi, total | 30 fF | 693 fF | 318 fF |
-| vref, total | none | 287 fF | 288 fF |
+| drain, all else | 120 fF | 708 fF | 655 fF (345 fF to vdd_pa, 179 fF to cg_hi, 131 fF to vss_pa) |
+| dcs_lo, total | 30 fF | 1,382 fF | 643 fF |
+| dcs_hi, total | 30 fF | 693 fF | 322 fF |
+| vref, total | none | 287 fF | 336 fF |
 
 Most of what is left sits in the fingers themselves and cannot be moved by the straps. Magic puts about 34 aF per um of finger length between two li strips 0.62 um apart, and a 40-finger CG test row, extracted alone with met1 only at its strip ends, gives 43 aF per um of width between source and drain and 32 aF per um from each strip to the gate. Over the 7.44 mm of CG that is about 320 fF from the drain to the CS drains, and about 240 fF from each of the two to the CG gates, before any strap is drawn. The same holds for pa_gate, whose 1.2 mm of CS fingers, poly bars and 591 um bus give about 170 fF.
 
@@ -189,8 +198,8 @@ Magic's netlist has one MOS device for every finger, which would make the whole-
 | Netlist | MOS devices | MIMs and resistors | Wiring capacitors |
 |---|---|---|---|
 | Schematic (pa_stage, env_detector, bias_gen) | 36 | 13 | none |
-| Magic's extraction | 1,167 | 13 | 159 (7.23 pF) |
-| Merged | 29 | 13 | 159 (7.23 pF) |
+| Magic's extraction | 1,167 | 13 | 159 (7.33 pF) |
+| Merged | 29 | 13 | 159 (7.33 pF) |
 
 The merged netlist holds fewer devices than the schematic because the twelve CG devices become two and the six shorted dummies become three.
 
@@ -201,17 +210,18 @@ Both configurations give this file as `extracted` for pa_core, so every row is j
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file: `driver`, `pa_stage`, `env_detector`, `bias_gen`, `pa_core` (the three core blocks), `coil` and the top `oshtide` |
-| `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, and the fixture they share |
-| `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, envelope fit, settling, quiescent power |
+| `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, the fixture they share, and the model bench's deck templates (`model_*.sp`) |
+| `model/` | the Verilog-A model `oshtide_pa.va`, its fit, the QPSK record and the model bench (`python3 -m model.bench`, run by signoff) |
+| `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, envelope fit, settling, quiescent power, ACLR |
 | `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
 | `layout/` | `pa_core.py`, the gdstk script that draws the core, `merge_fingers.py`, which merges the fingers of its extracted netlist, `netcap.py`, which sums an extracted netlist's capacitance per net, and `strap_drop.py`, which gives the straps' peak drops |
 | `signoff/` | the locked limits, the configurations (`oshtide.toml` for the whole IP, `pa_core.toml` for the drawn core) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, the design notes, the drive plot with its generator `plot_drive.py`, and the layout plot with its generator `plot_layout.py` |
+| `doc/` | the datasheet with its generated table (`datasheet_table.py`), the design review, the design notes, and the plots with their generators (`plot_drive.py`, `plot_sparam.py`, `plot_model.py`, `plot_layout.py`) |
 
 ## Run time
 
-CPU time of each bench at tt, taken by rerunning with ngspice alone the run.sp that the CI run of commit 845c7b5 wrote (one ngspice thread, the core extracted and merged, with other simulations running beside). A `signoff sim` call adds 30 to 60 s in which signoff extracts the core and matches the merged netlist, and each post script takes 1 to 2 s.
+CPU time of each bench at tt, taken by rerunning with ngspice alone the run.sp that the CI run of commit 845c7b5 wrote (one ngspice thread, the core extracted and merged, with other simulations running beside). The model bench's time is that of its command (`python3 -m model.bench`, with `/usr/bin/time`) rerun in a copy of its run folder from the CI run of commit 3a4817e. A `signoff sim` call adds 30 to 60 s in which signoff extracts the core and matches the merged netlist, and each post script takes 1 to 2 s.
 
 | Bench | CPU time |
 |---|---|
@@ -222,6 +232,7 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone the run.sp t
 | envelope | 18 s |
 | core_envelope (signoff/pa_core.toml) | 16 s |
 | top | 178 s |
+| model (six transistor runs, both ranges side by side, and five runs of the model) | 303 s (172 s of wall time) |
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
