@@ -66,9 +66,10 @@ crossings: venv extract
 standby: venv extract
 	signoff sim design/standby.toml standby --corner tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85 --samples 0 -j $(JOBS)
 
-# drive_hi on the core extracted with resistance, at both slow corners, once outside CI
+# drive_hi on the core extracted with resistance, at both slow corners, once outside CI;
+# one corner at a time, since each ngspice run holds about 13 GB
 rc: venv gds
-	signoff sim design/rc.toml drive_hi --corner ss_1v62_m40,ss_1v62_85 -j 2
+	signoff sim design/rc.toml drive_hi --corner ss_1v62_m40,ss_1v62_85 -j 1
 
 # the drive and S-parameter plots, from sparam and both drive benches at tt and the slowest corner
 PLOT_CORNERS := tt,fs_1v62_85

@@ -130,7 +130,7 @@ Corner crossings
 
 Slow and cold is the sign-off corner ss_1v62_m40 itself.
 
-The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at commit 7eee158), every row that these benches feed is met at every crossing. The thinnest are the high-range P1dB at ff_1v62_85 (12.61 dBm), mu_hi at fs_1v98_m40_rctyp (1.0167), the high-range gain at fs_1v62_85_rctyp (17.05 dB) and the envelope corner at sf_1v62_85_rctyp (26.4 MHz). The low-range P1dB is 6.88 dBm or more and the overshoot 0.06 % or less.
+The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at commit 7eee158), every row that these benches feed was met at every crossing. After the output match at 1.6 nH and 1.6 pF and the body ties on metal, ``make crossings`` was run again at commit 431f3e7, and every row is still met at every crossing. The thinnest are the high-range P1dB at ff_1v62_85 (12.54 dBm), PAE at 6 dB back-off at sf_1v98_85_rctyp (10.90 %), mu_hi at fs_1v98_m40_rctyp (1.0235), the high-range gain at fs_1v62_85_rctyp (16.90 dB), the high-range PAE at sf_1v98_85_rctyp (23.64 %) and the envelope corner at sf_1v62_85_rctyp (24.9 MHz). The low-range P1dB is 6.44 dBm or more, mu_lo 1.0393 or more and the overshoot 0.06 % or less.
 
 Mismatch
 --------
@@ -254,7 +254,33 @@ The drops at the 110 mA peak from these mean resistances are 37 mV on vss_pa (60
 
 The merged netlist also reads 0.6 to 0.8 dB less gain than Magic's own unmerged netlist, both with capacitance only. The sign-off figures are on the low side of Magic's by that much; the cause is not traced.
 
-No fix has been tried yet. The next layout carries the ties on metal down to the vss strap at every gap between CS clusters, and feeds a wider gate bus nearer its middle, then reruns ``make rc``.
+The fix, at commit 95412b3 (layout/pa_core.py only), carries the ties between the CS clusters on met1 into the clusters' outer source strips, and the tie row between the CS and CG rows on met1 from gap to gap (on li under the clusters, so that still no vss met1 lies under the CS drains). The CS gate bus widens on met3 towards the reference track, and pa_gate reaches it on a met3 and met4 plate down to the pin in place of the single-cut met2 hook at the bus's end. Solved as above, the mean resistance from the pin falls to 1.26 ohm to the CS bodies, 0.73 ohm to the CG bodies and 8.8 ohm to the CS gates. The scratch deck's S21 with resistance rises to 19.64 dB at ss_1v62_85 and 22.40 dB at tt, from 16.87 and 19.77 dB.
+
+``make rc`` at commit 95412b3 (attempt 1, whose circuit still had the earlier output match of 3.2 nH):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_m40, with resistance
+     - ss_1v62_85, with resistance
+   * - High-range P1dB (at least 12 dBm)
+     - 12.88 dBm
+     - 11.80 dBm
+   * - High-range PAE at P1dB (at least 20 %)
+     - 26.87 %
+     - 21.45 %
+   * - PAE at 6 dB back-off (stretch, at least 10 %)
+     - 11.97 %
+     - 9.03 %
+   * - Small-signal gain of the stepped drive
+     - 21.17 dB
+     - 19.84 dB
+   * - Largest thin-oxide stress
+     - 1.629 V
+     - not measured
+
+PAE now meets its limit at both corners; P1dB misses by 0.2 dB at ss_1v62_85. The stress at ss_1v62_85 was not measured: with both corners running at once, ngspice ran out of memory while writing the stress record (each run holds about 13 GB), so ``make rc`` now runs one corner at a time in a single run. The ties and the gate bus took back about 2.8 dB of S21, but P1dB gained only 0.7 dB: at ss_1v62_85 the compression comes from headroom, and the drops on vss_pa and on the drain (the same 59 and 77 mV at the farthest terminals, since the straps, vias and fingers did not change) take it from the drain's swing.
 
 The model and the ACLR
 ----------------------
@@ -283,3 +309,10 @@ The planted fault that moves a model figure
 
 The model bench stopped under that fault
    In the first CI run with the fault planted (commit 0fd5f4d), the high range compressed at -15 dBm of input at ss_1v62_m40, so only four of the drive bench's levels lay below its input P1dB, and the bench stopped without a figure. signoff counts a bench that stops as no catch. The model bench now runs its own stepped drive, which in the high range starts two levels lower (-27 dBm), and the same fault then gave 23.2 dB at ss_1v62_m40 and 21.3 dB at ff_1v98_m40 (``signoff sim`` on a patched copy of commit 3c8df92, outside CI). The levels at and above -23 dBm are the drive bench's, so the P1dB and the compared levels are unchanged.
+
+``make rc`` of the final circuit (attempt 2, at commit 431f3e7: the output match at 1.6 nH and 1.6 pF on the layout of commit 95412b3), one corner at a time, took about 1 h a corner on one core. At ss_1v62_m40: P1dB 12.96 dBm, PAE 26.26 %, PAE at 6 dB back-off 12.28 %, gain 21.23 dB, stress 1.627 V. At ss_1v62_85: P1dB 11.74 dBm (against 12), PAE 20.71 % (met), PAE at 6 dB back-off 8.98 %, gain 19.86 dB, stress 1.620 V. P1dB at ss_1v62_85 stays open in signoff/pending.
+
+Release run
+-----------
+
+``signoff run signoff/oshtide.toml --release`` and ``signoff run signoff/pa_core.toml --release`` were each run once at commit 431f3e7 (before this section was written). Both end in SIGNOFF PASS: oshtide passes lock, spec (16 of 16, 305 s) and faults (2 of 2, 224 s); pa_core passes lock, pex, lvs, spec, drc and faults (2 of 2). The release bars did not read the open items of signoff/pending, which lie outside the sign-off rows (the thin-oxide stress over the whole stepped drive and the core extracted with resistance).

@@ -68,7 +68,7 @@ The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip b
 
 The plot is drawn by doc/plot_drive.py (`make plots` redraws it) from the stepped-drive records of the CI run of commit 3a4817e. The datasheet holds the same curves at fs_1v62_85, the S-parameters, and the model's AM-AM, AM-PM, step response and ACLR spectrum.
 
-With the core extracted with resistance as well, the high range misses its P1dB and PAE rows at ss_1v62_85 (11.07 dBm and 18.1 %); see "Resistance" below.
+With the core extracted with resistance as well (`make rc` at commit 431f3e7), the high range misses its P1dB row at ss_1v62_85 (11.74 dBm; PAE 20.71 % is met); see "Resistance" below.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints: the two stress figures above, with the attempts made on the high range's, and the figures with resistance extracted. No row of the specification is open.
 
@@ -158,7 +158,7 @@ The straps are sized for the 110 mA peak at P1dB. The drops below, of the straps
 | High-range PAE at P1dB (at least 20 %) | 30.9 % | 23.7 % | 24.7 % | 18.1 %, missed |
 | Small-signal gain of the stepped drive | 20.8 dB | 18.3 dB | 19.2 dB | 17.0 dB |
 
-The extracted resistance from the pins to the farthest fingers gives 60 mV on vss_pa and 77 mV on the drain at the 110 mA peak, against the 14 and 17 mV of the straps alone in the table above. Most of the lost gain comes from the body ties, which are drawn on li only and reach metal only at the tie ring's sides (about 15 ohm to the stage's bodies), and the rest from the CS gate bus, which is fed from one end (about 22 ohm to the CS gates). The design notes give the runs that found this. No fix has been tried yet, and the three figures are listed in `signoff/pending`.
+The extracted resistance from the pins to the farthest fingers gives 60 mV on vss_pa and 77 mV on the drain at the 110 mA peak, against the 14 and 17 mV of the straps alone in the table above. Most of the lost gain comes from the body ties, which are drawn on li only and reach metal only at the tie ring's sides (about 15 ohm to the stage's bodies), and the rest from the CS gate bus, which is fed from one end (about 22 ohm to the CS gates). The design notes give the runs that found this. The body ties now run on metal and the gate bus is wider (commit 95412b3); with the final circuit, `make rc` at commit 431f3e7 gives 11.74 dBm and 20.71 % at ss_1v62_85, and 12.96 dBm and 26.26 % at ss_1v62_m40, so PAE is met and P1dB at ss_1v62_85 stays listed in `signoff/pending` with the drops.
 
 ### Checks
 
