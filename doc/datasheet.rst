@@ -113,7 +113,7 @@ The Source column says what a figure was simulated on. "extracted core" means th
 
 .. include:: datasheet_table.rst
 
-The rows are judged with the core's wiring capacitance only. With the core's resistance extracted as well (``make rc``, run at commit 2d20d20 on the first output match and the first layout of the body ties), the high range gives 11.07 dBm of P1dB and 18.1 % PAE at ss_1v62_85, below both rows, and 12.47 dBm and 23.7 % at ss_1v62_m40. The design notes give the cause in the section "Resistance in the core".
+The rows are judged with the core's wiring capacitance only. With the core's resistance extracted as well (``make rc``, run at commit 431f3e7 on the final circuit and layout), the high range gives 11.74 dBm of P1dB at ss_1v62_85, below its row, and 20.71 % PAE, which meets it, and 12.96 dBm and 26.26 % at ss_1v62_m40. The design notes give the cause in the section "Resistance in the core".
 
 Over 300 mismatch samples at tt (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 3cd92c8, outside CI, with the core extracted) the low-range quiescent power has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW. The design notes give the spread of the other figures in the section "Mismatch".
 
