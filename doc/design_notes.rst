@@ -282,6 +282,8 @@ The fix, at commit 95412b3 (layout/pa_core.py only), carries the ties between th
 
 PAE now meets its limit at both corners; P1dB misses by 0.2 dB at ss_1v62_85. The stress at ss_1v62_85 was not measured: with both corners running at once, ngspice ran out of memory while writing the stress record (each run holds about 13 GB), so ``make rc`` now runs one corner at a time in a single run. The ties and the gate bus took back about 2.8 dB of S21, but P1dB gained only 0.7 dB: at ss_1v62_85 the compression comes from headroom, and the drops on vss_pa and on the drain (the same 59 and 77 mV at the farthest terminals, since the straps, vias and fingers did not change) take it from the drain's swing.
 
+``make rc`` of the final circuit, at commit 431f3e7 (the output match at 1.6 nH and 1.6 pF on the layout of commit 95412b3; the output match changed for the AM-PM, not for this row), one corner at a time, took 62 min of wall time at ss_1v62_85 and 71 min at ss_1v62_m40 on one core. At ss_1v62_m40: P1dB 12.96 dBm, PAE 26.26 %, PAE at 6 dB back-off 12.28 %, gain 21.23 dB, stress 1.627 V. At ss_1v62_85: P1dB 11.74 dBm (against 12), PAE 20.71 % (met), PAE at 6 dB back-off 8.98 %, gain 19.86 dB, stress 1.620 V. P1dB at ss_1v62_85 stays open in signoff/pending, after one attempt at a fix.
+
 The model and the ACLR
 ----------------------
 
@@ -310,9 +312,8 @@ The planted fault that moves a model figure
 The model bench stopped under that fault
    In the first CI run with the fault planted (commit 0fd5f4d), the high range compressed at -15 dBm of input at ss_1v62_m40, so only four of the drive bench's levels lay below its input P1dB, and the bench stopped without a figure. signoff counts a bench that stops as no catch. The model bench now runs its own stepped drive, which in the high range starts two levels lower (-27 dBm), and the same fault then gave 23.2 dB at ss_1v62_m40 and 21.3 dB at ff_1v98_m40 (``signoff sim`` on a patched copy of commit 3c8df92, outside CI). The levels at and above -23 dBm are the drive bench's, so the P1dB and the compared levels are unchanged.
 
-``make rc`` of the final circuit (attempt 2, at commit 431f3e7: the output match at 1.6 nH and 1.6 pF on the layout of commit 95412b3), one corner at a time, took about 1 h a corner on one core. At ss_1v62_m40: P1dB 12.96 dBm, PAE 26.26 %, PAE at 6 dB back-off 12.28 %, gain 21.23 dB, stress 1.627 V. At ss_1v62_85: P1dB 11.74 dBm (against 12), PAE 20.71 % (met), PAE at 6 dB back-off 8.98 %, gain 19.86 dB, stress 1.620 V. P1dB at ss_1v62_85 stays open in signoff/pending.
 
 Release run
 -----------
 
-``signoff run signoff/oshtide.toml --release`` and ``signoff run signoff/pa_core.toml --release`` were each run once at commit 431f3e7 (before this section was written). Both end in SIGNOFF PASS: oshtide passes lock, spec (16 of 16, 305 s) and faults (2 of 2, 224 s); pa_core passes lock, pex, lvs, spec, drc and faults (2 of 2). The release bars did not read the open items of signoff/pending, which lie outside the sign-off rows (the thin-oxide stress over the whole stepped drive and the core extracted with resistance).
+``signoff run signoff/oshtide.toml --release`` and ``signoff run signoff/pa_core.toml --release`` were each run once at commit 431f3e7 (the work tree held only edits to the design notes and to the Makefile's rc target). Both end in SIGNOFF PASS: oshtide passes lock, spec (16 of 16, 305 s) and faults (2 of 2, 224 s); pa_core passes lock, pex, lvs, spec, drc and faults (2 of 2). Both passed with the items of signoff/pending still open; those lie outside the sign-off rows (the thin-oxide stress over the whole stepped drive and the core extracted with resistance).
