@@ -1,8 +1,9 @@
-"""Merge the parallel fingers of an extracted netlist into one multi-finger device each.
+"""Merge the parallel fingers of an extracted netlist into one device each.
 
-Magic writes one MOS device for every finger. Fingers of the same model, L and finger width on the
-same four nets (drain and source either way round) become one device with w, nf and the junction
-areas and perimeters summed. Every other card, capacitors included, is copied through as it was read.
+Magic writes one MOS device for every finger. Fingers of the same model, W, L and nf on the same four
+nets (drain and source either way round) become one finger written with m and the kit's mult set to
+their count, and the mean of their junction areas and perimeters. Every other card, capacitors
+included, is copied through as it was read.
 """
 import argparse
 import os
@@ -12,7 +13,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 MOS_MODEL = re.compile(r"sky130_fd_pr__\w*[np]fet_\w+", re.IGNORECASE)
-SUMMED = ("w", "nf", "ad", "as", "pd", "ps")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+COUNTS = ("m", "mult")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
@@ -125,7 +127,7 @@ def parse_finger(path, card):
     for name in ("w", "l"):
         if name not in params:
             raise NetlistError(f"{path}:{card.number}: {finger.name} has no {name}")
-    for name in ("l",) + SUMMED:
+    for name in ("w", "l", "nf") + JUNCTIONS + COUNTS:
         if name in params:
             value = parse_number(params[name])
             if value is None:
@@ -133,18 +135,22 @@ def parse_finger(path, card):
             finger.values[name] = value
     if finger.values["w"] <= 0 or finger.values["l"] <= 0:
         raise NetlistError(f"{path}:{card.number}: {finger.name} has w or l of zero or less")
-    nf = finger.values.setdefault("nf", 1.0)
-    if nf < 1 or nf != int(nf):
-        raise NetlistError(f"{path}:{card.number}: {finger.name} has nf={params['nf']}, not a whole count")
+    finger.values.setdefault("nf", 1.0)
+    finger.values.setdefault("m", 1.0)
+    finger.values.setdefault("mult", finger.values["m"])
+    for name in ("nf",) + COUNTS:
+        count = finger.values[name]
+        if count < 1 or count != int(count):
+            raise NetlistError(f"{path}:{card.number}: {finger.name} has {name}={params[name]}, not a whole count")
     return finger
 
 
 # Merging
 
 def oriented(finger):
-    """The finger's summed values, with drain and source in name order."""
+    """The finger's junction values times its own count, with drain and source in name order."""
     drain, _, source, _ = (net.lower() for net in finger.nets)
-    values = {name: value for name, value in finger.values.items() if name in SUMMED}
+    values = {name: value * finger.values["m"] for name, value in finger.values.items() if name in JUNCTIONS}
     if source < drain:
         values = {SWAPPED.get(name, name): value for name, value in values.items()}
     return values
@@ -154,16 +160,18 @@ def group_key(scope, finger):
     drain, gate, source, body = (net.lower() for net in finger.nets)
     values = finger.values
     others = tuple(sorted((name, value) for name, value in finger.params.items()
-                          if name not in SUMMED and name != "l"))
-    # Fingers of different width stay apart, because nf tells the model that every finger is
-    # w/nf wide, and bin selection and the per-finger resistances all follow from that width.
+                          if name not in JUNCTIONS + COUNTS + ("w", "l", "nf")))
+    # Only copies of one device merge. The model picks its bin and its corner shift from the
+    # instance's own w, l and nf, and m keeps every finger's own body resistor network, which a
+    # device written with nf = N would share among N fingers.
     return (scope, finger.model.lower(), tuple(sorted((drain, source))), gate, body,
-            rounded(values["l"]), rounded(values["w"] / values["nf"]),
+            rounded(values["w"]), rounded(values["l"]), values["nf"], rounded(values["mult"] / values["m"]),
             tuple(sorted(oriented(finger))), others)
 
 
 def merged_line(fingers):
     first = fingers[0]
+    count = sum(finger.values["m"] for finger in fingers)
     total = {}
     for finger in fingers:
         for name, value in oriented(finger).items():
@@ -174,10 +182,12 @@ def merged_line(fingers):
     if source < drain:
         total = {SWAPPED.get(name, name): value for name, value in total.items()}
 
+    # the kit scales its mismatch by mult, so mult counts every finger as m does
     params = dict(first.params)
-    params.setdefault("nf", "1")
     for name, value in total.items():
-        params[name] = str(int(value)) if name == "nf" else format_number(value)
+        params[name] = format_number(value / count)
+    params["m"] = str(int(count))
+    params["mult"] = format_number(sum(finger.values["mult"] for finger in fingers))
     fields = [first.name, *first.nets, first.model] + [f"{name}={value}" for name, value in params.items()]
     ending = "\r\n" if first.card.lines[0].endswith("\r\n") else "\n"
     return " ".join(fields) + ending

@@ -45,7 +45,7 @@ def test_four_fingers_become_one_device(tmp_path):
     assert list(result) == ["X0"]
     nets, params = result["X0"]
     assert nets == ("d", "g", "s", "b")
-    assert params == pytest.approx({"ad": 1.2, "pd": 10.4, "as": 0.8, "ps": 9.6, "w": 4, "l": 0.15, "nf": 4})
+    assert params == pytest.approx({"ad": 0.3, "pd": 2.6, "as": 0.2, "ps": 2.4, "w": 1, "l": 0.15, "m": 4, "mult": 4})
 
 
 def test_counts_before_and_after(tmp_path):
@@ -56,6 +56,16 @@ def test_counts_before_and_after(tmp_path):
     assert (before, after) == (7, 2)
 
 
+def test_junctions_are_the_mean_of_the_fingers(tmp_path):
+    # an end finger of a row has the larger outer diffusion
+    text = netlist(f"X0 d g s b {NFET} ad=0.3 pd=2.6 as=0.5 ps=4.0 w=1 l=0.15",
+                   f"X1 d g s b {NFET} ad=0.3 pd=2.6 as=0.2 ps=2.4 w=1 l=0.15",
+                   f"X2 d g s b {NFET} ad=0.3 pd=2.6 as=0.2 ps=2.4 w=1 l=0.15")
+    _, params = devices(merged(tmp_path, text))["X0"]
+    assert params["as"] == pytest.approx(0.3) and params["ps"] == pytest.approx(8.8 / 3)
+    assert params["m"] == 3
+
+
 def test_swapped_drain_and_source_merge_with_their_areas(tmp_path):
     # the drain side is the one with 1.0 of area in both fingers
     text = netlist(f"X0 d g s b {NFET} ad=1.0 pd=4 as=0.5 ps=3 w=1 l=0.15",
@@ -64,8 +74,8 @@ def test_swapped_drain_and_source_merge_with_their_areas(tmp_path):
     assert list(result) == ["X0"]
     nets, params = result["X0"]
     assert nets == ("d", "g", "s", "b")
-    assert params["ad"] == pytest.approx(2.0) and params["as"] == pytest.approx(1.0)
-    assert params["pd"] == pytest.approx(8.0) and params["ps"] == pytest.approx(6.0)
+    assert params["ad"] == pytest.approx(1.0) and params["as"] == pytest.approx(0.5)
+    assert params["pd"] == pytest.approx(4.0) and params["ps"] == pytest.approx(3.0)
 
 
 def test_first_finger_keeps_its_orientation(tmp_path):
@@ -73,14 +83,14 @@ def test_first_finger_keeps_its_orientation(tmp_path):
                    f"X1 d g s b {NFET} ad=1.0 as=0.5 w=1 l=0.15")
     nets, params = devices(merged(tmp_path, text))["X0"]
     assert nets == ("s", "g", "d", "b")
-    assert params["ad"] == pytest.approx(1.0) and params["as"] == pytest.approx(2.0)
+    assert params["ad"] == pytest.approx(0.5) and params["as"] == pytest.approx(1.0)
 
 
-def test_nf_already_present_is_counted(tmp_path):
-    text = netlist(f"X0 d g s b {NFET} w=2 l=0.15 nf=2 ad=0.5 as=0.6 pd=5 ps=6",
-                   f"X1 d g s b {NFET} w=1 l=0.15 ad=0.25 as=0.3 pd=2.5 ps=3")
+def test_merged_devices_merge_by_their_counts(tmp_path):
+    text = netlist(f"X0 d g s b {NFET} w=1 l=0.15 ad=0.3 as=0.2 m=3 mult=3",
+                   f"X1 d g s b {NFET} w=1 l=0.15 ad=0.7 as=0.6")
     _, params = devices(merged(tmp_path, text))["X0"]
-    assert params == pytest.approx({"w": 3, "l": 0.15, "nf": 3, "ad": 0.75, "as": 0.9, "pd": 7.5, "ps": 9})
+    assert params == pytest.approx({"w": 1, "l": 0.15, "ad": 0.4, "as": 0.3, "m": 4, "mult": 4})
 
 
 def test_merging_twice_changes_nothing(tmp_path):
@@ -93,14 +103,14 @@ def test_continuation_lines_are_read(tmp_path):
                    f"X1 d g s b {NFET} ad = 0.3 as = 0.2 w = 1 l = 0.15")
     result = merged(tmp_path, text)
     _, params = devices(result)["X0"]
-    assert params == pytest.approx({"ad": 0.6, "as": 0.4, "w": 2, "l": 0.15, "nf": 2})
+    assert params == pytest.approx({"ad": 0.3, "as": 0.2, "w": 1, "l": 0.15, "m": 2, "mult": 2})
     assert "+" not in result
 
 
 def test_values_with_scale_suffixes(tmp_path):
     text = netlist(f"X0 d g s b {NFET} w=1u l=150n", f"X1 d g s b {NFET} w=1e-6 l=0.15u")
     _, params = devices(merged(tmp_path, text))["X0"]
-    assert params["w"] == pytest.approx(2e-6) and params["nf"] == 2
+    assert params["w"] == pytest.approx(1e-6) and params["m"] == 2
 
 
 # What stays apart
@@ -112,8 +122,9 @@ def test_values_with_scale_suffixes(tmp_path):
     f"X1 d g s b2 {NFET} w=1 l=0.15",
     f"X1 d2 g s b {NFET} w=1 l=0.15",
     f"X1 d g s b {NFET} w=2 l=0.15",
+    f"X1 d g s b {NFET} w=2 l=0.15 nf=2",
     f"X1 d g s b {NFET} w=1 l=0.15 mult=2",
-], ids=["length", "model", "gate", "body", "drain", "finger_width", "mult"])
+], ids=["length", "model", "gate", "body", "drain", "width", "finger_count", "mult"])
 def test_fingers_that_differ_stay_apart(tmp_path, other):
     text = netlist(f"X0 d g s b {NFET} w=1 l=0.15", other)
     assert merged(tmp_path, text) == text
@@ -179,11 +190,12 @@ def test_empty_file(tmp_path):
     (netlist(f"X0 d g s {NFET} w=1 l=0.15"), "3 nets"),
     (netlist(f"X0 d g s b {NFET} l=0.15"), "no w"),
     (netlist(f"X0 d g s b {NFET} w=1 l=0.15 nf=1.5"), "whole count"),
+    (netlist(f"X0 d g s b {NFET} w=1 l=0.15 m=0"), "whole count"),
     (netlist("hello"), "too short"),
     (netlist("@@ d g s b"), "not a SPICE card"),
     ("+ w=1\n" + netlist(), "continuation"),
     (".ends cell\n", ".ends with no .subckt"),
-], ids=["cut_short", "no_subckt", "three_nets", "no_width", "fractional_nf", "short", "symbol",
+], ids=["cut_short", "no_subckt", "three_nets", "no_width", "fractional_nf", "zero_m", "short", "symbol",
         "leading_continuation", "stray_ends"])
 def test_garbled_netlist(tmp_path, text, message):
     with pytest.raises(NetlistError, match=message):
@@ -207,7 +219,7 @@ def test_command_writes_the_merged_netlist(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "4 MOS devices merged into 1" in run.stdout
-    assert "nf=4" in target.read_text()
+    assert "m=4 mult=4" in target.read_text()
 
 
 def test_command_fails_and_leaves_no_stale_output(tmp_path, capsys):
