@@ -20,8 +20,12 @@ set wr_vecnames
 set wr_singlescale
 sp lin 991 0.1e9 10e9
 wrdata sparam_hi.txt S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 2000 0.01e9 20e9
+wrdata sparam_wide_hi.txt S_1_1 S_1_2 S_2_1 S_2_2
 alter vrange dc=0
 sp lin 991 0.1e9 10e9
 wrdata sparam_lo.txt S_1_1 S_1_2 S_2_1 S_2_2
+sp lin 2000 0.01e9 20e9
+wrdata sparam_wide_lo.txt S_1_1 S_1_2 S_2_1 S_2_2
 .endc
 .end

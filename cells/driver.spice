@@ -19,7 +19,10 @@ XMlo_sw out vdd_drv dlo vss_drv sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 a
 
 * high segment, 4 mA more; its thick-oxide switch keeps the idle thin device off the interstage swing
 XMhi dhi gate vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-XMhi_sw out sw_hi dhi vss_drv sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+XMhi_sw out sw_hi_gate dhi vss_drv sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+* 50 ohm gate resistor: it damps the cascode's negative resistance near 14 GHz; 100 ohm would
+* cost 0.3 dB of P1dB at ss_1v62_85, because the gate then follows the drain's swing
+XRsw_hi sw_hi sw_hi_gate sky130_fd_pr__res_generic_po w=2 l=2.07
 
 * switch gate: vdd_drv in the high range, vss_drv in the low range
 * RF reaches sw_hi through the switch's own capacitance, so it has an undamped 10 pF bypass as the CG

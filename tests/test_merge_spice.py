@@ -1,4 +1,5 @@
 """The merged netlist against Magic's one-device-a-finger netlist, in ngspice with the kit's models."""
+import os
 import re
 import subprocess
 
@@ -46,8 +47,11 @@ def deck(variants):
 
 
 def run(tmp_path, variants):
+    # the kit is read as signoff reads it
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (tmp_path / "merge.cir").write_text(deck(variants))
-    result = subprocess.run(["ngspice", "-b", "merge.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", "merge.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                            env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr[-2000:]
     figures = {}
     for name in variants:
