@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam drive_hi drive_lo idle envelope top model
+BENCHES := sparam drive_hi drive_lo idle envelope envelope_lo top model
 JOBS ?= $(shell nproc)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

@@ -70,7 +70,7 @@ The plot is drawn by doc/plot_drive.py (`make plots` redraws it) from the steppe
 
 With the core extracted with resistance as well (`make rc` at commit 431f3e7), the high range misses its P1dB row at ss_1v62_85 (11.74 dBm; PAE 20.71 % is met); see "Resistance" below.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints: the two stress figures above, with the attempts made on the high range's, and the figures with resistance extracted. No row of the specification is open.
+Every open item, with its reason, is in `signoff/pending`, which CI prints: the two stress figures above, with the attempts made on the high range's, and the figures with resistance extracted. One row of the specification is open, the low range's envelope corner (env_corner_lo). The `envelope_lo` bench finds it below the limit at every corner, set by the falling edge, which is the slower one.
 
 ## Use
 
@@ -210,7 +210,7 @@ Both configurations give this file as `extracted` for pa_core, so every row is j
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file: `driver`, `pa_stage`, `env_detector`, `bias_gen`, `pa_core` (the three core blocks), `coil` and the top `oshtide` |
-| `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `top`, the fixture they share, and the model bench's deck templates (`model_*.sp`) |
+| `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `envelope_lo`, `top`, the fixture they share, and the model bench's deck templates (`model_*.sp`) |
 | `model/` | the Verilog-A model `oshtide_pa.va`, its fit, the QPSK record and the model bench (`python3 -m model.bench`, run by signoff) |
 | `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, envelope fit, settling, quiescent power, ACLR |
 | `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
