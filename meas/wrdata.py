@@ -14,11 +14,12 @@ class WrdataError(MeasureError):
 _NUMBER = re.compile(r"[-+]?(?=\.?\d)(\d*)(?:\.(\d*))?(?:[eE]([-+]?\d+))?")
 
 
-def read(path, names, scale="time"):
+def read(path, names, scale="time", stop=None):
     """Return {scale: array, name: array} for the names asked for.
 
     A vector written as two adjacent columns of the same name is complex. Names
-    match without regard to case, as they do in ngspice.
+    match without regard to case, as they do in ngspice. Given the transient's stop
+    time, a record whose last row lies past it is refused.
     """
     path = Path(path)
     try:
@@ -60,6 +61,11 @@ def read(path, names, scale="time"):
         raise WrdataError(f"{path}: the {scale} does not increase at data row {row} ({axis[row - 2]:.9g} then {axis[row - 1]:.9g})")
     if scale == "time":
         _check_uniform(path, axis, rows[0].split()[0], rows[-1].split()[0])
+    if stop is not None and axis[-1] > stop + _resolution(rows[-1].split()[0]):
+        raise WrdataError(
+            f"{path}: the last row at {axis[-1]:.9g} s lies past the transient's stop at {stop:.9g} s, "
+            f"so it is not a simulated sample"
+        )
 
     result = {scale: axis}
     for name in names:

@@ -155,11 +155,12 @@ def run_model(name, folder, model, corner_hz, source, step, stop):
     static_card = fit.card("pa_static", static, corner_hz).split(" ", 3)[3]
     tau = 1 / (2 * np.pi * corner_hz)
     record = f"{name}.txt"
+    step_text, stop_text = f"{step:.12g}", f"{stop:.12g}"
     runs.run("model_va.sp", name, folder,
              {"card": card, "static_card": static_card, "source": source, "osdi": OSDI, "record": record,
-              "step": f"{step:.6g}", "stop": f"{stop:.6g}", "largest": f"{min(step, tau / 4):.6g}"})
-    data = wrdata.read(folder / record, ["in_i", "in_q", "out_i", "out_q", "static_i", "static_q"])
-    return data
+              "step": step_text, "stop": stop_text, "largest": f"{min(step, tau / 4):.6g}"})
+    return wrdata.read(folder / record, ["in_i", "in_q", "out_i", "out_q", "static_i", "static_q"],
+                       stop=float(stop_text))
 
 
 def compare_steps(name, folder, model, corner_hz, records, compared):
@@ -236,14 +237,20 @@ def aclr_run(folder, model, corner_hz, op1db):
         low, high = (level, high) if average(level) < target else (low, level)
     level = (low + high) / 2
 
+    # Cyclic prefix, the record and the first sample of the next period
     prefix = shaped[-PREFIX * OVERSAMPLE:]
-    drive_in = amplitude(level) / 2 * np.concatenate([prefix, shaped])
+    drive_in = amplitude(level) / 2 * np.concatenate([prefix, shaped, shaped[:1]])
     times = np.arange(drive_in.size) / rate
     np.savetxt(folder / "qpsk_in.txt", np.column_stack([times, drive_in.real, drive_in.imag]), fmt="%.9g")
     source = ("a_qpsk %v([in_i in_q]) qpsk\n"
               '.model qpsk filesource (file="qpsk_in.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 '
               "timescale=1 timerelative=false amplstep=false)")
-    data = run_model("model_qpsk", folder, model, corner_hz, source, 1 / rate, times[-1])
+
+    # linearize rounds its row count to the nearest whole step and fills in a row that lands
+    # past the stop, which is then no sample of the response. We stop a quarter sample after the
+    # record's last sample, so every row lies inside the transient, and the source runs on to
+    # the next sample.
+    data = run_model("model_qpsk", folder, model, corner_hz, source, 1 / rate, times[-2] + 0.25 / rate)
 
     kept = data["time"] >= PREFIX * OVERSAMPLE / rate - 0.5 / rate
     out = (data["out_i"] + 1j * data["out_q"])[kept]

@@ -102,6 +102,37 @@ def test_displaced_sample_fails_at_full_precision(tmp_path):
         wrdata.read(path, ["vs"])
 
 
+# Stop time of the transient
+
+def test_ngspice_record_ending_on_the_stop_passes():
+    assert len(wrdata.read(CASES / "rc_tran.txt", ["v(in)"], stop=1e-9)["time"]) == 51
+
+
+def test_ngspice_row_past_the_stop_fails():
+    # stopped at 0.999 ns, linearize still writes a row at 1 ns
+    with pytest.raises(MeasureError, match="1e-09 s lies past the transient's stop at 9.99e-10 s"):
+        wrdata.read(CASES / "rc_tran_short.txt", ["v(in)"], stop=0.999e-9)
+
+
+def write_qpsk_grid(tmp_path, past):
+    # the model bench's QPSK run: 20,992 samples at 30.72 MHz, eleven printed digits
+    time = np.arange(20992) / 30.72e6
+    path = tmp_path / "qpsk.txt"
+    wrdata.write(path, "time", {"time": time, "vs": np.ones_like(time)}, digits=11)
+    return path, time[-1] - past / 30.72e6
+
+
+def test_long_record_inside_the_stop_passes(tmp_path):
+    path, stop = write_qpsk_grid(tmp_path, -0.25)
+    assert len(wrdata.read(path, ["vs"], stop=stop)["time"]) == 20992
+
+
+def test_long_record_slightly_past_the_stop_fails(tmp_path):
+    path, stop = write_qpsk_grid(tmp_path, 0.0035)
+    with pytest.raises(MeasureError, match="past the transient's stop"):
+        wrdata.read(path, ["vs"], stop=stop)
+
+
 # Garbled or missing input
 
 def test_good_text_reads(tmp_path):

@@ -6,6 +6,7 @@ The `.txt` and `.raw` files are ngspice output, written by the deck beside them 
 |---|---|
 | ladder_sp.txt | ladder_sp.cir |
 | rc_tran_raw.txt, rc_tran.txt | rc_tran.cir |
+| rc_tran_short.txt | rc_tran_short.cir |
 | stress_tran.raw | stress_tran.cir |
 
 The stress tests also read stress_tran.cir itself as the netlist that ngspice ran.
