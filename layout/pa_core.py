@@ -531,14 +531,18 @@ def dummy(w, l, rail):
 
 
 def follower_block():
-    """XMdet and XMrep in pairs of fingers sharing their vdd_pa drains, ABBA ABBA, a shorted dummy at each end."""
+    """XMdet and XMrep in pairs of fingers sharing their vdd_pa drains, ABBA ABBA, a dummy at each end.
+
+    Each dummy shares its inner column with a follower drain, so only its gate and outer column can
+    go to vss. It is then an off nfet with its drain on vdd, which the schematic lists as XMdet_dummy.
+    """
     w, l, fingers = FOLLOWER
-    columns, gates = ["vdd", "vdd"], ["vdd"]
+    columns, gates = ["vss", "vdd"], ["vss"]
     for unit in "ABBA" * (fingers // 4):
         source, gate = ("det", "fg") if unit == "A" else ("rep", "fr")
         columns += [source, "vdd"]
         gates += [gate, gate]
-    return (w, l, columns + ["vdd"], gates + ["vdd"], None)
+    return (w, l, columns + ["vss"], gates + ["vss"], None)
 
 
 def pair_block():
