@@ -3,13 +3,13 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam drive_hi drive_lo idle envelope envelope_lo top model
+BENCHES := sparam sparam_pkg kick drive_hi drive_lo idle envelope envelope_lo top model
 JOBS ?= $(shell nproc)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables model gds extract layout-plot pytest signoff test crossings standby rc plots plot-runs drive-plots sparam-plot model-plots datasheet-table clean
+.PHONY: typical venv tables model gds extract layout-plot pytest signoff test crossings standby unmerged rc plots plot-runs drive-plots sparam-plot model-plots datasheet-table clean
 
 # whole IP at the typical corner, every bench's figures, the benches side by side
 typical: venv model extract
@@ -58,13 +58,22 @@ signoff: venv model extract
 test: tables model extract pytest signoff
 
 # sign-off benches at the corner crossings, once outside CI; the figures land in build/signoff/crossings.sim.*
-CROSSINGS := ff_1v62_85,ff_1v62_m40,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow,fs_1v62_m40_rctyp,fs_1v62_85_rctyp,fs_1v98_m40_rctyp,fs_1v98_85_rctyp,sf_1v62_m40_rctyp,sf_1v62_85_rctyp,sf_1v98_m40_rctyp,sf_1v98_85_rctyp
+CROSSINGS := ff_1v62_85,ff_1v62_m40,ss_1v98_m40,ff_1v98_85,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow,fs_1v62_m40_rctyp,fs_1v62_85_rctyp,fs_1v98_m40_rctyp,fs_1v98_85_rctyp,sf_1v62_m40_rctyp,sf_1v62_85_rctyp,sf_1v98_m40_rctyp,sf_1v98_85_rctyp
 crossings: venv extract
-	signoff sim design/crossings.toml sparam drive_hi drive_lo envelope --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim design/crossings.toml sparam sparam_pkg drive_hi drive_lo envelope envelope_lo --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # supply power with ibias at 0 at the sign-off corners, once outside CI
 standby: venv extract
 	signoff sim design/standby.toml standby --corner tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85 --samples 0 -j $(JOBS)
+
+# the merged netlist against Magic's own, once outside CI: sparam and drive_hi at the sign-off corners,
+# then 20 mismatch samples of sparam and idle at tt on each
+SIGNOFF_CORNERS := tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85
+unmerged: venv extract
+	signoff sim design/unmerged.toml sparam drive_hi --corner $(SIGNOFF_CORNERS) --samples 0 -j $(JOBS)
+	signoff sim signoff/oshtide.toml sparam drive_hi --corner $(SIGNOFF_CORNERS) --samples 0 -j $(JOBS)
+	signoff sim design/unmerged.toml sparam idle --corner tt --samples 20 -j $(JOBS)
+	signoff sim signoff/oshtide.toml sparam idle --corner tt --samples 20 -j $(JOBS)
 
 # drive_hi on the core extracted with resistance, at both slow corners, once outside CI;
 # one corner at a time, since each ngspice run holds about 13 GB
@@ -100,7 +109,7 @@ model-plots: venv model extract
 
 # the datasheet's table of sign-off rows from a signoff run's values; RUN names that run in the caption
 VALUES := build/signoff/oshtide/spec/values.csv
-TRANSISTOR_BENCHES := sparam,drive_hi,drive_lo,idle,envelope,top
+TRANSISTOR_BENCHES := sparam,sparam_pkg,kick,drive_hi,drive_lo,idle,envelope,envelope_lo,top
 datasheet-table: venv
 	@test -n "$(RUN)" || { echo 'datasheet-table: give the run, as RUN="CI run of commit abc1234"' >&2; exit 1; }
 	python3 doc/datasheet_table.py $(VALUES) --limits signoff/oshtide.limits.toml --run "$(RUN)" \

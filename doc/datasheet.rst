@@ -64,9 +64,9 @@ Operating conditions
    * - Ground bondwires
      - a pair of parallel 1 nH bondwires (0.1 ohm each) for each stage, vss_drv for the driver and vss_pa for the rest
    * - Coils
-     - lumped, off the core, with a Q of 10 at 1.95 GHz: 8 nH interstage, 1.6 nH drain choke and 2 nH series output coil
+     - lumped, off the core, with a Q of 10 at 1.95 GHz: 8 nH interstage, 1.6 nH drain choke and 1.6 nH series output coil
 
-Every testbench holds these bondwires and coils, so every figure below assumes them. A package or a coil that differs from them moves the match, the gain and the stability margin, and the figures must then be simulated again.
+Every testbench holds these bondwires and coils, so every figure below assumes them. The stability rows are also judged with each ground bondwire 30 % shorter and 30 % longer (0.7 and 1.3 nH). A package or a coil that differs further moves the match, the gain and the stability margin, and the figures must then be simulated again.
 
 Sign-off results
 ----------------

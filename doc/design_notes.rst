@@ -207,7 +207,7 @@ Resistance in the core
 
 With resistance, P1dB and PAE miss their limits at ss_1v62_85, so the core as drawn does not meet the high range's rows once its resistance is counted. Both stay listed in signoff/pending.
 
-To find where the gain goes, a copy of the sparam bench's deck at ss_1v62_85 was run by hand with ngspice (a scratch deck, not kept in the project), reading S21 of the high range at 1.95 GHz, and then again with the resistors of one net at a thousandth of their value or with some device terminals moved onto the pin's node:
+To find where the gain goes, a copy of the sparam bench's deck at ss_1v62_85 was run directly with ngspice (a scratch deck, not kept in the project), reading S21 of the high range at 1.95 GHz, and then again with the resistors of one net at a thousandth of their value or with some device terminals moved onto the pin's node:
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +312,56 @@ The planted fault that moves a model figure
 The model bench stopped under that fault
    In the first CI run with the fault planted (commit 0fd5f4d), the high range compressed at -15 dBm of input at ss_1v62_m40, so only four of the drive bench's levels lay below its input P1dB, and the bench stopped without a figure. signoff counts a bench that stops as no catch. The model bench now runs its own stepped drive, which in the high range starts two levels lower (-27 dBm), and the same fault then gave 23.2 dB at ss_1v62_m40 and 21.3 dB at ff_1v98_m40 (``signoff sim`` on a patched copy of commit 3c8df92, outside CI). The levels at and above -23 dBm are the drive bench's, so the P1dB and the compared levels are unchanged.
 
+
+The exact extracted netlist
+---------------------------
+
+The kit's nfet cards use rbodymod = 1, which puts five 50 ohm body resistors on every instance, and ngspice does not scale them with nf. The first merge wrote each group of fingers as one device with nf set to the count, so a merged CG row of 496 fingers reached its body through one network of about 31 ohm, where Magic's netlist has 496 networks in parallel. That merged netlist read the high-range gain 0.5 to 0.8 dB low and hid a locked row's miss: on it mu_hi was 1.027 at ff_1v98_m40, and on the exact netlist it is 0.987 at 2.32 GHz.
+
+layout/merge_fingers.py now writes each group as one finger with m and the kit's mult set to the count, and the mean of the fingers' junction areas and perimeters. m keeps every finger's own body network, and mult scales the kit's mismatch with the whole width. Only copies of one device merge, because the model also takes its bin and its corner shift from the instance's own w, l and nf. tests/test_merge_spice.py runs a cascode of twelve fingers, merged and unmerged, in one ngspice run with signoff's settings: the drain current agrees within 1e-4 and S21 within 0.001 dB and 0.1 degree from 1 to 20 GHz, while the old nf form is 0.1 to 1.3 dB off.
+
+On the exact netlist (``signoff sim`` of sparam and drive_hi at commit 311b766) the high range gains 0.6 dB of S21 and 0.35 dB of P1dB at every corner against the CI run of commit 3a4817e, for example 13.13 dBm against 12.78 dBm at ss_1v62_85.
+
+Stability to 20 GHz
+-------------------
+
+Swept from 0.01 to 20 GHz, the high range of the exact netlist was only conditionally stable. At ff_1v98_m40 mu fell to 0.987 at 2.32 GHz and to -0.55 at 15.7 GHz, where abs(S11) exceeds 1, and with each ground bondwire at 1.3 nH the dip near the band went to 0.945. The low range held 1.03 or more. We found the loops in scratch copies of the sparam deck at commit 311b766, ff_1v98_m40, run with signoff's ngspice settings, by making one element ideal at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Least mu_hi, 0.1 to 20 GHz
+   * - none
+     - -0.55 at 15.7 GHz (0.987 at 2.32 GHz)
+   * - vss_pa bondwires ideal
+     - 1.031
+   * - vss_drv bondwires ideal
+     - 1.009 at 2.41 GHz
+   * - both supply bondwires ideal
+     - 1.031
+   * - driver CS source on ideal ground
+     - 0.977 at 7.6 GHz, nothing left near 15 GHz
+   * - output CS source on ideal ground
+     - 0.976 at 2.21 GHz, nothing left near 15 GHz
+   * - input resistor's cold end (Cvb) on ideal ground
+     - -0.83 at 16.9 GHz (1.022 in the band)
+
+A test current into each node shows where the negative resistance sits: -19 ohm at rfin and -7 ohm at drv_out from 14.4 to 18 GHz, -5 ohm at the high driver switch's source near 12.7 GHz, and -0.5 ohm at vss_pa from 1.6 to 2.1 GHz.
+
+The loop near 15 GHz runs through the driver. The driver's output current enters the output stage's gate and returns from its source through the vss_pa bondwires, the board and the vss_drv bondwires. At 15 GHz that is about 90 ohm of inductance in series with the gate, so the driver's cascode works into an inductive load and shows a negative resistance at its source and, through the CS device's gate-drain capacitance, at rfin. Making either stage's CS source an ideal ground removes it, and so does any resistance in that return. The dips near the band (2.3 GHz, and 1.1 GHz with the longer bondwires) are the older loop of the first cut: the load current's bounce on vss_pa, seen through the gate network, which is why the ground and supply bondwires of the output stage move them most.
+
+We damped both where they are:
+
+- a damper from the interstage (between Cc and Rg) to vss_drv, 60 ohm in series with 0.14 pF, which gives the gate's return current a resistive path near 15 GHz and is about 600 ohm at 1.95 GHz
+- the interstage gate resistor raised from 15 to 25 ohm, which damps the dip near the band with the long bondwires
+- 50 ohm in series with the high driver switch's gate, between its bypass and the gate, which damps the cascode itself
+
+A damper to vss_pa does not work (0.86 at 14.5 GHz), because the driver's current must still cross both bondwire pairs, and a damped capacitor from vss_drv to vss_pa made the band far worse (mu 0.06 to 0.6 near 2 GHz in earlier scratch runs without signoff's ngspice settings), because it couples the output stage's ground bounce into the driver. Each fix costs in-band gain and P1dB, so we sized them at fs_1v62_85 and ss_1v62_85. A damper of 0.3 pF with the 25 ohm gate resistor was stable everywhere but took the gain at fs_1v62_85 to 15.7 dB, and 100 ohm on the switch gate instead of 50 cost another 0.26 dB of P1dB at ss_1v62_85, because the gate then follows the drain's swing. In the scratch runs the chosen set cost 0.34 dB of P1dB and 1.2 dB of gain at ss_1v62_85 against the exact netlist without it (12.79 against 13.13 dBm). A resistive gate in the output stage's high CG bypass (3 ohm) also helped the band, but it is not needed with the damper, so the core is unchanged.
+
+Below 0.1 GHz the IP is passive and nearly lossless, so mu tends to one over abs(S22) and was 1.0005 at 10 MHz. A 20 kohm resistor from rfout to vss_pa gives the output some loss there (mu 1.005 at 10 MHz) and keeps rfout at ground for DC. It costs under 0.01 dB.
+
+The kit's models are trusted above 10 GHz only as far as the kit is, so we do not tune to a figure there. The project's own rows hold the least mu from 0.01 to 20 GHz at 1.001 in both ranges, at every corner, with each ground bondwire at 1 nH (sparam) and at 0.7 and 1.3 nH (sparam_pkg). The kick bench hits rfin with a 20 ps, 0.5 V pulse from the 50 ohm source and reads how far the ringing at rfout has decayed from 1.2 to 4 ns to 16 to 21 ns. It rings down by 101 dB at ff_1v98_m40 (``signoff sim`` at commit 655df58). The same kick on the circuit before the fix rings down too (100 dB), and so did that circuit with a reactive source of 2 or 10 ohm and 0.3 to 4 nH, so this bench shows that the IP is quiet in the fixture but does not by itself find a conditionally stable design. The mu rows do that.
 
 Release run
 -----------

@@ -287,3 +287,112 @@ The second round dropped three cases: extra capacitance on the CS drains and
 the drain (at most 0.2 dB of P1dB), a thermal gradient across the rows (1 to
 2 K, 2 % on the mirror), and the MIM plate order and the thick-beside-thin
 oxide split in LVS.
+
+Review of the built specification
+---------------------------------
+
+A third round looked at the design when every locked row was met at the five
+corners on the extracted core. Separate decks checked the finger merge,
+stability beyond the sign-off sweep, corner crossings, load mismatch and
+overdrive, and the transistors' own ACLR on a QPSK record, and hand
+calculations checked the plans for the low range, the folded stage and the
+drawn driver. The fixes below are in the design as it now stands, or are listed as
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The merged netlist wrote each group of fingers with nf, so a merged
+       device shared one body network (the kit's rbodymod = 1) among all its
+       fingers. It read the gain 0.5 to 0.8 dB low and passed mu_hi at
+       ff_1v98_m40 (1.027) where Magic's netlist missed it (0.987).
+     - serious
+     - Each group is one finger with m and the kit's mult set to the count.
+     - tests/test_merge_spice.py; ``make unmerged`` against Magic's
+       netlist, recorded in the design notes; mu_hi.
+   * - R23
+     - Above the sign-off sweep the high range was only conditionally stable
+       (mu -0.55 at 15.7 GHz at ff_1v98_m40).
+     - serious
+     - The loop through both ground bondwire pairs and the driver's cascode
+       was found by making one element ideal at a time, and damped with an
+       interstage damper to vss_drv, 25 ohm of gate resistance and 50 ohm on
+       the high driver switch's gate. sparam sweeps 0.01 to 20 GHz.
+     - mu_wide_hi and mu_wide_lo, rows of the project's own; the kick bench.
+   * - R24
+     - With each ground bondwire at 1.3 nH, mu_hi fell below 1 inside the
+       band at every corner.
+     - serious
+     - The same fix; sparam_pkg repeats the wide sweep at 0.7 and 1.3 nH.
+     - mu_short_gnd_hi/lo and mu_long_gnd_hi/lo, rows of the project's own.
+   * - R25
+     - The low range's envelope path falls at about 11 MHz and no row
+       judged it.
+     - serious
+     - Open. The envelope_lo bench feeds the locked rows env_corner_lo and
+       env_overshoot_lo; the corner is listed in signoff/pending with its
+       figures until the low range is reworked.
+     - env_corner_lo and env_overshoot_lo.
+   * - R26, R27, R28
+     - The low range rests at about 0.7 uA/um: negative small-signal gain,
+       13 to 22 dB of expansion and 26 dB of transistor ACLR at tt; the
+       first plan's targets were out of the 7 mW budget; drive_lo starts too
+       close to P1dB.
+     - serious
+     - Open, the next piece of work: analysis of what 7 mW allows, then the
+       split and the linearization, with aclr_lo as a row of the project's
+       own.
+     - Listed in signoff/pending when built.
+   * - R29
+     - A higher interstage load for low-range gain moves the shared
+       interstage toward the band.
+     - serious
+     - Dropped from the plan.
+     - mu_hi rows.
+   * - R30
+     - Folding the stage cuts only the straps' share of the drops seen with
+       resistance.
+     - serious
+     - Open, with the folded stage: one slice drawn and extracted with
+       resistance first.
+     - core_rc rows in signoff/pending.
+   * - R31
+     - A follower dummy had its gate on vdd_pa and its body on vss_pa; the
+       stress list named 2.012 V where ss_1v98_m40 gives more.
+     - moderate
+     - The follower row's end dummies are off devices, gate and source on
+       vss_pa (their inner diffusion is a follower's drain). ss_1v98_m40 and
+       ff_1v98_85 are among the corner crossings.
+     - drive_hi's stress figure at every corner and at the crossings.
+   * - R32
+     - The stretch row misses at ff_1v98_85 and pq_lo rises with ibias 20 %
+       high.
+     - minor
+     - Recorded at the crossings.
+     - ``make crossings``.
+   * - R33
+     - The datasheet gave the series output coil as 2 nH.
+     - minor
+     - 1.6 nH, as in the netlist.
+     - The datasheet.
+   * - R34
+     - The model's QPSK output record ended in a zero sample one rounding
+       step past the transient.
+     - minor
+     - The transient stops a quarter sample past the record, and the reader
+       refuses a row past the transient's stop.
+     - tests/test_meas_wrdata.py.
+   * - R35
+     - The model's ACLR is 0.4 to 1.2 dB above the transistors' on the same
+       QPSK record.
+     - moderate
+     - Open, with the low range's work: the bias term refitted where the
+       envelope peaks, and one transistor QPSK run a range recorded.
+     - aclr_hi on the model; the recorded transistor runs.

@@ -11,4 +11,6 @@ The `.txt` and `.raw` files are ngspice output, written by the deck beside them 
 
 The stress tests also read stress_tran.cir itself as the netlist that ngspice ran.
 
-datasheet_values.csv and datasheet_limits.toml are made up by hand, in the layout of a signoff run's values and of the limits file, for the datasheet table's tests.
+datasheet_values.csv and datasheet_limits.toml hold made-up values in the layout of a signoff run's values and of the limits file, for the datasheet table's tests.
+
+finger_array.spice is a small cascode written in the form of Magic's extracted netlists, one device a finger, for the finger merge's ngspice test.
