@@ -113,7 +113,9 @@ The Source column says what a figure was simulated on. "extracted core" means th
 
 .. include:: datasheet_table.rst
 
-The rows are judged with the core's wiring capacitance only. With the core's resistance extracted as well (``make rc``, run at commit 431f3e7 on the final circuit and layout), the high range gives 11.74 dBm of P1dB at ss_1v62_85, below its row, and 20.71 % PAE, which meets it, and 12.96 dBm and 26.26 % at ss_1v62_m40. The design notes give the cause in the section "Resistance in the core".
+One row of the specification is missed: the low range's envelope path falls at 8.1 to 13.8 MHz against 20.01 MHz, because its falling edge is slow, so in the low range the adaptive bias adds memory within the channel. It is listed in signoff/pending until the low range is reworked. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH, and show that a kick at rfin rings down in the 50 ohm fixture.
+
+The rows are judged with the core's wiring capacitance only. With the core's resistance extracted as well (``make rc``, run at commit 431f3e7, before the exact netlist and the stability fixes), the high range gave 11.74 dBm of P1dB at ss_1v62_85, below its row, and 20.71 % PAE, which meets it, and 12.96 dBm and 26.26 % at ss_1v62_m40. The design notes give the cause in the section "Resistance in the core".
 
 Over 300 mismatch samples at tt (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 3cd92c8, outside CI, with the core extracted) the low-range quiescent power has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW. The design notes give the spread of the other figures in the section "Mismatch".
 
@@ -125,7 +127,7 @@ Small-signal response
 
    S11, S21, S22 and mu of both ranges from 0.1 to 10 GHz at tt, with the core extracted. The grey line marks 1.95 GHz.
 
-The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of the CI run of commit 3a4817e. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 10 GHz in the high range and at 0.1 GHz in the low range. The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.7 to -5.5 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
+The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 31cae99. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In the CI run of commit 31cae99 mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive, and at 1.032 or more above 0.1 GHz. Over 20 mismatch samples with the 1.3 nH bondwires, three at ff_1v98_m40 reach only 0.994. The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.2 to -4.5 dB at 1.95 GHz. The CI run of commit 31cae99 gives these figures at 1.95 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -136,25 +138,25 @@ The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the spa
      - Low range, tt
      - Low range, fs_1v62_85
    * - S11
+     - -24.0 dB
+     - -26.9 dB
+     - -23.2 dB
      - -21.9 dB
-     - -25.9 dB
-     - -23.9 dB
-     - -22.3 dB
    * - S21
-     - 21.4 dB
-     - 16.9 dB
+     - 21.0 dB
+     - 16.5 dB
      - -13.3 dB
-     - -21.5 dB
+     - -21.1 dB
    * - S12
-     - -52.6 dB
-     - -53.1 dB
-     - -53.0 dB
-     - -53.3 dB
+     - -55.3 dB
+     - -56.1 dB
+     - -55.3 dB
+     - -56.0 dB
    * - S22
-     - -3.7 dB
-     - -4.0 dB
-     - -5.5 dB
-     - -5.5 dB
+     - -3.2 dB
+     - -3.2 dB
+     - -4.5 dB
+     - -4.2 dB
 
 Large-signal response
 ---------------------
@@ -164,11 +166,11 @@ Large-signal response
 
    Output power, gain and PAE against available input power for both ranges at tt and at fs_1v62_85, with the core extracted.
 
-The plot is drawn by doc/plot_drive.py (``make plots`` redraws it) from the stepped-drive records of the same CI run. Each drive bench steps the available input power in 14 steps of 2 dB, each 40 ns long. fs_1v62_85 is the slowest corner of the signal path, with the least high-range gain and the least low-range P1dB. The high range's least P1dB falls at ss_1v62_85, 0.02 dB below fs_1v62_85.
+The plot is drawn by doc/plot_drive.py (``make plots`` redraws it) from the stepped-drive records of the same ``make plots`` run. Each drive bench steps the available input power in 14 steps of 2 dB, each 40 ns long. fs_1v62_85 is the slowest corner of the signal path, with the least high-range gain and P1dB and the least low-range P1dB.
 
-At the high range's P1dB the whole IP draws 54 mA at tt and 44 to 50 mA at the other corners, and the output network loses 1.66 to 1.80 dB between the drain and rfout. These figures are printed by the drive_hi bench in the CI run of commit 3a4817e, with the core extracted.
+At the high range's P1dB the whole IP draws 54 mA at tt and 43 to 48 mA at the other corners, and the output network loses 1.68 to 1.82 dB between the drain and rfout. These figures are printed by the drive_hi bench in the CI run of commit 31cae99, with the core extracted.
 
-The low range rests deep in class AB, so its small-signal gain is low and its gain expands strongly before it compresses. The table gives S21 from the sparam bench, the gain of the first drive step (-10 dBm available), the peak gain of the stepped drive (the gain at P1dB plus 1 dB) and the available input power at P1dB. The figures come from the CI run of commit 3a4817e, with the core extracted.
+The low range rests deep in class AB, so its small-signal gain is low and its gain expands strongly before it compresses. The table gives S21 from the sparam bench, the gain of the first drive step (-10 dBm available), the peak gain of the stepped drive (the gain at P1dB plus 1 dB) and the available input power at P1dB. The figures come from the CI run of commit 31cae99, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -181,33 +183,33 @@ The low range rests deep in class AB, so its small-signal gain is low and its ga
      - fs_1v62_85
    * - S21 at 1.95 GHz
      - -13.3 dB
-     - -17.2 dB
-     - -19.0 dB
+     - -16.9 dB
+     - -18.6 dB
      - -4.5 dB
-     - -21.5 dB
+     - -21.1 dB
    * - Gain at -10 dBm in
-     - -4.8 dB
-     - -4.2 dB
-     - -10.6 dB
-     - 6.1 dB
-     - -13.9 dB
+     - -6.0 dB
+     - -6.0 dB
+     - -12.0 dB
+     - 5.1 dB
+     - -15.3 dB
    * - Peak gain
-     - 8.6 dB
-     - 7.9 dB
-     - 2.3 dB
-     - 12.0 dB
-     - 0.3 dB
+     - 7.8 dB
+     - 6.7 dB
+     - 0.5 dB
+     - 11.4 dB
+     - -1.6 dB
    * - Input power at P1dB
-     - 6.2 dBm
-     - 4.7 dBm
-     - 6.4 dBm
-     - 4.2 dBm
-     - 7.0 dBm
+     - 6.6 dBm
+     - 5.6 dBm
+     - 7.1 dBm
+     - 4.9 dBm
+     - 7.6 dBm
 
 Thin-oxide stress
 -----------------
 
-Both drive benches print the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive, which ends about 10 dB past P1dB. The goal is 1.98 V. The figures come from the CI run of commit 3a4817e, with the core extracted. Extracted devices carry Magic's numbers, so the table names them by what they are.
+Both drive benches print the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive, which ends about 10 dB past P1dB. The goal is 1.98 V. The figures come from the CI run of commit 31cae99, with the core extracted. Extracted devices carry Magic's numbers, so the table names them by what they are.
 
 .. list-table::
    :header-rows: 1
@@ -224,18 +226,18 @@ Both drive benches print the largest voltage between any two terminals of any th
      - 1.83 V
      - 1.65 V
      - 1.64 V
-     - 2.010 V
+     - 2.014 V
      - 1.64 V
-     - the detector follower, gate to substrate, at ss_1v62_m40, and elsewhere a device that spans the rails (the body to source of the envelope pair's det side)
+     - the envelope pair's det side, body to source, which spans the rails
    * - drive_lo
-     - 2.76 V
-     - 2.92 V
-     - 3.01 V
+     - 2.75 V
+     - 2.91 V
+     - 2.99 V
      - 2.48 V
-     - 3.00 V
-     - the driver's input transistor (Mlo), gate to source
+     - 2.98 V
+     - the driver's input transistors, gate to source (Mlo) or gate to drain (Mhi)
 
-At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip bounce just after a drive step takes every device that spans the rails to 2.010 V. In the low range the last step drives rfin at +16 dBm available, 10 dB past the range's input P1dB, and that alone swings the driver's gate by 2 V. The low range stays below 1.98 V up to about +10 dBm of available input power at every corner, so it should not be driven harder than that. The design notes give the reasons in the section "Thin-oxide stress".
+At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip bounce just after a drive step takes the devices that span the rails to 2.014 V, and at the corner crossings of the high supply to 2.017 V. In the low range the last step drives rfin at +16 dBm available, 10 dB past the range's input P1dB, and that alone swings the driver's gate by 2 V. The low range stays below 1.98 V up to about +10 dBm of available input power at every corner, so it should not be driven harder than that. The design notes give the reasons in the section "Thin-oxide stress".
 
 Behavioural model
 -----------------
@@ -275,37 +277,37 @@ The bench fits both ranges at every sign-off corner to the transistors of the sa
      - ff_1v98_m40
      - fs_1v62_85
    * - ACLR at 5 MHz, lower and upper side
-     - 36.2, 35.8 dB
-     - 35.5, 35.3 dB
-     - 37.2, 37.2 dB
-     - 35.4, 35.4 dB
-     - 35.5, 35.6 dB
+     - 35.0, 34.7 dB
+     - 35.9, 35.7 dB
+     - 38.0, 37.9 dB
+     - 35.0, 35.0 dB
+     - 36.7, 36.8 dB
    * - Average output of the ACLR record
-     - 11.3 dBm
-     - 10.8 dBm
+     - 11.5 dBm
+     - 10.9 dBm
      - 9.8 dBm
-     - 10.4 dBm
-     - 9.8 dBm
+     - 10.3 dBm
+     - 9.7 dBm
    * - Envelope pole, high and low range
-     - 32.7, 11.2 MHz
-     - 28.1, 12.0 MHz
-     - 26.0, 9.3 MHz
-     - 34.6, 14.0 MHz
-     - 27.0, 8.8 MHz
+     - 30.8, 10.9 MHz
+     - 26.4, 11.7 MHz
+     - 24.9, 9.4 MHz
+     - 34.1, 14.6 MHz
+     - 25.9, 8.6 MHz
    * - Step-response error, high range, with and without the bias term
-     - 0.37, 2.04 dB
-     - 0.49, 2.74 dB
-     - 0.40, 1.93 dB
-     - 0.60, 1.95 dB
-     - 0.38, 1.79 dB
+     - 0.33, 1.72 dB
+     - 0.46, 2.33 dB
+     - 0.35, 1.59 dB
+     - 0.51, 1.70 dB
+     - 0.35, 1.56 dB
    * - Step-response error, low range, with and without the bias term
-     - 1.19, 6.59 dB
-     - 0.93, 6.25 dB
-     - 0.99, 6.38 dB
-     - 0.81, 2.70 dB
-     - 1.00, 6.10 dB
+     - 1.15, 6.36 dB
+     - 1.03, 6.69 dB
+     - 0.87, 5.72 dB
+     - 0.78, 2.91 dB
+     - 0.90, 5.48 dB
 
-The figures come from the model bench in the CI run of commit 3a4817e. The low range's envelope path falls more slowly than it rises, which one pole cannot follow, so its step-response error stays near 1 dB.
+The figures come from the model bench in the CI run of commit 31cae99. The low range's envelope path falls more slowly than it rises, which one pole cannot follow, so its step-response error stays near 1 dB.
 
 .. figure:: model_am.png
    :alt: gain and phase against available input power, transistors and model, both ranges at tt
@@ -322,4 +324,4 @@ The figures come from the model bench in the CI run of commit 3a4817e. The low r
 
    Spectrum of the high-range model's output at tt under the QPSK record, in 30 kHz, with the three 3.84 MHz channels shaded.
 
-The three plots are drawn by doc/plot_model.py (``make model-plots`` redraws them) from the model bench's run folder at tt in the CI run of commit 3a4817e.
+The three plots are drawn by doc/plot_model.py (``make model-plots`` redraws them) from the model bench's run folder at tt in ``make plots`` on the circuit of commit 31cae99.

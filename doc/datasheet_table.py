@@ -38,6 +38,24 @@ def read_limits(path):
     return corners, rows
 
 
+def read_own_rows(path, corners):
+    """The [[spec]] rows of a configuration, which are the project's own and not the specification's."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: cannot read the configuration ({error})") from None
+    rows = []
+    for number, row in enumerate(config.get("spec", []), start=1):
+        if "name" not in row or "figure" not in row:
+            raise TableError(f"{path}: [[spec]] number {number} lacks a name or a figure")
+        unknown = [corner for corner in row.get("corners", []) if corner not in corners]
+        if unknown:
+            raise TableError(f"{path}: row {row['name']} names corners that the limits do not define ({', '.join(unknown)})")
+        rows.append({**row, "own": True})
+    return rows
+
+
 def read_values(path, rows, corners):
     """Return ({row: {corner: [values]}}, {row: set of netlist labels}) from a values.csv."""
     path = Path(path)
@@ -169,7 +187,8 @@ def render(corners, rows, values, netlists, run, mapping, origin):
     for row in rows:
         judged = row.get("corners", corners)
         about = row.get("about", row["name"])
-        cells = [f"{escape(about[:1].upper() + about[1:])} (``{row['name']}``)", escape(limit(row))]
+        own = ", the project's own" if row.get("own") else ""
+        cells = [f"{escape(about[:1].upper() + about[1:])} (``{row['name']}``{own})", escape(limit(row))]
         cells += [escape(cell(row, values[row["name"]].get(corner, []))) if corner in judged else "" for corner in corners]
         cells += [escape(source(row, netlists[row["name"]], mapping)), escape(status(row, judged, values[row["name"]]))]
         table.append(cells)
@@ -196,6 +215,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_table", description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--limits", default="signoff/oshtide.limits.toml")
+    parser.add_argument("--own", action="append", default=[], metavar="CONFIG",
+                        help="a configuration whose [[spec]] rows are the project's own")
     parser.add_argument("--run", required=True, help='the run that made the values, as "CI run of commit abc1234"')
     parser.add_argument("--source", action="append", default=[], metavar="BENCH[,BENCH...]=LABEL",
                         help="label the rows of these benches (the part of the figure before the dot)")
@@ -205,8 +226,11 @@ def main(argv=None):
     try:
         mapping = parse_sources(args.source)
         corners, rows = read_limits(args.limits)
+        for config in args.own:
+            rows += read_own_rows(config, corners)
         values, netlists = read_values(args.values, rows, corners)
-        text = render(corners, rows, values, netlists, args.run, mapping, f"{args.values} and {args.limits}")
+        origin = " and ".join([args.values, args.limits, *args.own])
+        text = render(corners, rows, values, netlists, args.run, mapping, origin)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

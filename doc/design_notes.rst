@@ -322,6 +322,27 @@ layout/merge_fingers.py now writes each group as one finger with m and the kit's
 
 On the exact netlist (``signoff sim`` of sparam and drive_hi at commit 311b766) the high range gains 0.6 dB of S21 and 0.35 dB of P1dB at every corner against the CI run of commit 3a4817e, for example 13.13 dBm against 12.78 dBm at ss_1v62_85.
 
+``make unmerged`` (at commit 4fb089b, outside CI) runs sparam and drive_hi at the five corners on Magic's own netlist (design/unmerged.toml, 1,167 MOS devices) and on the merged one (29). Every figure agrees to the last printed digit but one: the low range's S21 at tt differs by 0.0008 dB. The unmerged drive_hi took 18 minutes of wall time a corner, five corners side by side, against under a minute for the merged one. Over 20 mismatch samples at tt the two netlists agree within their sampling error, although each draws its mismatch differently (one draw a finger against one draw a merged device):
+
+.. list-table::
+   :header-rows: 1
+
+   * - 20 samples at tt
+     - Merged
+     - Magic's netlist
+   * - High-range gain
+     - 21.06 dB mean, 0.59 dB sigma
+     - 21.06 dB mean, 0.55 dB sigma
+   * - Low-range gain
+     - -13.30 dB mean, 1.07 dB sigma
+     - -13.19 dB mean, 1.08 dB sigma
+   * - Low-range quiescent power
+     - 5.89 mW mean, 0.25 mW sigma
+     - 5.93 mW mean, 0.28 mW sigma
+   * - Least mu, high range
+     - 1.0505 in every sample
+     - 1.0505 in every sample
+
 Stability to 20 GHz
 -------------------
 
@@ -361,7 +382,11 @@ A damper to vss_pa does not work (0.86 at 14.5 GHz), because the driver's curren
 
 Below 0.1 GHz the IP is passive and nearly lossless, so mu tends to one over abs(S22) and was 1.0005 at 10 MHz. A 20 kohm resistor from rfout to vss_pa gives the output some loss there (mu 1.005 at 10 MHz) and keeps rfout at ground for DC. It costs under 0.01 dB.
 
-The kit's models are trusted above 10 GHz only as far as the kit is, so we do not tune to a figure there. The project's own rows hold the least mu from 0.01 to 20 GHz at 1.001 in both ranges, at every corner, with each ground bondwire at 1 nH (sparam) and at 0.7 and 1.3 nH (sparam_pkg). The kick bench hits rfin with a 20 ps, 0.5 V pulse from the 50 ohm source and reads how far the ringing at rfout has decayed from 1.2 to 4 ns to 16 to 21 ns. It rings down by 101 dB at ff_1v98_m40 (``signoff sim`` at commit 655df58). The same kick on the circuit before the fix rings down too (100 dB), and so did that circuit with a reactive source of 2 or 10 ohm and 0.3 to 4 nH, so this bench shows that the IP is quiet in the fixture but does not by itself find a conditionally stable design. The mu rows do that.
+The kit's models are trusted above 10 GHz only as far as the kit is, so we do not tune to a figure there. The project's own rows hold the least mu from 0.01 to 20 GHz at 1.001 in both ranges, at every corner, with each ground bondwire at 1 nH (sparam) and at 0.7 and 1.3 nH (sparam_pkg). Over 20 mismatch samples (``signoff sim signoff/oshtide.toml sparam sparam_pkg --samples 20`` at ff_1v98_m40, fs_1v62_85 and ss_1v62_85, commit 4fb089b) the in-band mu_hi holds 1.0438 or more and every wide row 1.005 or more, but with the bondwires at 1.3 nH three samples at ff_1v98_m40 fall to 0.994 (at 1.1 and 11.6 GHz). The high-range gain has a sigma of 0.6 dB at every corner, and its least sample at fs_1v62_85 is 15.19 dB. More damping would take that gain below its row, so the long-bondwire case over mismatch is listed in signoff/pending. The spread comes from the high range's quiescent current, and narrowing it would help both.
+
+At the seventeen corner crossings (``make crossings`` at commit 4fb089b) every mu row holds 1.0436 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths. The thinnest locked rows there are the high-range P1dB at ff_1v62_85 (12.34 dBm) and PAE at ff_1v98_85 (20.58 %), and the stretch row misses at ff_1v98_85 (8.24 %).
+
+The kick bench hits rfin with a 20 ps, 0.5 V pulse from the 50 ohm source and reads how far the ringing at rfout has decayed from 1.2 to 4 ns to 16 to 21 ns. It rings down by 101 dB at ff_1v98_m40 (``signoff sim`` at commit 655df58). The same kick on the circuit before the fix rings down too (100 dB), and so did that circuit with a reactive source of 2 or 10 ohm and 0.3 to 4 nH, so this bench shows that the IP is quiet in the fixture but does not by itself find a conditionally stable design. The mu rows do that.
 
 Release run
 -----------

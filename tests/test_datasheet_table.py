@@ -117,3 +117,26 @@ def test_wrong_header_fails(tmp_path):
 def test_source_without_label_fails():
     with pytest.raises(datasheet_table.TableError, match="BENCH"):
         datasheet_table.parse_sources(["sparam,idle"])
+
+
+def test_own_rows_are_added_and_marked(tmp_path):
+    config = tmp_path / "own.toml"
+    config.write_text('[[spec]]\nname = "ring"\nfigure = "kick.ringdown_db"\nmin = 40\nunit = "dB"\n')
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES.read_text() + "ring,tt,101.2,dB,schematic\nring,slow,38.5,dB,schematic\n")
+    output = tmp_path / "table.rst"
+    assert datasheet_table.main([str(values), "--limits", str(LIMITS), "--own", str(config), "--run", "r",
+                                 *SOURCES, "--output", str(output)]) == 0
+    text = output.read_text()
+    assert "(``ring``, the project's own)" in text
+    assert "(``gain``)" in text
+    assert rows(text)["ring"][1:3] == ["101.2 dB", "38.50 dB"]
+    assert "missed" in rows(text)["ring"][-1]
+
+
+def test_own_row_without_figure_fails(tmp_path, capsys):
+    config = tmp_path / "own.toml"
+    config.write_text('[[spec]]\nname = "ring"\n')
+    assert datasheet_table.main([str(VALUES), "--limits", str(LIMITS), "--own", str(config), "--run", "r",
+                                 "--output", str(tmp_path / "table.rst")]) == 1
+    assert "lacks a name or a figure" in capsys.readouterr().err

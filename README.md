@@ -4,9 +4,11 @@ oshtide-relay is a 1.95 GHz linear power-amplifier driver for the uplink transmi
 
 A common-source driver with a resistive 50 ohm input match feeds a cascode class-AB output stage (nfet_01v8 common-source under a g5v0d10v5 common-gate whose gate sits at the supply). The output stage is linearized by adaptive bias. A source-follower detector at the stage's gate senses the drive, and a pair steers an envelope-proportional current into the reference of the stage's bias mirror, so the class-AB bias rises with signal level. Both stages are split into segments, and the range pin switches the segments' cascodes. The coils are lumped (Q = 10) and off the core.
 
+At every sign-off corner the IP is unconditionally stable from 0.01 to 20 GHz, also with each ground bondwire 30 % shorter or longer, although over mismatch 3 of 20 samples at ff_1v98_m40 with the longer bondwires reach only 0.994 (listed in `signoff/pending`). Above 10 GHz the output stage's gate current returns through both stages' ground bondwires, which makes the driver's load inductive, so a damper (60 ohm and 0.14 pF to vss_drv) sits on the interstage and the high driver switch has 50 ohm in its gate. A 20 kohm resistor holds rfout at ground for DC.
+
 ```
  rfin ─ Cin ─┬─ driver (CS, lo/hi segments) ─┬─ Lint ─ vdd_drv
-             │                               Cc, Rg
+             │                               Cc, Rg 25 ohm, damper
       Rmatch 50 ohm                          │
       to vb_drv (decoupled)              pa_gate ──── output stage ──── drain ─┬─ Lch ─ vdd_pa
                                           │   ▲       CS nfet_01v8,            │
@@ -22,55 +24,62 @@ A Verilog-A model of each range (`model/oshtide_pa.va`, compiled by OpenVAF) car
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 3a4817e (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' logs. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout.
+Every figure in this section comes from the CI run of commit 31cae99 (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' logs. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout. Rows marked "own" are the project's, not the specification's.
 
 | Figure | Limit | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Status |
 |---|---|---|---|---|---|---|---|
-| High-range gain at 1.95 GHz | at least 15 dB | 21.4 dB | 20.1 dB | 18.7 dB | 27.2 dB | 16.9 dB | met |
-| High-range output P1dB | at least 12 dBm | 14.33 dBm | 13.82 dBm | 12.78 dBm | 13.39 dBm | 12.80 dBm | met |
-| High-range PAE at P1dB | at least 20 % | 27.5 % | 29.8 % | 24.1 % | 24.8 % | 23.9 % | met |
-| Low-range output P1dB | at least 2 dBm | 13.8 dBm | 11.6 dBm | 7.7 dBm | 15.2 dBm | 6.3 dBm | met |
-| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.46 to 6.23 mW | | | | | met |
-| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0317 | 1.0276 | 1.0385 | 1.0267 | 1.0481 | met |
-| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0469 | 1.0546 | 1.0547 | 1.0393 | 1.0547 | met |
-| ACLR at 5 MHz, high range, on the model | at least 33 dB | 35.8 dB | 35.3 dB | 37.2 dB | 35.4 dB | 35.5 dB | met |
-| Envelope path corner at pa_gate | above 20.01 MHz | 32.7 MHz | 28.1 MHz | 26.0 MHz | 34.6 MHz | 27.0 MHz | met |
-| Envelope step overshoot | at most 10 % | 0.0027 % | 0.03 % | 0.015 % | 0.061 % | 0.0029 % | met |
-| Whole IP, high-range gain in the top transient | at least 15 dB | 22.1 dB | | | | | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 94 ns | 141 ns | 152 ns | 60 ns | 156 ns | met |
-| Model against transistors, high range, output power | at most 0.5 dB | 0.03 dB | 0.04 dB | 0.03 dB | 0.06 dB | 0.06 dB | met |
-| Model against transistors, high range, phase | at most 3 deg | 0.74 deg | 0.86 deg | 0.63 deg | 0.55 deg | 0.51 deg | met |
-| Model against transistors, low range, output power | at most 0.5 dB | 0.07 dB | 0.06 dB | 0.07 dB | 0.07 dB | 0.07 dB | met |
-| Model against transistors, low range, phase | at most 3 deg | 0.73 deg | 0.30 deg | 0.14 deg | 0.25 deg | 0.18 deg | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.3 % | 14.3 % | 10.8 % | 10.7 % | 10.9 % | met |
+| High-range gain at 1.95 GHz | at least 15 dB | 21.0 dB | 19.7 dB | 18.4 dB | 26.7 dB | 16.5 dB | met |
+| High-range output P1dB | at least 12 dBm | 14.52 dBm | 13.90 dBm | 12.79 dBm | 13.30 dBm | 12.74 dBm | met |
+| High-range PAE at P1dB | at least 20 % | 28.8 % | 31.2 % | 25.2 % | 25.2 % | 24.9 % | met |
+| Low-range output P1dB | at least 2 dBm | 13.4 dBm | 11.2 dBm | 6.7 dBm | 15.3 dBm | 5.0 dBm | met |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.26 to 6.32 mW | | | | | met |
+| mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0505 | 1.0577 | 1.0576 | 1.0439 | 1.0576 | met |
+| mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0504 | 1.0577 | 1.0576 | 1.0438 | 1.0575 | met |
+| mu, both ranges, 0.01 to 20 GHz (own) | above 1.001 | 1.0057 | 1.0054 | 1.0051 | 1.0065 | 1.0051 | met |
+| mu, both ranges, 0.01 to 20 GHz, ground bondwires 0.7 and 1.3 nH (own) | above 1.001 | 1.0057 | 1.0054 | 1.0051 | 1.0065 | 1.0051 | met |
+| Ring-down after a kick at rfin (own) | at least 40 dB | 104 dB | 98 dB | 108 dB | 101 dB | 107 dB | met |
+| ACLR at 5 MHz, high range, on the model | at least 33 dB | 34.7 dB | 35.7 dB | 37.9 dB | 35.0 dB | 36.7 dB | met |
+| Envelope path corner at pa_gate, high range | above 20.01 MHz | 30.8 MHz | 26.4 MHz | 24.9 MHz | 34.1 MHz | 25.9 MHz | met |
+| Envelope step overshoot, high range | at most 10 % | 0.0022 % | 0.024 % | 0.013 % | 0.042 % | 0.0019 % | met |
+| Envelope path corner at pa_gate, low range | above 20.01 MHz | 10.6 MHz | 11.4 MHz | 8.7 MHz | 13.8 MHz | 8.1 MHz | missed, listed |
+| Envelope step overshoot, low range | at most 10 % | 0.10 % | 0.048 % | 0.010 % | 0.60 % | 0.0053 % | met |
+| Whole IP, high-range gain in the top transient | at least 15 dB | 21.6 dB | | | | | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 94 ns | 140 ns | 148 ns | 60 ns | 149 ns | met |
+| Model against transistors, high range, output power | at most 0.5 dB | 0.06 dB | 0.04 dB | 0.02 dB | 0.06 dB | 0.04 dB | met |
+| Model against transistors, high range, phase | at most 3 deg | 0.56 deg | 0.93 deg | 0.54 deg | 0.51 deg | 0.57 deg | met |
+| Model against transistors, low range, output power | at most 0.5 dB | 0.10 dB | 0.06 dB | 0.08 dB | 0.06 dB | 0.08 dB | met |
+| Model against transistors, low range, phase | at most 3 deg | 0.62 deg | 0.25 deg | 0.19 deg | 0.32 deg | 0.24 deg | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 14.0 % | 14.9 % | 11.3 % | 10.6 % | 11.1 % | met |
 
-A run of 300 mismatch samples at tt outside CI (commit 3cd92c8, before the output match and the body ties changed, neither of which draws quiescent current) gives a low-range quiescent power of 5.87 mW mean and 0.238 mW sigma, so the mean plus three sigma is 6.58 mW. Over 20 mismatch samples of the sparam bench at every corner (commit 3a4817e, outside CI), the least mu_hi is 1.0143 and the least high-range gain 15.87 dB, both at the corners where their nominal is least. The design notes give these runs, the spread of the high range's P1dB, PAE and envelope corner, and the fifteen corner crossings run by `make crossings`.
+The wide mu rows find their least value at 10 MHz, where the IP is passive and nearly lossless, so mu is about one over abs(S22) and a 20 kohm bleed on rfout sets it. Above 0.1 GHz the same records give 1.032 or more in every case, the least at 11.2 GHz at ff_1v98_m40 with the bondwires at 1.3 nH. The kick bench drives a 20 ps pulse into rfin from the 50 ohm source and reads how far the ringing at rfout has fallen between 1.2 to 4 ns and 16 to 21 ns after it.
+
+A run of 300 mismatch samples at tt outside CI (commit 3cd92c8, whose low-range bias is unchanged since) gives a low-range quiescent power of 5.87 mW mean and 0.238 mW sigma, so the mean plus three sigma is 6.58 mW. Over 20 mismatch samples of sparam and sparam_pkg at ff_1v98_m40, fs_1v62_85 and ss_1v62_85 (the circuit of commit 4fb089b, outside CI), the in-band mu_hi stays at 1.0438 or more, the high-range gain has a sigma of 0.6 dB and its least sample is 15.19 dB at fs_1v62_85, and three samples at ff_1v98_m40 with the ground bondwires at 1.3 nH reach only 0.994, which is listed in `signoff/pending`. The design notes give these runs, the comparison with Magic's unmerged netlist, and the seventeen corner crossings run by `make crossings`.
 
 The low range rests deep in class AB. Its small-signal gain is low and its gain expands strongly before it compresses. The table gives S21 from the sparam bench, the gain of the first drive step (-10 dBm available) and the peak gain of the stepped drive, which is the gain at P1dB plus 1 dB.
 
 | Low range | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 |
 |---|---|---|---|---|---|
-| S21 at 1.95 GHz | -13.3 dB | -17.2 dB | -19.0 dB | -4.5 dB | -21.5 dB |
-| Gain at -10 dBm in | -4.8 dB | -4.2 dB | -10.6 dB | 6.1 dB | -13.9 dB |
-| Peak gain | 8.6 dB | 7.9 dB | 2.3 dB | 12.0 dB | 0.3 dB |
-| Input power at P1dB | 6.2 dBm | 4.7 dBm | 6.4 dBm | 4.2 dBm | 7.0 dBm |
+| S21 at 1.95 GHz | -13.3 dB | -16.9 dB | -18.6 dB | -4.5 dB | -21.1 dB |
+| Gain at -10 dBm in | -6.0 dB | -6.0 dB | -12.0 dB | 5.1 dB | -15.3 dB |
+| Peak gain | 7.8 dB | 6.7 dB | 0.5 dB | 11.4 dB | -1.6 dB |
+| Input power at P1dB | 6.6 dBm | 5.6 dBm | 7.1 dBm | 4.9 dBm | 7.6 dBm |
 
-The drive benches print figures that no row holds. At the high range's P1dB the whole IP draws 54 mA at tt and 44 to 50 mA at the other corners, and the output network loses 1.66 to 1.80 dB. Both also print stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line naming the device, the pair and the instant. Extracted devices are named by Magic's numbers, so the table names them by what they are.
+The drive benches print figures that no row holds. At the high range's P1dB the whole IP draws 54 mA at tt and 43 to 48 mA at the other corners, and the output network loses 1.68 to 1.82 dB. Both also print stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line naming the device, the pair and the instant. Extracted devices are named by Magic's numbers, so the table names them by what they are.
 
 | Bench | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Worst device |
 |---|---|---|---|---|---|---|
-| drive_hi | 1.83 V | 1.65 V | 1.64 V | 2.010 V | 1.64 V | detector follower, gate to substrate, at ss_1v62_m40; elsewhere a device across the rails (the pair's det side, body to source) |
-| drive_lo | 2.76 V | 2.92 V | 3.01 V | 2.48 V | 3.00 V | driver input transistor Mlo, gate to source |
+| drive_hi | 1.83 V | 1.65 V | 1.64 V | 2.014 V | 1.64 V | the envelope pair's det side, body to source, which spans the rails |
+| drive_lo | 2.75 V | 2.91 V | 2.99 V | 2.48 V | 2.98 V | driver input transistors, gate to source (Mlo) or gate to drain (Mhi) |
 
-The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip bounce just after a drive step takes every device that spans the rails to 2.010 V; three attempts at more decoupling brought it to 1.992 V at best. In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself. It stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
+The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip bounce just after a drive step takes the devices that span the rails to 2.014 V; three attempts at more decoupling brought it to 1.992 V at best. At the crossings the high range reaches 2.017 V (fs_1v98_m40_rctyp). In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself. It stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
-The plot is drawn by doc/plot_drive.py (`make plots` redraws it) from the stepped-drive records of the CI run of commit 3a4817e. The datasheet holds the same curves at fs_1v62_85, the S-parameters, and the model's AM-AM, AM-PM, step response and ACLR spectrum.
+The plot is drawn by doc/plot_drive.py (`make plots` redraws it) from the stepped-drive records of `make plots` run on the circuit and layout of commit 31cae99. The datasheet holds the same curves at fs_1v62_85, the S-parameters, and the model's AM-AM, AM-PM, step response and ACLR spectrum.
 
-With the core extracted with resistance as well (`make rc` at commit 431f3e7), the high range misses its P1dB row at ss_1v62_85 (11.74 dBm; PAE 20.71 % is met); see "Resistance" below.
+With the core extracted with resistance as well (`make rc` at commit 431f3e7, before the exact netlist and the stability fixes), the high range missed its P1dB row at ss_1v62_85 (11.74 dBm; PAE 20.71 % was met); see "Resistance" below. It has not been rerun on the present circuit.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints: the two stress figures above, with the attempts made on the high range's, and the figures with resistance extracted. One row of the specification is open, the low range's envelope corner (env_corner_lo). The `envelope_lo` bench finds it below the limit at every corner, set by the falling edge, which is the slower one.
+Every open item, with its reason, is in `signoff/pending`, which CI prints: the two stress figures above, with the attempts made on the high range's, the long-bondwire stability over mismatch, the figures with resistance extracted and the driver's layout. One row of the specification is open, the low range's envelope corner (env_corner_lo). The `envelope_lo` bench finds it below the limit at every corner, set by the falling edge, which is the slower one.
 
 ## Use
 
@@ -82,7 +91,8 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints: the 
 | `make model` | compiles the Verilog-A model into `build/model/oshtide_pa.osdi` with OpenVAF |
 | `make model-plots` | reruns the model bench at tt and redraws its three plots |
 | `make datasheet-table RUN="CI run of commit abc1234"` | writes the datasheet's table of sign-off rows from `build/signoff/oshtide/spec/values.csv` |
-| `make crossings` | runs four benches once at fifteen corner crossings outside the sign-off corners, on the extracted core (see the design notes); not part of CI |
+| `make crossings` | runs six benches once at seventeen corner crossings outside the sign-off corners, on the extracted core (see the design notes); not part of CI |
+| `make unmerged` | sparam and drive_hi at the five corners, and 20 mismatch samples of sparam and idle at tt, on Magic's unmerged netlist of the core and on the merged one (about 20 minutes); not part of CI |
 | `make standby` | supply power with ibias at 0 at the five sign-off corners; not part of CI |
 | `make rc` | drive_hi at ss_1v62_m40 and ss_1v62_85 with the core extracted with resistance as well, unmerged (one to two hours); not part of CI |
 | `make gds` | draws the core into `build/gds/pa_core.gds` (layout/pa_core.py) |
@@ -130,7 +140,7 @@ The CG gates are joined by a met1 sheet north of the CG row, which is stacked up
 
 ### Quiet group
 
-The detector and the bias generator form a quiet group to the left of the stage, beside the end where the CS gate bus is fed, with its own tie ring. It holds the divider resistors, an nfet row and two pfet rows, and the MIMs. The nfet row holds the follower and its replica in pairs of fingers (ABBA ABBA, a shorted dummy at each end), the sinks, the ibias diode, the pd sink, the divider's foot switch and the two thick-oxide nfets of the inverter and the cg_hi switch. The first pfet row is the mirror with a dummy at each end (XMtail_hi is split into two islands, so that every finger lies within 15 um of a well tie). The second pfet row holds the pair (the rep side between the two halves of the det side, a dummy at each end) in the mirror's thin-oxide well, and the thick-oxide range switches, the inverter's pfet and the cg_hi switch's pfet in an n-well of their own under hvi, 2 um clear of the thin one. The five MIMs (XCvfb, XChold, XCrep, XCref and XCib) share one vss plate above the rows. The group's nets meet each other and the stage on a column of met3 tracks between the group and the stage. Rb and Cdet sit at the foot of that column, a few um from where the CS gate bus leaves the stage.
+The detector and the bias generator form a quiet group to the left of the stage, beside the end where the CS gate bus is fed, with its own tie ring. It holds the divider resistors, an nfet row and two pfet rows, and the MIMs. The nfet row holds the follower and its replica in pairs of fingers (ABBA ABBA, with a dummy at each end whose gate and outer side are on vss_pa), the sinks, the ibias diode, the pd sink, the divider's foot switch and the two thick-oxide nfets of the inverter and the cg_hi switch. The first pfet row is the mirror with a dummy at each end (XMtail_hi is split into two islands, so that every finger lies within 15 um of a well tie). The second pfet row holds the pair (the rep side between the two halves of the det side, a dummy at each end) in the mirror's thin-oxide well, and the thick-oxide range switches, the inverter's pfet and the cg_hi switch's pfet in an n-well of their own under hvi, 2 um clear of the thin one. The five MIMs (XCvfb, XChold, XCrep, XCref and XCib) share one vss plate above the rows. The group's nets meet each other and the stage on a column of met3 tracks between the group and the stage. Rb and Cdet sit at the foot of that column, a few um from where the CS gate bus leaves the stage.
 
 | Port | Metal | Place |
 |---|---|---|
@@ -193,15 +203,15 @@ An li strip over every CG gate, tied to the gate, would shield the drain from th
 
 ### Simulated netlist
 
-Magic's netlist has one MOS device for every finger, which would make the whole-IP benches far slower than the schematic. `make extract` therefore runs `signoff extract` and then `python3 -m layout.merge_fingers`, which writes `build/extracted/pa_core_merged.spice`. Fingers with the same model, L and finger width on the same four nets (drain and source either way round) become one device, with w, ad, as, pd and ps summed and nf set to the number of fingers. Capacitors, MIMs, resistors, the subcircuit header and its ports are copied unchanged. Fingers of different width are kept as separate devices, because nf tells the model that every finger is w/nf wide. ngspice picks the model bin by that finger width, so the merged CG devices of 4.96 and 2.48 mm simulate the same current density as the schematic's 620 um devices.
+Magic's netlist has one MOS device for every finger, which would make the whole-IP benches far slower than the schematic. `make extract` therefore runs `signoff extract` and then `python3 -m layout.merge_fingers`, which writes `build/extracted/pa_core_merged.spice`. Fingers with the same model, W, L and nf on the same four nets (drain and source either way round) become one finger written with m and the kit's mult set to their count, and the mean of their junction areas and perimeters. Capacitors, MIMs, resistors, the subcircuit header and its ports are copied unchanged. m keeps every finger's own body network: the kit's nfet cards put five 50 ohm body resistors on every instance, and ngspice does not scale them with nf, so a device written with nf = 496 reached its body through about 31 ohm and read the gain 0.5 to 0.8 dB low. mult scales the kit's mismatch with the whole width. `make unmerged` (outside CI) runs sparam and drive_hi on both netlists at the five corners, and they agree to the last printed digit.
 
 | Netlist | MOS devices | MIMs and resistors | Wiring capacitors |
 |---|---|---|---|
-| Schematic (pa_stage, env_detector, bias_gen) | 36 | 13 | none |
+| Schematic (pa_stage, env_detector, bias_gen) | 37 | 13 | none |
 | Magic's extraction | 1,167 | 13 | 159 (7.33 pF) |
 | Merged | 29 | 13 | 159 (7.33 pF) |
 
-The merged netlist holds fewer devices than the schematic because the twelve CG devices become two and the six shorted dummies become three.
+The merged netlist holds fewer devices than the schematic because the twelve CG devices become two. The four shorted pfet dummies, which the schematic leaves out, become two.
 
 Both configurations give this file as `extracted` for pa_core, so every row is judged on it, with the driver, the coils and the interstage as schematics. signoff matches it against the schematic in netgen and checks that it keeps at least half of Magic's wiring capacitance. The merge step is not run by signoff, so `make test` runs `make extract` first. Once `extracted` is set, `signoff extract` writes that netlist instead of Magic's, so `make extract` clears it with `-D merged=`. The benches probe only nets of the top level (pa_gate, drain), which the schematic and the extracted netlist share.
 
@@ -210,10 +220,10 @@ Both configurations give this file as `extracted` for pa_core, so every row is j
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file: `driver`, `pa_stage`, `env_detector`, `bias_gen`, `pa_core` (the three core blocks), `coil` and the top `oshtide` |
-| `benches/` | ngspice decks: `sparam`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `envelope_lo`, `top`, the fixture they share, and the model bench's deck templates (`model_*.sp`) |
+| `benches/` | ngspice decks: `sparam`, `sparam_pkg`, `kick`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `envelope_lo`, `top`, the fixture they share, and the model bench's deck templates (`model_*.sp`) |
 | `model/` | the Verilog-A model `oshtide_pa.va`, its fit, the QPSK record and the model bench (`python3 -m model.bench`, run by signoff) |
-| `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, envelope fit, settling, quiescent power, ACLR |
-| `design/` | `gmid.py`, the sizing tables, and `crossings.toml`, the corner crossings run by `make crossings` |
+| `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, kick ring-down, envelope fit, settling, quiescent power, ACLR |
+| `design/` | `gmid.py`, the sizing tables, `crossings.toml` (the corner crossings run by `make crossings`), `unmerged.toml` (`make unmerged`), `rc.toml` (`make rc`) and `standby.toml` (`make standby`) |
 | `layout/` | `pa_core.py`, the gdstk script that draws the core, `merge_fingers.py`, which merges the fingers of its extracted netlist, `netcap.py`, which sums an extracted netlist's capacitance per net, and `strap_drop.py`, which gives the straps' peak drops |
 | `signoff/` | the locked limits, the configurations (`oshtide.toml` for the whole IP, `pa_core.toml` for the drawn core) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -221,17 +231,20 @@ Both configurations give this file as `extracted` for pa_core, so every row is j
 
 ## Run time
 
-CPU time of each bench at tt, taken by rerunning with ngspice alone the run.sp that the CI run of commit 845c7b5 wrote (one ngspice thread, the core extracted and merged, with other simulations running beside). The model bench's time is that of its command (`python3 -m model.bench`, with `/usr/bin/time`) rerun in a copy of its run folder from the CI run of commit 3a4817e. A `signoff sim` call adds 30 to 60 s in which signoff extracts the core and matches the merged netlist, and each post script takes 1 to 2 s.
+CPU time of each bench at tt, taken by rerunning with ngspice alone, with signoff's start-up settings, the run.sp that the CI run of commit 31cae99 wrote (one ngspice thread, the core extracted and merged, with other simulations running beside). The model bench's time is that of its command (`python3 -m model.bench`, with `/usr/bin/time`) rerun in a copy of its run folder from the CI run of commit 3a4817e. A `signoff sim` call adds 30 to 60 s in which signoff extracts the core and matches the merged netlist, and each post script takes 1 to 2 s.
 
 | Bench | CPU time |
 |---|---|
-| sparam | 0.9 s |
-| drive_hi | 37 s |
-| drive_lo | 42 s |
-| idle (one mismatch sample of the 20) | 1.6 s |
-| envelope | 18 s |
-| core_envelope (signoff/pa_core.toml) | 16 s |
-| top | 178 s |
+| sparam (0.1 to 10 GHz and 0.01 to 20 GHz, both ranges) | 0.5 s |
+| sparam_pkg | 0.6 s |
+| kick | 2.0 s |
+| drive_hi | 17 s |
+| drive_lo | 19 s |
+| idle (one mismatch sample of the 20) | 0.8 s |
+| envelope | 9.1 s |
+| envelope_lo | 16 s |
+| core_envelope (signoff/pa_core.toml, CI run of commit 845c7b5) | 16 s |
+| top | 88 s |
 | model (six transistor runs, both ranges side by side, and five runs of the model) | 303 s (172 s of wall time) |
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
