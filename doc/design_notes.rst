@@ -6,9 +6,9 @@ These notes describe the design as it stands and keep every failure we met on th
 How it works
 ------------
 
-The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 2 mA in the low range and 6 mA in the high range. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 15 ohm in series feed the output stage's gate.
+The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 2 mA in the low range and 6 mA in the high range. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 25 ohm in series feed the output stage's gate, and a damper of 60 ohm and 0.14 pF from the interstage to vss_drv and 50 ohm in the high switch's gate keep the IP stable above the band (see "Stability to 20 GHz").
 
-The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 1.6 nH series coil with 1.6 pF to ground at rfout, the last through 6 ohm.
+The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 1.6 nH series coil with 1.6 pF to ground at rfout, the last through 6 ohm. A 20 kohm resistor holds rfout at ground for DC.
 
 The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. The reference carries a quiescent current (22 uA, plus 162 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (150 uA, plus 825 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
 

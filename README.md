@@ -172,15 +172,15 @@ The extracted resistance from the pins to the farthest fingers gives 60 mV on vs
 
 ### Checks
 
-The results below are from the same CI run (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 85 s (DRC), 43 s (LVS), 39 s (extraction), 68 s (the core_envelope bench at five corners) and 41 s (the two planted faults), with other simulations running beside.
+The results below are from the CI run of commit 31cae99 (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 31 s (DRC), 18 s (LVS), 17 s (extraction), 26 s (the core_envelope bench at five corners) and 20 s (the two planted faults).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,180 devices (one a finger, shorted dummies among them) and 159 wiring capacitors, 7.33 pF in all |
-| core_env_corner, the envelope corner at pa_gate with the core extracted | 32.7 MHz at tt, 26.0 MHz at ss_1v62_85 (least), 20.01 MHz the limit |
+| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,180 devices (one a finger, the four shorted pfet dummies among them) and 159 wiring capacitors |
+| core_env_corner, the envelope corner at pa_gate with the core extracted | 30.8 MHz at tt, 24.9 MHz at ss_1v62_85 (least), 20.01 MHz the limit |
 | planted fault `tests/faults/cs_drain_bar_shorted.patch` (the CS drain bar drawn once for both ranges) | caught by LVS |
 | planted fault `tests/faults/cg_bypass_missing.patch` (the high-range CG bypass MIM placed from the wrong edge) | caught by LVS |
 
