@@ -217,9 +217,9 @@ def test_command_line_fails_on_a_missing_column(tmp_path, capsys):
     assert len(captured.err.splitlines()) == 1
 
 
-def test_command_line_prints_the_stress_and_its_device(tmp_path):
+def test_command_line_prints_the_stress_and_its_device(tmp_path, stress_raw):
     path = write_record(tmp_path / "drive_hi.txt", record())
-    stress = [str(CASES / "stress_tran.cir"), str(CASES / "stress_tran.raw")]
+    stress = [str(CASES / "stress_tran.cir"), str(stress_raw)]
     result = subprocess.run(
         [sys.executable, "-m", "meas.drive", str(path), "--steps", "7", "--step-ns", repr(STEP * 1e9), "--stress", *stress],
         cwd=ROOT, capture_output=True, text=True, check=False,
@@ -231,12 +231,12 @@ def test_command_line_prints_the_stress_and_its_device(tmp_path):
     assert lines[-1].startswith("stress_worst: xdut.xsw d-g 2.49")
 
 
-def test_command_line_fails_on_a_net_missing_from_the_stress_record(tmp_path, capsys):
+def test_command_line_fails_on_a_net_missing_from_the_stress_record(tmp_path, capsys, stress_raw):
     path = write_record(tmp_path / "drive_hi.txt", record())
     netlist = tmp_path / "run.sp"
     netlist.write_text((CASES / "stress_tran.cir").read_text().replace("Xleaf input inner bias leaf", "Xleaf input other bias leaf"))
     assert drive.main([str(path), "--steps", "7", "--step-ns", repr(STEP * 1e9),
-                       "--stress", str(netlist), str(CASES / "stress_tran.raw")]) == 1
+                       "--stress", str(netlist), str(stress_raw)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no voltage v(xdut.other)" in captured.err

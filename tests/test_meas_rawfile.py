@@ -30,8 +30,8 @@ def write_bytes(tmp_path, content):
 
 # Real ngspice output
 
-def test_ngspice_record_of_every_node():
-    record = rawfile.read(CASES / "stress_tran.raw")
+def test_ngspice_record_of_every_node(stress_raw):
+    record = rawfile.read(stress_raw)
     assert list(record)[0] == "time"
     assert {"v(high)", "v(rf)", "v(xdut.inner)", "i(vhigh)"} <= set(record)
     # 32 samples a period over four periods
@@ -42,8 +42,8 @@ def test_ngspice_record_of_every_node():
     assert record["v(rf)"][24] == pytest.approx(-0.5, abs=2e-3)
 
 
-def test_ngspice_keeps_no_device_internal_node():
-    assert not [name for name in rawfile.read(CASES / "stress_tran.raw") if "#" in name]
+def test_ngspice_keeps_no_device_internal_node(stress_raw):
+    assert not [name for name in rawfile.read(stress_raw) if "#" in name]
 
 
 # Writer round trip

@@ -55,9 +55,9 @@ def test_devices_of_the_case_deck():
     ]
 
 
-def test_peaks_of_the_case_record():
+def test_peaks_of_the_case_record(stress_raw):
     found = stress.thin_devices(stress.read_netlist(CASES / "stress_tran.cir"))
-    peaks = stress.peaks(found, rawfile.read(CASES / "stress_tran.raw"))
+    peaks = stress.peaks(found, rawfile.read(stress_raw))
     period = 1 / F0
 
     # high (2 V) over rf at its -0.5 V trough
@@ -69,8 +69,8 @@ def test_peaks_of_the_case_record():
     assert (peaks[2].pair, peaks[2].volts) == ("g-d", pytest.approx(1.7, rel=1e-3))
 
 
-def test_worst_of_the_case():
-    values = stress.measure_files(CASES / "stress_tran.cir", CASES / "stress_tran.raw")
+def test_worst_of_the_case(stress_raw):
+    values = stress.measure_files(CASES / "stress_tran.cir", stress_raw)
     assert values["stress_max_v"] == pytest.approx(2.5, rel=1e-3)
     assert values["stress_worst"].startswith("xdut.xsw d-g 2.49")
     assert values["stress_worst"].endswith("(sky130_fd_pr__nfet_01v8)")

@@ -1,5 +1,5 @@
 * stand-in kit devices on driven nets, a transient for the stress tests
-* Generates stress_tran.raw: ngspice -b stress_tran.cir, run in this folder
+* tests/conftest.py runs it (ngspice -b stress_tran.cir) and the tests read its stress_tran.raw
 
 * The stand-ins carry the kit's names, so the reader sees thin and thick devices as in a bench.
 .subckt sky130_fd_pr__nfet_01v8 d g s b
