@@ -1,6 +1,6 @@
 # Test inputs
 
-The `.txt` and `.raw` files are ngspice output, written by the deck beside them (`ngspice -b DECK.cir` in this folder) and committed so that the reader tests run without ngspice.
+The `.txt` files are ngspice output, written by the deck beside them (`ngspice -b DECK.cir` in this folder) and committed so that the reader tests run without ngspice.
 
 | File | Generator |
 |---|---|
