@@ -249,4 +249,4 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The CI run of commit 845c7b5 (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing) took 9 min 0 s of wall time and 32 min of CPU on this project's 8-core machine, while two other simulations held two of the cores. `signoff run signoff/oshtide.toml` spent 304 s on its rows and 33 s on its planted fault, and `signoff run signoff/pa_core.toml` about 4 min. The latest clean-clone CI run, of commit 8faf461 (the final circuit and layout, with the model bench and both planted faults), passed in 8 min 51 s of wall time with no other job on the machine: `signoff run signoff/oshtide.toml` spent 244 s on its rows and 187 s on its two planted faults, and `signoff run signoff/pa_core.toml` SIGNOFF PASS as well. Its CPU time was not measured.
+The latest clean-clone CI run, of commit 5b77d67 (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing, no other job on this project's 8-core machine), passed in 10 min 30 s of wall time and 44 min of CPU (user and system). `signoff run signoff/oshtide.toml` spent 253 s on its rows and 276 s on its three planted faults (SIGNOFF OPEN, with only env_corner_lo open and listed), and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS in about 2 min. Its values.csv equals that of the CI run of commit 31cae99, from which the figures above are taken.
