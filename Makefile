@@ -62,13 +62,14 @@ CROSSINGS := ff_1v62_85,ff_1v62_m40,ss_1v98_m40,ff_1v98_85,ss_1v62_85_rclow,ss_1
 crossings: venv extract
 	signoff sim design/crossings.toml sparam sparam_pkg drive_hi drive_lo envelope envelope_lo --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
+SIGNOFF_CORNERS := tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85
+
 # supply power with ibias at 0 at the sign-off corners, once outside CI
 standby: venv extract
-	signoff sim design/standby.toml standby --corner tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85 --samples 0 -j $(JOBS)
+	signoff sim design/standby.toml standby --corner $(SIGNOFF_CORNERS) --samples 0 -j $(JOBS)
 
 # the merged netlist against Magic's own, once outside CI: sparam and drive_hi at the sign-off corners,
 # then 20 mismatch samples of sparam and idle at tt on each
-SIGNOFF_CORNERS := tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85
 unmerged: venv extract
 	signoff sim design/unmerged.toml sparam drive_hi --corner $(SIGNOFF_CORNERS) --samples 0 -j $(JOBS)
 	signoff sim signoff/oshtide.toml sparam drive_hi --corner $(SIGNOFF_CORNERS) --samples 0 -j $(JOBS)

@@ -27,6 +27,11 @@ def read_limits(path):
     if not corners or None in corners:
         raise TableError(f"{path}: every [[corner]] needs a name, and there must be at least one")
     rows = limits.get("spec", [])
+    check_rows(path, rows, corners)
+    return corners, rows
+
+
+def check_rows(path, rows, corners):
     for number, row in enumerate(rows, start=1):
         if "name" not in row or "figure" not in row:
             raise TableError(f"{path}: [[spec]] number {number} lacks a name or a figure")
@@ -34,8 +39,7 @@ def read_limits(path):
             raise TableError(f"{path}: row {row['name']} is judged on a {row['statistic']} over samples, which the table cannot show")
         unknown = [corner for corner in row.get("corners", []) if corner not in corners]
         if unknown:
-            raise TableError(f"{path}: row {row['name']} names corners that the file does not define ({', '.join(unknown)})")
-    return corners, rows
+            raise TableError(f"{path}: row {row['name']} names corners that the limits do not define ({', '.join(unknown)})")
 
 
 def read_own_rows(path, corners):
@@ -45,15 +49,9 @@ def read_own_rows(path, corners):
         config = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: cannot read the configuration ({error})") from None
-    rows = []
-    for number, row in enumerate(config.get("spec", []), start=1):
-        if "name" not in row or "figure" not in row:
-            raise TableError(f"{path}: [[spec]] number {number} lacks a name or a figure")
-        unknown = [corner for corner in row.get("corners", []) if corner not in corners]
-        if unknown:
-            raise TableError(f"{path}: row {row['name']} names corners that the limits do not define ({', '.join(unknown)})")
-        rows.append({**row, "own": True})
-    return rows
+    rows = config.get("spec", [])
+    check_rows(path, rows, corners)
+    return [{**row, "own": True} for row in rows]
 
 
 def read_values(path, rows, corners):

@@ -6,6 +6,7 @@ import numpy as np
 
 from meas import MeasureError, command, signals, wrdata
 
+
 def ringing(time, values, start, end):
     """Peak deviation from the straight line fitted over [start, end].
 
