@@ -249,4 +249,4 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The latest clean-clone CI run, of commit 5b77d67 (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing, no other job on this project's 8-core machine), passed in 10 min 30 s of wall time and 44 min of CPU (user and system). `signoff run signoff/oshtide.toml` spent 253 s on its rows and 276 s on its three planted faults (SIGNOFF OPEN, with only env_corner_lo open and listed), and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS in about 2 min. Its values.csv equals that of the CI run of commit 31cae99, from which the figures above are taken.
+The latest clean-clone CI run, of commit 2f9e86a (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing, no other job on this project's 8-core machine), passed in 11 min 21 s of wall time. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN, with only env_corner_lo open and listed, and all three planted faults caught, and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The run of commit 5b77d67 before it took 10 min 30 s and 44 min of CPU, of which `signoff run signoff/oshtide.toml` spent 253 s on its rows and 276 s on the faults. Its values.csv equals that of the CI run of commit 31cae99, from which the figures above are taken.
