@@ -388,6 +388,12 @@ At the seventeen corner crossings (``make crossings`` at commit 4fb089b) every m
 
 The kick bench hits rfin with a 20 ps, 0.5 V pulse from the 50 ohm source and reads how far the ringing at rfout has decayed from 1.2 to 4 ns to 16 to 21 ns. It rings down by 101 dB at ff_1v98_m40 (``signoff sim`` at commit 655df58). The same kick on the circuit before the fix rings down too (100 dB), and so did that circuit with a reactive source of 2 or 10 ohm and 0.3 to 4 nH, so this bench shows that the IP is quiet in the fixture but does not by itself find a conditionally stable design. The mu rows do that.
 
+Scratch decks without signoff's start-up settings
+   The first sizing of the damper was done on scratch copies of run.sp run with plain ngspice. They read the high range's gain about 0.5 dB low and found 0.2 pF of damper enough, but the same deck with signoff's settings (``set ngbehavior=hsa`` among them, written to the run's spice folder) still dipped to 0.999 near 12 GHz with 1.3 nH bondwires. Every figure above is from decks run with those settings, which the scratch runs now load through SPICE_USERINIT_DIR, as does the finger merge's test.
+
+A planted fault that the fix made harmless
+   The planted fault that wires the output shunt MIM to rfout without its 6 ohm used to fail mu_hi. With the interstage damped it leaves mu_hi at 1.0063 (CI run of commit 31cae99's design, scratch run at ff_1v98_m40), so signoff reported that it no longer moved its row. The same slip still takes mu to 0.993 at 2.2 GHz with the 1.3 nH bondwires, so the fault now names mu_long_gnd_hi, and a second fault (the damper returned to vss_pa) guards the damper itself.
+
 Release run
 -----------
 
