@@ -392,7 +392,7 @@ Scratch decks without signoff's start-up settings
    The first sizing of the damper was done on scratch copies of run.sp run with plain ngspice. They read the high range's gain about 0.5 dB low and found 0.2 pF of damper enough, but the same deck with signoff's settings (``set ngbehavior=hsa`` among them, written to the run's spice folder) still dipped to 0.999 near 12 GHz with 1.3 nH bondwires. Every figure above is from decks run with those settings, which the scratch runs now load through SPICE_USERINIT_DIR, as does the finger merge's test.
 
 A planted fault that the fix made harmless
-   The planted fault that wires the output shunt MIM to rfout without its 6 ohm used to fail mu_hi. With the interstage damped it leaves mu_hi at 1.0063 (CI run of commit 31cae99's design, scratch run at ff_1v98_m40), so signoff reported that it no longer moved its row. The same slip still takes mu to 0.993 at 2.2 GHz with the 1.3 nH bondwires, so the fault now names mu_long_gnd_hi, and a second fault (the damper returned to vss_pa) guards the damper itself.
+   The planted fault that wires the output shunt MIM to rfout without its 6 ohm used to fail mu_hi. With the interstage damped it leaves mu_hi at 1.0063 (a scratch run at ff_1v98_m40 on the circuit of commit 4fb089b), so signoff reported that it no longer moved its row. The same slip still takes mu to 0.993 at 2.2 GHz with the 1.3 nH bondwires, so the fault now names mu_long_gnd_hi, and a second fault (the damper returned to vss_pa) guards the damper itself.
 
 Release run
 -----------
