@@ -55,6 +55,8 @@ COLUMNS = (
     "gm_s_per_um",
     "gds_s_per_um",
     "gmbs_s_per_um",
+    "gm2_s_per_v_um",
+    "gm3_s_per_v2_um",
 )
 
 
@@ -351,10 +353,22 @@ def run_corner(corner, folder, plan, workdir):
 
 # Tables
 
+def taylor(vgs, gm):
+    """Second and third Taylor coefficients of ID in VGS: gm2 = (1/2) d2ID/dVGS2, gm3 = (1/6) d3ID/dVGS3.
+
+    They come from the model's own gm by second-order differences, one
+    differentiation fewer than from ID. Below the VGS where gm3 changes sign a
+    transistor expands (its gain rises with drive); above it, it compresses.
+    """
+    slope = np.gradient(gm, vgs, edge_order=2)
+    return slope / 2, np.gradient(slope, vgs, edge_order=2) / 6
+
+
 def derive(raw, width, where):
     for quantity in ("id", "gm", "gds", "cgg", "cgg_total"):
         if np.any(raw[quantity] <= 0):
             raise GmidError(f"{where}: {quantity} is not positive over the whole sweep")
+    gm2, gm3 = taylor(raw["vgs"], raw["gm"])
     table = {
         "vgs_v": raw["vgs"],
         "id_a_per_um": raw["id"] / width,
@@ -368,6 +382,8 @@ def derive(raw, width, where):
         "gm_s_per_um": raw["gm"] / width,
         "gds_s_per_um": raw["gds"] / width,
         "gmbs_s_per_um": raw["gmbs"] / width,
+        "gm2_s_per_v_um": gm2 / width,
+        "gm3_s_per_v2_um": gm3 / width,
     }
     for column, values in table.items():
         if not np.all(np.isfinite(values)):
@@ -486,6 +502,17 @@ def threshold(table, where="table"):
     return {"gm_id_peak": peak, "vgs_half_peak": vgs, "vth_model": row_at(table, vgs)["vth_v"]}
 
 
+def gm3_zero(table, where="table"):
+    """VGS and drain current per um where gm3 first falls through zero (expansion ends)."""
+    gm3 = table["gm3_s_per_v2_um"]
+    falls = np.nonzero((gm3[:-1] > 0) & (gm3[1:] <= 0))[0]
+    if falls.size == 0:
+        raise GmidError(f"{where}: gm3 never falls through zero")
+    k = int(falls[0])
+    vgs = float(np.interp(0.0, [gm3[k + 1], gm3[k]], table["vgs_v"][[k + 1, k]]))
+    return {"vgs_gm3_zero": vgs, "id_gm3_zero": row_at(table, vgs)["id_a_per_um"]}
+
+
 # Command line
 
 def sweep(tables=TABLES):
@@ -508,18 +535,20 @@ def sweep(tables=TABLES):
             path = table_path(instance.device.name, instance.length, instance.vds,
                               instance.vsb, corner.name, tables)
             table = derive(raw, width, path.name)
-            point = threshold(table, path.name)
+            point = threshold(table, path.name) | gm3_zero(table, path.name)
             finished[path] = table
             summary.append([instance.device.name, instance.length, instance.vds, instance.vsb,
                             corner.name, corner.temp, point["gm_id_peak"],
-                            point["vgs_half_peak"], point["vth_model"]])
+                            point["vgs_half_peak"], point["vth_model"],
+                            point["vgs_gm3_zero"], point["id_gm3_zero"] * 1e6])
 
     for path, table in finished.items():
         write_table(path, table)
     with open(Path(tables) / "thresholds.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["device", "l_um", "vds_v", "vsb_v", "corner", "temp_c",
-                         "gm_id_peak_per_v", "vgs_half_peak_v", "vth_model_v"])
+                         "gm_id_peak_per_v", "vgs_half_peak_v", "vth_model_v",
+                         "vgs_gm3_zero_v", "id_gm3_zero_ua_per_um"])
         for row in summary:
             writer.writerow(row[:6] + [f"{value:.5g}" for value in row[6:]])
     return list(finished)
@@ -534,6 +563,9 @@ def print_row(row):
     print(f"Cgg/W   {row['cgg_f_per_um'] * 1e15:10.4f}  fF/um")
     print(f"Vdsat   {row['vdsat_v']:10.4f}  V")
     print(f"Vth     {row['vth_v']:10.4f}  V")
+    print(f"gm/W    {row['gm_s_per_um'] * 1e6:10.3f}  uS/um")
+    print(f"gm2/W   {row['gm2_s_per_v_um'] * 1e6:10.3f}  uS/V/um")
+    print(f"gm3/W   {row['gm3_s_per_v2_um'] * 1e6:10.3f}  uS/V2/um")
 
 
 def main(argv=None):

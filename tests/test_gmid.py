@@ -60,6 +60,8 @@ def synthetic_table():
         "gm_s_per_um": gm,
         "gds_s_per_um": gm / GDS_RATIO,
         "gmbs_s_per_um": 0.2 * gm,
+        "gm2_s_per_v_um": gmid.taylor(vgs, gm)[0],
+        "gm3_s_per_v2_um": gmid.taylor(vgs, gm)[1],
     }
 
 
@@ -182,7 +184,7 @@ def empty(rows):
     (put("nan"), "NaN"),
     (put("inf"), "NaN or infinite"),
     (put("0.3x"), "line 41"),
-    (lambda rows: rows[40].pop(), "line 41: 11 fields"),
+    (lambda rows: rows[40].pop(), "line 41: 13 fields"),
     (swap_rows, "not strictly increasing"),
 ])
 def test_garbled_table_fails(tables, edit, reason):
@@ -310,3 +312,50 @@ def test_derive_normalizes_and_checks():
     raw["gds"] = np.array([1e-5, 0.0, 1e-5])
     with pytest.raises(gmid.GmidError, match="gds is not positive"):
         gmid.derive(raw, 20.0, "raw")
+
+
+def test_taylor_coefficients_of_a_known_curve():
+    # ID = c u^3 with u = VGS - 0.3 has gm = 3c u^2, gm2 = 3c u and gm3 = c; second-order
+    # differences are exact on it, the sweep's ends included.
+    c = 1e-4
+    vgs = np.round(np.arange(0.2, 1.8001, 0.01), 6)
+    u = vgs - 0.3
+    gm2, gm3 = gmid.taylor(vgs, 3 * c * u ** 2)
+    assert gm2 == pytest.approx(3 * c * u, abs=1e-12)
+    assert gm3 == pytest.approx(np.full_like(vgs, c), rel=1e-9)
+
+    # ID = I0 exp(VGS / a) has gm2 = ID / (2 a^2) and gm3 = ID / (6 a^3). On the 10 mV grid the
+    # twice-taken differences span 20 mV, so gm3 reads (20 mV / a)^2 / 12, about 3 %, high.
+    a = 1.3 * 0.02585
+    drain = 1e-12 * np.exp(vgs / a)
+    gm2, gm3 = gmid.taylor(vgs, drain / a)
+    inside = slice(2, -2)
+    assert gm2[inside] == pytest.approx(drain[inside] / (2 * a ** 2), rel=2e-2)
+    assert gm3[inside] == pytest.approx(drain[inside] / (6 * a ** 3) * (1 + (0.02 / a) ** 2 / 12), rel=2e-3)
+
+
+def test_gm3_of_the_ekv_curve_changes_sign_once():
+    # An exponential below threshold expands (gm3 > 0) and a square law with a soft knee compresses
+    # just above it: gm3 crosses zero once, near VT, and the table gives that point.
+    table = synthetic_table()
+    ones = np.ones_like(table["vgs_v"])
+    raw = {"vgs": table["vgs_v"], "id": table["id_a_per_um"], "gm": table["gm_s_per_um"],
+           "gds": table["gds_s_per_um"], "gmbs": table["gmbs_s_per_um"], "cgg": 0.6 * CGG * ones,
+           "cgg_total": CGG * ones, "vth": VT * ones, "vdsat": table["vdsat_v"]}
+    derived = gmid.derive(raw, 1.0, "ekv")
+    zero = gmid.gm3_zero(derived, "ekv")
+
+    # the same zero from the curve itself, by fine differences of its gm
+    def third(vgs):
+        step = 1e-4
+        return transconductance(vgs + step) - 2 * transconductance(vgs) + transconductance(vgs - step)
+
+    assert zero["vgs_gm3_zero"] == pytest.approx(brentq(third, VT + 0.1, VT + 0.4), abs=2e-3)
+    assert zero["id_gm3_zero"] == pytest.approx(current(zero["vgs_gm3_zero"]), rel=1e-2)
+    assert derived["gm3_s_per_v2_um"][0] > 0 > derived["gm3_s_per_v2_um"][-1]
+
+
+def test_gm3_zero_needs_a_sign_change():
+    table = {"vgs_v": np.array([0.1, 0.2, 0.3]), "gm3_s_per_v2_um": np.array([1.0, 2.0, 3.0])}
+    with pytest.raises(gmid.GmidError, match="never falls through zero"):
+        gmid.gm3_zero(table, "rising")
