@@ -16,17 +16,21 @@ XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 
 * driver bias: 100 uA
 XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* quiescent current into the reference: 22 uA, and 162 uA more in the high range
+* quiescent current into the reference: 100 uA, and 88 uA more in the high range
+* The low range's 100 uA runs into four times the reference's width (XMref_lo below), so its stage
+* current stays near 0.7 mA while the reference's gm, which sets the envelope path's slower edge,
+* is four times what 25 uA gave. The high range's 188 uA are those of before, within a finger.
 * The range switches here and in the tail are thick-oxide, because their gates swing across the whole supply.
-XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=65 l=0.5 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06
+XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* pair tail: 150 uA, and 825 uA more in the high range
-* The low range's share is small because its rest fraction lands in the quiescent power with the
-* pair's whole offset on it. The quiescent share above makes up its rest current.
-XMtail_lo tail pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMtail_hi tail_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=330 l=0.5 nf=66 ad=47.85 as=49.3 pd=349.1 ps=359.7
+* pair tail: 325 uA, and 650 uA more in the high range (975 uA, as before)
+* The low range's tail is what the envelope rows need and no more, since the bias it adds with drive
+* only adds to the stage's expansion: with the reference's gm raised four times, 150 uA left a step
+* of 0.2 mV at ff_1v98_m40, where the reference diode's rectification takes back most of it.
+XMtail_lo tail pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=130 l=0.5 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
+XMtail_hi tail_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=260 l=0.5 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
 XMtail_sw tail range_hi_b tail_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * envelope V-to-I
@@ -42,6 +46,12 @@ XMpair_rep vref rep tail vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45
 * the extracted core's wiring takes back. The feed is a wide resistor, so that its body and not
 * its heads sets its value.
 XMref vref vref vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+
+* the low range's reference: three times XMref's width more, switched in through its drain
+* The switch sits in the drain, so its resistance leaves the segment's gm whole; off, the segment's
+* own channel holds its drain at vss_pa. It is thick-oxide because its gate spans the supply.
+XMref_lo ref_lo vref vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+XMref_sw vref range_hi_b ref_lo vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 XCref vref vss_pa sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 XRb vref pa_gate vss_pa sky130_fd_pr__res_high_po_5p73 l=3
 

@@ -13,6 +13,8 @@ CG_HI = (10.0, 0.5, 4 * 62)       # XMcg_hi1 to XMcg_hi4
 CG_SWITCH_P = (10.0, 0.5, 4)      # XMcg_p, thick oxide
 CG_SWITCH_N = (8.0, 0.5, 1)       # XMcg_n, thick oxide
 REF = (5.0, 0.15, 6)              # XMref
+REF_LO = (5.0, 0.15, 18)          # XMref_lo
+REF_SWITCH = (10.0, 0.5, 2)       # XMref_sw, thick oxide
 FOLLOWER = (5.0, 0.15, 8)         # XMdet and XMrep, each
 FOLLOWER_SINK = (5.0, 1.0, 3)     # XMdet_sink and XMrep_sink, each
 DIVIDER_FOOT = (5.0, 0.5, 2)      # XMdiv_foot
@@ -20,11 +22,11 @@ IBIAS_DIODE = (5.0, 1.0, 2)       # XMib
 PD_SINK = (5.0, 1.0, 2)           # XMsink
 PD_DIODE = (5.0, 0.5, 4)          # XMpd
 DRIVER_BIAS = (5.0, 0.5, 8)       # XMdrv
-Q_LO = (9.0, 0.5, 1)              # XMq_lo
-Q_HI = (5.0, 0.5, 13)             # XMq_hi
+Q_LO = (5.0, 0.5, 8)              # XMq_lo
+Q_HI = (5.0, 0.5, 7)              # XMq_hi
 Q_SWITCH = (10.0, 0.5, 2)         # XMq_sw, thick oxide
-TAIL_LO = (5.0, 0.5, 12)          # XMtail_lo
-TAIL_HI = (5.0, 0.5, 66)          # XMtail_hi
+TAIL_LO = (5.0, 0.5, 26)          # XMtail_lo
+TAIL_HI = (5.0, 0.5, 52)          # XMtail_hi
 TAIL_SWITCH = (10.0, 0.5, 20)     # XMtail_sw, thick oxide
 PAIR_DET = (10.0, 0.15, 8)        # XMpair_det
 PAIR_REP = (5.0, 0.15, 2)         # XMpair_rep
@@ -559,8 +561,10 @@ NFET_ROW = [
     device(PD_SINK, "vss", "pd", "ibias"),
     device(FOLLOWER_SINK, "vss", "rep", "ibias"),
     device(DIVIDER_FOOT, "vss", "div_foot", "ibias"),
+    device(REF_LO, "vss", "ref_lo", "vref"),
     device(INV_N, "vss", "range_hi_b", "range_hi", "nfet5"),
     device(CG_SWITCH_N, "vss", "cg_hi", "range_hi_b", "nfet5"),
+    device(REF_SWITCH, "ref_lo", "vref", "range_hi_b", "nfet5"),
 ]
 
 # XMtail_hi in two islands, so that every finger lies within 15 um of a well tie
