@@ -82,7 +82,7 @@ def spectrum(folder, saved, output):
     clean_frequency, clean = aclr.spectrum_db(shaped, rate)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100, constrained_layout=True)
     axis.plot(clean_frequency / 1e6, clean, color="0.6", label="input record")
-    axis.plot(frequency / 1e6, density, label=f"model output, ACLR {saved['hi']['aclr']['aclr5_db']:.1f} dB")
+    axis.plot(frequency / 1e6, density, label=f"model output, ACLR {saved['hi']['aclr']['aclr_db']:.1f} dB")
     for centre in (-5, 0, 5):
         axis.axvspan(centre - 1.92, centre + 1.92, color="C1", alpha=0.08)
     axis.set_xlim(-12, 12)

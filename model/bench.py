@@ -26,16 +26,16 @@ FIRST_EDGE = 40e-9
 SETTLE = 2.5e-9
 BIAS_WINDOW = 40e-9
 
-# Stepped drives: the drive bench's levels, and in the high range two more below them, so
-# that five levels lie below the input P1dB even when a fault compresses the stage early.
-# The first two edges of the envelope stimulus give the pole, and in the high range they are
-# the envelope bench's own. The low range's lowest level stays inside its stepped drive,
-# where its model is fitted.
+# Stepped drives in 2 dB steps, each starting at least 20 dB below its range's least input
+# P1dB, so that the first step is small-signal and five levels lie below P1dB at every corner
+# even when a fault compresses the stage early. The first two edges of the envelope stimulus
+# give the pole, at the envelope benches' own levels (envelope and envelope_lo), whose slower
+# edge is the one taken.
 RANGES = {
     "hi": {"range": "{vdd}", "pstart": -27, "steps": 16, "hold": 120e-9,
            "levels": lambda pin: (-25, -9, pin, pin - 10)},
-    "lo": {"range": "0", "pstart": -10, "steps": 14, "hold": 240e-9,
-           "levels": lambda pin: (max(pin - 16, -10), pin - 4, pin, pin - 10)},
+    "lo": {"range": "0", "pstart": -18, "steps": 16, "hold": 240e-9,
+           "levels": lambda pin: (-10.7, 5.3, pin, pin - 10)},
 }
 
 CHIPS = 2560
@@ -43,6 +43,9 @@ PREFIX = 64
 OVERSAMPLE = 8
 SEED = 3840
 BACK_OFF = 3.0
+
+# The low range's ACLR is also read at this average output: 3 dB below the specification's 2 dBm.
+RATED_LO = -1.0
 
 
 def amplitude(power_dbm):
@@ -213,11 +216,10 @@ def compare_envelope(name, folder, model, corner_hz, schedule, stimulus, hold):
     }
 
 
-def aclr_run(folder, model, corner_hz, op1db):
-    """ACLR of the model at an average output BACK_OFF dB below the output P1dB."""
+def aclr_run(folder, model, corner_hz, target, tag=""):
+    """ACLR of the model at an average output of target dBm; tag keeps each run's files apart."""
     shaped, _ = qpsk.record(CHIPS, SEED, OVERSAMPLE)
     rate = OVERSAMPLE * qpsk.CHIP_RATE
-    target = op1db - BACK_OFF
 
     # Input level from the model's own equations, then checked on ngspice's output.
     time = np.arange(2 * shaped.size) / rate
@@ -231,7 +233,8 @@ def aclr_run(folder, model, corner_hz, op1db):
         out = incident * 10 ** (gain / 20) * held
         return 10 * np.log10(np.mean(np.abs(out[shaped.size:]) ** 2) / (2 * fit.Z0) / 1e-3)
 
-    low, high = target - 40, target
+    # The low range's gain is below 0 dB at some corners, so the input may lie above the target.
+    low, high = target - 40, target + 30
     for _ in range(40):
         level = (low + high) / 2
         low, high = (level, high) if average(level) < target else (low, level)
@@ -241,16 +244,16 @@ def aclr_run(folder, model, corner_hz, op1db):
     prefix = shaped[-PREFIX * OVERSAMPLE:]
     drive_in = amplitude(level) / 2 * np.concatenate([prefix, shaped, shaped[:1]])
     times = np.arange(drive_in.size) / rate
-    np.savetxt(folder / "qpsk_in.txt", np.column_stack([times, drive_in.real, drive_in.imag]), fmt="%.9g")
+    np.savetxt(folder / f"qpsk_in{tag}.txt", np.column_stack([times, drive_in.real, drive_in.imag]), fmt="%.9g")
     source = ("a_qpsk %v([in_i in_q]) qpsk\n"
-              '.model qpsk filesource (file="qpsk_in.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 '
+              f'.model qpsk filesource (file="qpsk_in{tag}.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 '
               "timescale=1 timerelative=false amplstep=false)")
 
     # linearize rounds its row count to the nearest whole step and fills in a row that lands
     # past the stop, which is then no sample of the response. We stop a quarter sample after the
     # record's last sample, so every row lies inside the transient, and the source runs on to
     # the next sample.
-    data = run_model("model_qpsk", folder, model, corner_hz, source, 1 / rate, times[-2] + 0.25 / rate)
+    data = run_model(f"model_qpsk{tag}", folder, model, corner_hz, source, 1 / rate, times[-2] + 0.25 / rate)
 
     kept = data["time"] >= PREFIX * OVERSAMPLE / rate - 0.5 / rate
     out = (data["out_i"] + 1j * data["out_q"])[kept]
@@ -259,10 +262,10 @@ def aclr_run(folder, model, corner_hz, op1db):
     achieved = 10 * np.log10(np.mean(np.abs(out) ** 2) / (2 * fit.Z0) / 1e-3)
     if abs(achieved - target) > 0.1:
         raise MeasureError(f"the model gave {achieved:.4g} dBm in ngspice where its equations give {target:.4g} dBm")
-    np.save(folder / "qpsk_out.npy", out)
+    np.save(folder / f"qpsk_out{tag}.npy", out)
     values = aclr.measure(out, rate)
-    return {"aclr5_db": values["aclr_db"], "aclr5_lower_db": values["aclr_lower_db"],
-            "aclr5_upper_db": values["aclr_upper_db"], "pout_avg_dbm": achieved, "pin_avg_dbm": level}
+    return {"aclr_db": values["aclr_db"], "aclr_lower_db": values["aclr_lower_db"],
+            "aclr_upper_db": values["aclr_upper_db"], "pout_avg_dbm": achieved, "pin_avg_dbm": level}
 
 
 def measure():
@@ -301,9 +304,16 @@ def measure():
         saved[name] = {"card": fit.card(f"pa_{name}", model, corner_hz), "fit": parameters, "op1db_dbm": op1db,
                        "levels": steps["levels"], "envelope": response["record"]}
         if name == "hi":
-            result = aclr_run(folder, model, corner_hz, op1db)
-            values.update({key: value for key, value in result.items() if key != "pin_avg_dbm"})
+            result = aclr_run(folder, model, corner_hz, op1db - BACK_OFF)
+            values.update({"aclr5_db": result["aclr_db"], "aclr5_lower_db": result["aclr_lower_db"],
+                           "aclr5_upper_db": result["aclr_upper_db"], "pout_avg_dbm": result["pout_avg_dbm"]})
             saved[name]["aclr"] = result
+        else:
+            backed = aclr_run(folder, model, corner_hz, op1db - BACK_OFF, "_lo")
+            rated = aclr_run(folder, model, corner_hz, RATED_LO, "_lo_rated")
+            values.update({"aclr_lo_db": backed["aclr_db"], "pout_avg_lo_dbm": backed["pout_avg_dbm"],
+                           "aclr_lo_rated_db": rated["aclr_db"]})
+            saved[name]["aclr"] = {"backed_off": backed, "rated": rated}
 
     (folder / "model.json").write_text(json.dumps(saved, indent=1))
     (folder / "oshtide_pa.cards").write_text("\n".join(item["card"] for item in saved.values()) + "\n")
