@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: typical venv tables model gds extract layout-plot pytest signoff test crossings standby unmerged rc plots plot-runs drive-plots sparam-plot model-plots datasheet-table clean
+.PHONY: qpsk typical venv tables model gds extract layout-plot pytest signoff test crossings standby unmerged rc plots plot-runs drive-plots sparam-plot model-plots datasheet-table clean
 
 # whole IP at the typical corner, every bench's figures, the benches side by side
 typical: venv model extract
@@ -75,6 +75,12 @@ unmerged: venv extract
 	signoff sim signoff/oshtide.toml sparam drive_hi --corner $(SIGNOFF_CORNERS) --samples 0 -j $(JOBS)
 	signoff sim design/unmerged.toml sparam idle --corner tt --samples 20 -j $(JOBS)
 	signoff sim signoff/oshtide.toml sparam idle --corner tt --samples 20 -j $(JOBS)
+
+# the QPSK record on the transistors of each range beside the model, at tt, once outside CI: the model
+# bench first, for the model and the input level at which it printed its ACLR
+qpsk: venv model extract
+	signoff sim signoff/oshtide.toml model --corner tt -j 1
+	MODEL_RUN=$(CURDIR)/build/signoff/oshtide.sim.model/spec/model/tt signoff sim design/qpsk.toml qpsk --corner tt -j 1
 
 # drive_hi on the core extracted with resistance, at both slow corners, once outside CI;
 # one corner at a time, since each ngspice run holds about 13 GB
