@@ -4,9 +4,9 @@
 .include fixture.spice
 
 .param vdd=1.8
-* The levels sit 17 dB and 1 dB below the low range's least input P1dB (6.3 dBm at ff_1v98_m40),
+* The levels sit 17 dB and 1 dB below the low range's least input P1dB (6.1 dBm at ff_1v98_m40),
 * as the high range's bench places its own, so the upper level stays short of compression at every corner.
-.param plow=-10.7 phigh=5.3
+.param plow=-10.9 phigh=5.1
 Vrange range_src 0 0
 
 * carrier steps up at 40 ns and down at 280 ns, each in 1 ns

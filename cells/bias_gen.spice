@@ -13,8 +13,12 @@ XMsink pd ibias vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2
 * An L = 1 row matched better but put 5 pF on pd, whose slow recovery cost 2 MHz of envelope corner.
 XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* driver bias: 100 uA
-XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* driver bias: 75 uA, and 25 uA more in the high range
+* The low range's driver then draws 1.5 mA, whose saving pays for the low range's faster envelope path
+* inside 7 mW, while the high range keeps its 100 uA and its driver's segments as they were.
+XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMdrv_hi drv_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMdrv_sw vb_drv range_hi_b drv_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * quiescent current into the reference: 100 uA, and 88 uA more in the high range
 * The low range's 100 uA runs into four times the reference's width (XMref_lo below), so its stage

@@ -12,15 +12,13 @@ XMbias vb_drv vb_drv vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=
 * 13 pF: a few ohms at f0 against the 50 ohm match, so the input's RF stays off the bias pfet
 XCvb vb_drv vss_drv sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
-* low segment, always on: 1.7 mA
-* 85 um rather than 100: the 0.3 mA saved pays for the low range's faster envelope path inside 7 mW.
-* Its switch runs at 6 uA/um, so at fs, 1.62 V, 85 C the CS drain sits 0.6 V up and swings little.
-XMlo dlo gate vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=85 l=0.15 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
+* low segment, always on: 2 mA
+* Its switch runs at 7 uA/um, so at fs, 1.62 V, 85 C the CS drain sits 0.6 V up and swings little.
+XMlo dlo gate vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 XMlo_sw out vdd_drv dlo vss_drv sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
-* high segment, 4.3 mA more, so that the high range keeps its 300 um and 6 mA
-* Its thick-oxide switch keeps the idle thin device off the interstage swing.
-XMhi dhi gate vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=215 l=0.15 nf=43 ad=31.9 as=31.9 pd=232.76 ps=232.76
+* high segment, 4 mA more; its thick-oxide switch keeps the idle thin device off the interstage swing
+XMhi dhi gate vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 XMhi_sw out sw_hi_gate dhi vss_drv sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 * 50 ohm gate resistor: it damps the cascode's negative resistance near 14 GHz; 100 ohm would
 * cost 0.3 dB of P1dB at ss_1v62_85, because the gate then follows the drain's swing

@@ -21,7 +21,9 @@ DIVIDER_FOOT = (5.0, 0.5, 2)      # XMdiv_foot
 IBIAS_DIODE = (5.0, 1.0, 2)       # XMib
 PD_SINK = (5.0, 1.0, 2)           # XMsink
 PD_DIODE = (5.0, 0.5, 4)          # XMpd
-DRIVER_BIAS = (5.0, 0.5, 8)       # XMdrv
+DRIVER_BIAS = (5.0, 0.5, 6)       # XMdrv
+DRIVER_BIAS_HI = (5.0, 0.5, 2)    # XMdrv_hi
+DRIVER_SWITCH = (10.0, 0.5, 1)    # XMdrv_sw, thick oxide
 Q_LO = (5.0, 0.5, 8)              # XMq_lo
 Q_HI = (5.0, 0.5, 7)              # XMq_hi
 Q_SWITCH = (10.0, 0.5, 2)         # XMq_sw, thick oxide
@@ -572,6 +574,7 @@ MIRROR_ROW = [
     dummy(PD_DIODE[0], PD_DIODE[1], "vdd"),
     device(PD_DIODE, "vdd", "pd", "pd"),
     device(DRIVER_BIAS, "vdd", "vb_drv", "pd"),
+    device(DRIVER_BIAS_HI, "vdd", "drv_hi", "pd"),
     device(Q_LO, "vdd", "vref", "pd"),
     device(Q_HI, "vdd", "q_hi", "pd"),
     device(TAIL_LO, "vdd", "tail", "pd"),
@@ -583,6 +586,7 @@ MIRROR_ROW = [
 PAIR_ROW = pair_block()
 SWITCH_ROW = [
     device(Q_SWITCH, "q_hi", "vref", "range_hi_b"),
+    device(DRIVER_SWITCH, "drv_hi", "vb_drv", "range_hi_b"),
     device(TAIL_SWITCH, "tail_hi", "tail", "range_hi_b"),
     device(INV_P, "vdd", "range_hi_b", "range_hi"),
     device(CG_SWITCH_P, "vdd", "cg_hi", "range_hi_b"),

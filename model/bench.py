@@ -35,7 +35,7 @@ RANGES = {
     "hi": {"range": "{vdd}", "pstart": -27, "steps": 16, "hold": 120e-9,
            "levels": lambda pin: (-25, -9, pin, pin - 10)},
     "lo": {"range": "0", "pstart": -18, "steps": 16, "hold": 240e-9,
-           "levels": lambda pin: (-10.7, 5.3, pin, pin - 10)},
+           "levels": lambda pin: (-10.9, 5.1, pin, pin - 10)},
 }
 
 CHIPS = 2560
