@@ -80,7 +80,7 @@ unmerged: venv extract
 # bench first, for the model and the input level at which it printed its ACLR
 qpsk: venv model extract
 	signoff sim signoff/oshtide.toml model --corner tt -j 1
-	MODEL_RUN=$(CURDIR)/build/signoff/oshtide.sim.model/spec/model/tt signoff sim design/qpsk.toml qpsk --corner tt -j 1
+	MODEL_RUN=$(CURDIR)/$(MODEL_RUN) signoff sim design/qpsk.toml qpsk --corner tt -j 1
 
 # drive_hi on the core extracted with resistance, at both slow corners, once outside CI;
 # one corner at a time, since each ngspice run holds about 13 GB

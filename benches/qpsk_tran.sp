@@ -26,6 +26,8 @@ let sample = 1/(64*1.95e9)
 tran $&sample @stop@ 0 $&sample
 linearize
 let vout = v(load)
-wrdata @record@ vs vout
+* binary: at 3.6 million rows the printed time steps drift off their grid in the tenth digit
+set filetype=binary
+write @record@ vs vout
 .endc
 .end

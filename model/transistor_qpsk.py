@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import MeasureError, aclr, command, signals, wrdata
+from meas import MeasureError, aclr, command, rawfile, signals
 from model import bench, qpsk, runs
 
 CHIPS = 96
@@ -55,12 +55,14 @@ def one_range(name, settings, folder, base, model_run):
     samples = times[PREFIX * bench.OVERSAMPLE:-1]
 
     # transistors
-    record = f"qpsk_{name}.txt"
+    record = f"qpsk_{name}.raw"
     stop = times[-2] + 0.25 / rate
     runs.run("qpsk_tran.sp", f"qpsk_{name}", folder,
              {**base, "range": settings["range"], "file": file, "record": record, "stop": f"{stop:.9g}"})
-    data = wrdata.read(folder / record, ["vs", "vout"], stop=stop)
-    transistors = aclr.measure(baseband(data["time"], data["vout"], samples), rate)
+    data = rawfile.read(folder / record)
+    if data["time"][-1] > stop * (1 + 1e-9):
+        raise MeasureError(f"{record} runs past the transient's stop")
+    transistors = aclr.measure(baseband(data["time"], data["v(vout)"], samples), rate)
 
     # the model on the same record
     source = ("a_qpsk %v([in_i in_q]) qpsk\n"
