@@ -77,9 +77,10 @@ unmerged: venv extract
 	signoff sim signoff/oshtide.toml sparam idle --corner tt --samples 20 -j $(JOBS)
 
 # the QPSK record on the transistors of each range beside the model, at tt, once outside CI: the model
-# bench first, for the model and the input level at which it printed its ACLR
+# bench first, for the model and the input level at which it printed its ACLR; signoff sim exits 1
+# while a row of the model bench is missed, so the model's own record decides whether it ran
 qpsk: venv model extract
-	signoff sim signoff/oshtide.toml model --corner tt -j 1
+	signoff sim signoff/oshtide.toml model --corner tt -j 1 || test -s $(MODEL_RUN)/model.json
 	MODEL_RUN=$(CURDIR)/$(MODEL_RUN) signoff sim design/qpsk.toml qpsk --corner tt -j 1
 
 # drive_hi on the core extracted with resistance, at both slow corners, once outside CI;

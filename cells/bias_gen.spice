@@ -20,13 +20,15 @@ XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as
 XMdrv_hi drv_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMdrv_sw vb_drv range_hi_b drv_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* quiescent current into the reference: 100 uA, and 88 uA more in the high range
+* quiescent current into the reference: 100 uA, and 75 uA more in the high range
 * The low range's 100 uA runs into four times the reference's width (XMref_lo below), so its stage
-* current stays near 0.7 mA while the reference's gm, which sets the envelope path's slower edge,
-* is four times what 25 uA gave. The high range's 188 uA are those of before, within a finger.
+* current stays near 1 mA while the reference's gm, which sets the envelope path's slower edge,
+* is four times what 22 uA gave. In the high range the two give the reference the 216 uA at tt
+* (with the pair's rest share) of the former single 9 um finger and 65 um: every finger is now 5 um,
+* like the diode's, and the narrow finger had carried less per um.
 * The range switches here and in the tail are thick-oxide, because their gates swing across the whole supply.
 XMq_lo vref pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMq_hi q_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMq_sw vref range_hi_b q_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * pair tail: 325 uA, and 650 uA more in the high range (975 uA, as before)
