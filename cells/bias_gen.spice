@@ -16,9 +16,13 @@ XMpd pd pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 
 * driver bias: 75 uA, and 25 uA more in the high range
 * The low range's driver then draws 1.5 mA, whose saving pays for the low range's faster envelope path
 * inside 7 mW, while the high range keeps its 100 uA and its driver's segments as they were.
+* The range switches the high part's gate, not its drain, so that both parts see the same drain
+* voltage: a switch in the drain cost it 7 % of its current and the high range 0.06 dB of gain.
 XMdrv vb_drv pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XMdrv_hi drv_hi pd vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMdrv_sw vb_drv range_hi_b drv_hi vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMdrv_hi vb_drv drv_hi_g vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* its gate to pd in the high range, through an nfet since pd sits near 0.4 V, and to vdd_pa in the low range
+XMdrv_on drv_hi_g range_hi pd vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdrv_off drv_hi_g range_hi vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * quiescent current into the reference: 100 uA, and 75 uA more in the high range
 * The low range's 100 uA runs into four times the reference's width (XMref_lo below), so its stage

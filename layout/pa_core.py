@@ -23,7 +23,8 @@ PD_SINK = (5.0, 1.0, 2)           # XMsink
 PD_DIODE = (5.0, 0.5, 4)          # XMpd
 DRIVER_BIAS = (5.0, 0.5, 6)       # XMdrv
 DRIVER_BIAS_HI = (5.0, 0.5, 2)    # XMdrv_hi
-DRIVER_SWITCH = (10.0, 0.5, 1)    # XMdrv_sw, thick oxide
+DRIVER_ON = (2.0, 0.5, 1)         # XMdrv_on, thick oxide
+DRIVER_OFF = (2.0, 0.5, 1)        # XMdrv_off, thick oxide
 Q_LO = (5.0, 0.5, 8)              # XMq_lo
 Q_HI = (5.0, 0.5, 6)              # XMq_hi
 Q_SWITCH = (10.0, 0.5, 2)         # XMq_sw, thick oxide
@@ -566,6 +567,7 @@ NFET_ROW = [
     device(REF_LO, "vss", "ref_lo", "vref"),
     device(INV_N, "vss", "range_hi_b", "range_hi", "nfet5"),
     device(CG_SWITCH_N, "vss", "cg_hi", "range_hi_b", "nfet5"),
+    device(DRIVER_ON, "pd", "drv_hi_g", "range_hi", "nfet5"),
     device(REF_SWITCH, "ref_lo", "vref", "range_hi_b", "nfet5"),
 ]
 
@@ -574,7 +576,7 @@ MIRROR_ROW = [
     dummy(PD_DIODE[0], PD_DIODE[1], "vdd"),
     device(PD_DIODE, "vdd", "pd", "pd"),
     device(DRIVER_BIAS, "vdd", "vb_drv", "pd"),
-    device(DRIVER_BIAS_HI, "vdd", "drv_hi", "pd"),
+    device(DRIVER_BIAS_HI, "vdd", "vb_drv", "drv_hi_g"),
     device(Q_LO, "vdd", "vref", "pd"),
     device(Q_HI, "vdd", "q_hi", "pd"),
     device(TAIL_LO, "vdd", "tail", "pd"),
@@ -586,7 +588,7 @@ MIRROR_ROW = [
 PAIR_ROW = pair_block()
 SWITCH_ROW = [
     device(Q_SWITCH, "q_hi", "vref", "range_hi_b"),
-    device(DRIVER_SWITCH, "drv_hi", "vb_drv", "range_hi_b"),
+    device(DRIVER_OFF, "vdd", "drv_hi_g", "range_hi"),
     device(TAIL_SWITCH, "tail_hi", "tail", "range_hi_b"),
     device(INV_P, "vdd", "range_hi_b", "range_hi"),
     device(CG_SWITCH_P, "vdd", "cg_hi", "range_hi_b"),
