@@ -113,11 +113,11 @@ The Source column says what a figure was simulated on. "extracted core" means th
 
 .. include:: datasheet_table.rst
 
-One row of the specification is missed: the low range's envelope path falls at 8.1 to 13.8 MHz against 20.01 MHz, because its falling edge is slow, so in the low range the adaptive bias adds memory within the channel. It is listed in signoff/pending until the low range is reworked. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH, and show that a kick at rfin rings down in the 50 ohm fixture.
+Every row of the specification is met. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH, show that a kick at rfin rings down in the 50 ohm fixture, and give the low range's ACLR on the model at 3 dB below its P1dB and at -1 dBm average output. Those two miss their 33 dB (26.0 to 32.6 dB and 18.9 to 22.5 dB): inside 7 mW the low range rests deep in class AB, its gain expands by 11 to 18 dB and its phase turns by 46 to 98 degrees up to P1dB. They are listed in signoff/pending, and the design notes give the analysis and the three attempts made ("The low range").
 
 The rows are judged with the core's wiring capacitance only. With the core's resistance extracted as well (``make rc``, run at commit 431f3e7, before the exact netlist and the stability fixes), the high range gave 11.74 dBm of P1dB at ss_1v62_85, below its row, and 20.71 % PAE, which meets it, and 12.96 dBm and 26.26 % at ss_1v62_m40. The design notes give the cause in the section "Resistance in the core".
 
-Over 300 mismatch samples at tt (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 3cd92c8, outside CI, with the core extracted) the low-range quiescent power has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW. The design notes give the spread of the other figures in the section "Mismatch".
+Over 300 mismatch samples at tt (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 15c2c36, outside CI, with the core extracted) the low-range quiescent power has a mean of 5.72 mW and a sigma of 0.221 mW, so the mean plus three sigma is 6.38 mW. The design notes give the spread of the other figures in the section "Mismatch".
 
 Small-signal response
 ---------------------
@@ -127,7 +127,7 @@ Small-signal response
 
    S11, S21, S22 and mu of both ranges from 0.1 to 10 GHz at tt, with the core extracted. The grey line marks 1.95 GHz.
 
-The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 31cae99. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In the CI run of commit 31cae99 mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive, and at 1.032 or more above 0.1 GHz. Over 20 mismatch samples with the 1.3 nH bondwires, three at ff_1v98_m40 reach only 0.994. The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.2 to -4.5 dB at 1.95 GHz. The CI run of commit 31cae99 gives these figures at 1.95 GHz.
+The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 15c2c36. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In ``signoff run`` at commit 15c2c36 mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive, and at 1.032 or more above 0.1 GHz. Over 20 mismatch samples with the 1.3 nH bondwires, three at ff_1v98_m40 reach only 0.994. The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.2 to -4.5 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -140,13 +140,13 @@ The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the spa
    * - S11
      - -24.0 dB
      - -26.9 dB
-     - -23.2 dB
-     - -21.9 dB
+     - -22.7 dB
+     - -21.3 dB
    * - S21
      - 21.0 dB
      - 16.5 dB
-     - -13.3 dB
-     - -21.1 dB
+     - -13.0 dB
+     - -19.9 dB
    * - S12
      - -55.3 dB
      - -56.1 dB
@@ -166,11 +166,11 @@ Large-signal response
 
    Output power, gain and PAE against available input power for both ranges at tt and at fs_1v62_85, with the core extracted.
 
-The plot is drawn by doc/plot_drive.py (``make plots`` redraws it) from the stepped-drive records of the same ``make plots`` run. Each drive bench steps the available input power in 14 steps of 2 dB, each 40 ns long. fs_1v62_85 is the slowest corner of the signal path, with the least high-range gain and P1dB and the least low-range P1dB.
+The plot is drawn by doc/plot_drive.py (``make plots`` redraws it) from the stepped-drive records of the same ``make plots`` run. Each drive bench steps the available input power in 14 steps of 40 ns, drive_hi by 2 dB from -23 dBm and drive_lo by 2.7 dB from -16 dBm. fs_1v62_85 is the slowest corner of the signal path, with the least high-range gain and P1dB and the least low-range P1dB.
 
-At the high range's P1dB the whole IP draws 54 mA at tt and 43 to 48 mA at the other corners, and the output network loses 1.68 to 1.82 dB between the drain and rfout. These figures are printed by the drive_hi bench in the CI run of commit 31cae99, with the core extracted.
+At the high range's P1dB the whole IP draws 55 mA at tt and 43 to 49 mA at the other corners, and the output network loses 1.68 to 1.82 dB between the drain and rfout. These figures are printed by the drive_hi bench in ``signoff run`` at commit 15c2c36, with the core extracted.
 
-The low range rests deep in class AB, so its small-signal gain is low and its gain expands strongly before it compresses. The table gives S21 from the sparam bench, the gain of the first drive step (-10 dBm available), the peak gain of the stepped drive (the gain at P1dB plus 1 dB) and the available input power at P1dB. The figures come from the CI run of commit 31cae99, with the core extracted.
+The low range rests deep in class AB, so its small-signal gain is low, and its gain expands and its phase turns strongly before it compresses. The table gives S21 from the sparam bench, the gain of drive_lo's first step (-16 dBm available), the expansion from there to the peak gain (the gain at P1dB plus 1 dB), the phase turn from the first step to P1dB, the available input power at P1dB, the PAE at P1dB and the model's ACLR at 3 dB below P1dB and at -1 dBm average output. The figures come from ``signoff run`` at commit 15c2c36, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -182,34 +182,58 @@ The low range rests deep in class AB, so its small-signal gain is low and its ga
      - ff_1v98_m40
      - fs_1v62_85
    * - S21 at 1.95 GHz
-     - -13.3 dB
-     - -16.9 dB
-     - -18.6 dB
-     - -4.5 dB
-     - -21.1 dB
-   * - Gain at -10 dBm in
-     - -6.0 dB
-     - -6.0 dB
-     - -12.0 dB
-     - 5.1 dB
-     - -15.3 dB
-   * - Peak gain
-     - 7.8 dB
-     - 6.7 dB
-     - 0.5 dB
-     - 11.4 dB
-     - -1.6 dB
+     - -13.0 dB
+     - -14.6 dB
+     - -18.7 dB
+     - -3.4 dB
+     - -19.9 dB
+   * - Gain at -16 dBm in
+     - -11.4 dB
+     - -11.9 dB
+     - -17.3 dB
+     - -0.4 dB
+     - -18.7 dB
+   * - Expansion up to the peak gain
+     - 18.0 dB
+     - 17.7 dB
+     - 16.6 dB
+     - 10.8 dB
+     - 16.3 dB
+   * - Phase turn up to P1dB
+     - 82 deg
+     - 88 deg
+     - 98 deg
+     - 46 deg
+     - 98 deg
    * - Input power at P1dB
-     - 6.6 dBm
-     - 5.6 dBm
-     - 7.1 dBm
-     - 4.9 dBm
      - 7.6 dBm
+     - 6.2 dBm
+     - 8.1 dBm
+     - 6.1 dBm
+     - 8.4 dBm
+   * - PAE at P1dB
+     - 20.3 %
+     - 16.2 %
+     - -6.1 %
+     - 29.6 %
+     - -12.3 %
+   * - ACLR, 3 dB below P1dB
+     - 26.0 dB
+     - 26.5 dB
+     - 26.4 dB
+     - 32.6 dB
+     - 26.3 dB
+   * - ACLR at -1 dBm out
+     - 18.9 dB
+     - 19.4 dB
+     - 21.4 dB
+     - 22.0 dB
+     - 22.5 dB
 
 Thin-oxide stress
 -----------------
 
-Both drive benches print the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive, which ends about 10 dB past P1dB. The goal is 1.98 V. The figures come from the CI run of commit 31cae99, with the core extracted. Extracted devices carry Magic's numbers, so the table names them by what they are.
+Both drive benches print the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive, which ends about 10 dB past P1dB. The goal is 1.98 V. The figures come from ``signoff run`` at commit 15c2c36, with the core extracted. Extracted devices carry Magic's numbers, so the table names them by what they are.
 
 .. list-table::
    :header-rows: 1
@@ -230,14 +254,14 @@ Both drive benches print the largest voltage between any two terminals of any th
      - 1.64 V
      - the envelope pair's det side, body to source, which spans the rails
    * - drive_lo
-     - 2.75 V
-     - 2.91 V
-     - 2.99 V
-     - 2.48 V
-     - 2.98 V
+     - 3.54 V
+     - 3.75 V
+     - 3.88 V
+     - 3.17 V
+     - 3.86 V
      - the driver's input transistors, gate to source (Mlo) or gate to drain (Mhi)
 
-At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip bounce just after a drive step takes the devices that span the rails to 2.014 V, and at the corner crossings of the high supply to 2.017 V. In the low range the last step drives rfin at +16 dBm available, 10 dB past the range's input P1dB, and that alone swings the driver's gate by 2 V. The low range stays below 1.98 V up to about +10 dBm of available input power at every corner, so it should not be driven harder than that. The design notes give the reasons in the section "Thin-oxide stress".
+At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip bounce just after a drive step takes the devices that span the rails to 2.014 V, and at the corner crossings of the high supply to 2.017 V. In the low range the last step drives rfin at +19.1 dBm available, 10 dB past the range's largest input P1dB, and that alone swings the driver's gate by 2.8 V. Step by step the low range stays at or below 1.98 V up to +8.3 dBm of available input power at the slow corners and +11.0 dBm at tt, just past its P1dB, so it should not be driven harder than that; at ff_1v98_m40 the 1.98 V supply's own bounce gives 1.98 to 2.02 V at every step. The design notes give the reasons in the section "Thin-oxide stress".
 
 Behavioural model
 -----------------
@@ -265,7 +289,7 @@ The gain in dB and the phase in degrees are polynomials of degree 8 in the avail
    .include oshtide_pa.cards
    Npa in_i in_q out_i out_q pa_hi
 
-The bench fits both ranges at every sign-off corner to the transistors of the same corner (the core extracted) and compares them at the five drive levels up to P1dB that it leaves out of the fit. It then drives the high-range model with 2,560 chips of QPSK at 3.84 Mcps (seed 3840, root-raised-cosine with a roll-off of 0.22, eight samples a chip) at an average output 3 dB below the transistors' P1dB, and integrates the output spectrum over 3.84 MHz channels at 0 and 5 MHz on either side. The sign-off table above holds the agreement and the ACLR. The step-response error is the largest difference in output power between the model and the transistors from 2.5 ns after each edge of the envelope stimulus on, with and without the model's bias term.
+The bench fits both ranges at every sign-off corner to the transistors of the same corner (the core extracted) and compares them at the five drive levels up to P1dB that it leaves out of the fit. It then drives the model of each range with 2,560 chips of QPSK at 3.84 Mcps (seed 3840, root-raised-cosine with a roll-off of 0.22, eight samples a chip) at an average output 3 dB below the transistors' P1dB, and the low range's also at -1 dBm, and integrates the output spectrum over 3.84 MHz channels at 0 and 5 MHz on either side. The sign-off table above holds the agreement and the ACLR. The step-response error is the largest difference in output power between the model and the transistors from 2.5 ns after each edge of the envelope stimulus on, with and without the model's bias term.
 
 .. list-table::
    :header-rows: 1
@@ -276,38 +300,44 @@ The bench fits both ranges at every sign-off corner to the transistors of the sa
      - ss_1v62_85
      - ff_1v98_m40
      - fs_1v62_85
-   * - ACLR at 5 MHz, lower and upper side
-     - 35.0, 34.7 dB
-     - 35.9, 35.7 dB
-     - 38.0, 37.9 dB
-     - 35.0, 35.0 dB
-     - 36.7, 36.8 dB
-   * - Average output of the ACLR record
-     - 11.5 dBm
+   * - High-range ACLR at 5 MHz, lower and upper side
+     - 35.0, 34.6 dB
+     - 36.3, 36.0 dB
+     - 38.1, 38.0 dB
+     - 34.9, 34.9 dB
+     - 36.6, 36.7 dB
+   * - Average output of the high range's ACLR record
+     - 11.6 dBm
      - 10.9 dBm
      - 9.8 dBm
      - 10.3 dBm
-     - 9.7 dBm
+     - 9.8 dBm
+   * - Average output of the low range's first ACLR record
+     - 10.2 dBm
+     - 8.1 dBm
+     - 3.3 dBm
+     - 12.5 dBm
+     - 1.8 dBm
    * - Envelope pole, high and low range
-     - 30.8, 10.9 MHz
-     - 26.4, 11.7 MHz
-     - 24.9, 9.4 MHz
-     - 34.1, 14.6 MHz
-     - 25.9, 8.6 MHz
+     - 29.8, 33.7 MHz
+     - 25.7, 32.9 MHz
+     - 25.0, 26.6 MHz
+     - 33.6, 47.7 MHz
+     - 25.0, 25.7 MHz
    * - Step-response error, high range, with and without the bias term
-     - 0.33, 1.72 dB
-     - 0.46, 2.33 dB
-     - 0.35, 1.59 dB
-     - 0.51, 1.70 dB
-     - 0.35, 1.56 dB
+     - 0.33, 1.79 dB
+     - 0.45, 2.31 dB
+     - 0.34, 1.62 dB
+     - 0.49, 1.81 dB
+     - 0.39, 1.63 dB
    * - Step-response error, low range, with and without the bias term
-     - 1.15, 6.36 dB
-     - 1.03, 6.69 dB
-     - 0.87, 5.72 dB
-     - 0.78, 2.91 dB
-     - 0.90, 5.48 dB
+     - 1.10, 5.11 dB
+     - 1.04, 5.29 dB
+     - 0.83, 4.90 dB
+     - 1.28, 1.37 dB
+     - 0.75, 4.51 dB
 
-The figures come from the model bench in the CI run of commit 31cae99. The low range's envelope path falls more slowly than it rises, which one pole cannot follow, so its step-response error stays near 1 dB.
+The figures come from the model bench in ``signoff run`` at commit 15c2c36. The low range's envelope path falls more slowly than it rises, which one pole cannot follow, so its step-response error stays near 1 dB.
 
 .. figure:: model_am.png
    :alt: gain and phase against available input power, transistors and model, both ranges at tt
@@ -324,4 +354,4 @@ The figures come from the model bench in the CI run of commit 31cae99. The low r
 
    Spectrum of the high-range model's output at tt under the QPSK record, in 30 kHz, with the three 3.84 MHz channels shaded.
 
-The three plots are drawn by doc/plot_model.py (``make model-plots`` redraws them) from the model bench's run folder at tt in ``make plots`` on the circuit of commit 31cae99.
+The three plots are drawn by doc/plot_model.py (``make model-plots`` redraws them) from the model bench's run folder at tt in ``make plots`` on the circuit of commit 15c2c36.

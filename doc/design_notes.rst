@@ -6,11 +6,11 @@ These notes describe the design as it stands and keep every failure we met on th
 How it works
 ------------
 
-The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 2 mA in the low range and 6 mA in the high range. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 25 ohm in series feed the output stage's gate, and a damper of 60 ohm and 0.14 pF from the interstage to vss_drv and 50 ohm in the high switch's gate keep the IP stable above the band (see "Stability to 20 GHz").
+The driver is two nfet_01v8 segments on one gate (85 um always on, 215 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 1.6 mA in the low range and 6 mA in the high range at tt. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 25 ohm in series feed the output stage's gate, and a damper of 60 ohm and 0.14 pF from the interstage to vss_drv and 50 ohm in the high switch's gate keep the IP stable above the band (see "Stability to 20 GHz").
 
 The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 1.6 nH series coil with 1.6 pF to ground at rfout, the last through 6 ohm. A 20 kohm resistor holds rfout at ground for DC.
 
-The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. The reference carries a quiescent current (22 uA, plus 162 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (150 uA, plus 825 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
+The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. In the low range a segment three times its width joins it through a thick-oxide switch in its drain, so that the low range's reference runs four times the current at the same density and with four times the gm. The reference carries a quiescent current (100 uA, plus 88 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (325 uA, plus 650 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
 
 Failures of the first cut
 -------------------------
@@ -117,7 +117,7 @@ Both drive benches print the largest voltage between any two terminals of every 
 
 With the core extracted (the CI run of commit 845c7b5), the high range's worst is the detector follower's gate against the substrate at tt (1.83 V) and ss_1v62_m40 (1.67 V), and elsewhere a device that spans the rails: 1.65 V at ss_1v62_85 and fs_1v62_85 and 2.016 V at ff_1v98_m40. At that corner the supply itself is 1.98 V, and its on-chip ripple takes every device that spans the rails (the followers' drains, the pair's bodies, the dummies) above it, so no circuit change inside the IP brings that corner below 1.98 V. Three attempts at drive_hi, ff_1v98_m40 (``signoff sim`` on copies of commit ff5fd2c, outside CI) each changed vdd_pa's decoupling in the top level. A four times larger undamped MIM (about 160 pF) gave 1.996 V, the damper's resistor at 2 ohm instead of 5 gave 2.009 V, and both MIMs four times larger gave 1.992 V. The worst instant falls 3.5 ns after a drive step in every case, and the device is the envelope pair's det side, whose body sits on vdd_pa and whose source on vss_pa. A quarter of a square millimetre more MIM buys 20 mV, so we keep the decoupling as it was.
 
-The low range's worst is the driver's input transistor, gate to source: 2.76 V at tt and 2.48 to 3.01 V over the corners. The low range gains little before it compresses, so its input P1dB is +4 to +7 dBm and the last step drives the input pin at +16 dBm, which alone swings the driver's gate by 2 V. It stays below 1.98 V up to an input of about +10 dBm at every corner, which is 3.5 dB past the low range's P1dB at fs_1v62_85 and 6 dB past it at tt. Only more low-range gain ahead of the compression would lower it, and raising that gain is later work. Both figures stay listed in signoff/pending.
+The low range's worst is the driver's input transistor, gate to source: 3.54 V at tt and 3.17 to 3.88 V over the corners (``signoff run`` at commit 15c2c36). drive_lo's last step drives the input pin at +19.1 dBm, 10 dB past the largest input P1dB of the low range (+6.1 to +8.4 dBm over the corners), and a matched input alone swings the driver's gate by 2.8 V there. Reading the same stress records step by step (a scratch script over each 40 ns step), the low range stays at or below 1.98 V up to +8.3 dBm in at the slow corners and fs_1v62_85 and up to +11.0 dBm at tt, which is just past its P1dB; at ff_1v98_m40 the 1.98 V supply's own bounce puts 1.98 to 2.02 V on the devices that span the rails from the first step on. Only more low-range gain ahead of the compression would lower it. Both figures stay listed in signoff/pending.
 
 Corner crossings
 ----------------
@@ -135,7 +135,7 @@ The first cut missed two rows at these crossings, both at 1.62 V and 85 C with r
 Mismatch
 --------
 
-The low-range quiescent power, over 300 samples at tt on the extracted core (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 3cd92c8), has a mean of 5.87 mW and a sigma of 0.238 mW, so the mean plus three sigma is 6.58 mW, against 7 mW. The samples span 5.20 to 6.69 mW. The low range's bias has not changed since. CI keeps its 20 samples.
+The low-range quiescent power, over 300 samples at tt on the extracted core (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 15c2c36), has a mean of 5.72 mW and a sigma of 0.221 mW, so the mean plus three sigma is 6.38 mW, against 7 mW. The samples span 4.93 to 6.62 mW. Before the low range's rework (commit 3cd92c8) the same run gave 5.87 mW, 0.238 mW and 6.58 mW. CI keeps its 20 samples.
 
 Twenty samples at commit 7eee158, on the extracted core and outside CI, give these spreads. The drive and envelope figures are from ``signoff sim signoff/oshtide.toml drive_hi envelope --samples 20 --corner tt,fs_1v62_85``, and the last two rows from ``signoff sim signoff/oshtide.toml sparam --samples 20`` at the five sign-off corners.
 
@@ -287,9 +287,9 @@ PAE now meets its limit at both corners; P1dB misses by 0.2 dB at ss_1v62_85. Th
 The model and the ACLR
 ----------------------
 
-``model/oshtide_pa.va`` holds one range of the IP as a complex-baseband block. Its ports carry the I and Q of the incident wave at rfin (half the source's open-circuit voltage) and of the voltage on the 50 ohm load. Gain (dB) and phase (deg) are polynomials of degree 8 in the available input power, and a bias term adds a change per dB that the envelope lags the drive, quadratic in the drive. The envelope follows the input amplitude through one pole, whose corner the bench measures at pa_gate from the first two edges of its envelope stimulus (in the high range, the envelope bench's own levels). Below the fitted range the gain is held and above it the output power is held.
+``model/oshtide_pa.va`` holds one range of the IP as a complex-baseband block. Its ports carry the I and Q of the incident wave at rfin (half the source's open-circuit voltage) and of the voltage on the 50 ohm load. Gain (dB) and phase (deg) are polynomials of degree 8 in the available input power, and a bias term adds a change per dB that the envelope lags the drive, quadratic in the drive. The envelope follows the input amplitude through one pole, whose corner the bench measures at pa_gate from the first two edges of its envelope stimulus, at the envelope benches' own levels (envelope and envelope_lo), taking the slower edge. Below the fitted range the gain is held and above it the output power is held.
 
-The command bench ``model`` (model/bench.py) runs, at each corner and for each range, two stepped drives on the transistors (the drive bench's levels, with two more below them in the high range, and levels 1 dB between them) and an envelope stimulus of five edges. The two ranges' transistor runs go side by side. It fits the static part to the interleaved levels and to the drive bench's levels outside the five compared ones, which are the last five steps at or below the input P1dB. It fits the bias term to the output envelope from 2.5 to 40 ns after each edge of the envelope stimulus, where the bias still lags. The compiled model then runs in ngspice on the stepped drive, on the envelope stimulus and, in the high range, on 2,560 chips of QPSK (seed 3840, RRC 0.22, eight samples a chip, 64 chips of cyclic prefix) at an average output 3 dB below the transistors' P1dB. The bench prints the agreement at the compared levels, the step-response error of the model with and without its bias term, and the ACLR of the worse side.
+The command bench ``model`` (model/bench.py) runs, at each corner and for each range, two stepped drives on the transistors (the drive bench's levels, with two more below them in the high range, and levels 1 dB between them) and an envelope stimulus of five edges. The two ranges' transistor runs go side by side. It fits the static part to the interleaved levels and to the drive bench's levels outside the five compared ones, which are the last five steps at or below the input P1dB. It fits the bias term to the output envelope from 2.5 to 40 ns after each edge of the envelope stimulus, where the bias still lags. The compiled model then runs in ngspice on the stepped drive, on the envelope stimulus and on 2,560 chips of QPSK (seed 3840, RRC 0.22, eight samples a chip, 64 chips of cyclic prefix) at an average output 3 dB below the transistors' P1dB, and in the low range also at -1 dBm average output. The bench prints the agreement at the compared levels, the step-response error of the model with and without its bias term, and the ACLR of the worse side.
 
 ACLR below 33 dB with the first output match
    The first run of the model bench (commit bf063d6) gave 29.7 dB at tt, 30.3 at ff_1v98_m40 and 31.6 at ss_1v62_m40, and 33.8 at both hot corners. The model itself agreed with its transistors within 0.11 dB and 0.9 degrees. With the static AM-AM alone the ACLR at tt was 37.8 dB and with the AM-PM alone 30.5 dB, so the phase set it. The gain's phase rose by 8 degrees in the expansion and then fell by 22 degrees toward P1dB, nearly all of it between pa_gate and the drain (the phase at pa_gate moved by 6 degrees). A scratch sweep of the output network (a static model fitted to both stepped drives of each candidate, about a minute of transistor simulation each) showed that a lower load line cuts the phase swing: a larger choke helped too but cost P1dB, while a smaller series coil and a larger shunt MIM helped both. Lm went from 3.2 to 2 nH and Cm from 28 to 31 um on a side (1.6 to 1.9 pF), which took the phase swing up to P1dB from 20 to 9 degrees at tt. The whole configuration at that commit (``signoff run signoff/oshtide.toml`` at commit 3e68bff, outside CI) gave 34.3 dB of ACLR at fs_1v62_85, the least, with every other row met.
@@ -384,7 +384,7 @@ Below 0.1 GHz the IP is passive and nearly lossless, so mu tends to one over abs
 
 The kit's models are trusted above 10 GHz only as far as the kit is, so we do not tune to a figure there. The project's own rows hold the least mu from 0.01 to 20 GHz at 1.001 in both ranges, at every corner, with each ground bondwire at 1 nH (sparam) and at 0.7 and 1.3 nH (sparam_pkg). Over 20 mismatch samples (``signoff sim signoff/oshtide.toml sparam sparam_pkg --samples 20`` at ff_1v98_m40, fs_1v62_85 and ss_1v62_85, commit 4fb089b) the in-band mu_hi holds 1.0438 or more and every wide row 1.005 or more, but with the bondwires at 1.3 nH three samples at ff_1v98_m40 fall to 0.994 (at 1.1 and 11.6 GHz). The high-range gain has a sigma of 0.6 dB at every corner, and its least sample at fs_1v62_85 is 15.19 dB. More damping would take that gain below its row, so the long-bondwire case over mismatch is listed in signoff/pending. The spread comes from the high range's quiescent current, and narrowing it would help both.
 
-At the seventeen corner crossings (``make crossings`` at commit 4fb089b) every mu row holds 1.0436 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths. The thinnest locked rows there are the high-range P1dB at ff_1v62_85 (12.34 dBm) and PAE at ff_1v98_85 (20.58 %), and the stretch row misses at ff_1v98_85 (8.24 %).
+At the seventeen corner crossings (``make crossings`` at commit 4fb089b) every mu row holds 1.0436 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths. The thinnest locked rows there are the high-range P1dB at ff_1v62_85 (12.34 dBm) and PAE at ff_1v98_85 (20.58 %), and the stretch row misses at ff_1v98_85 (8.24 %). After the low range's rework (``make crossings`` at commit 15c2c36) every locked row is met at every crossing again: the mu rows as above, the high-range P1dB 12.36 dBm at least (ff_1v62_85), its PAE 20.74 % (ff_1v98_85), the low-range P1dB 5.38 dBm (fs_1v62_85_rctyp), the low range's envelope corner 28.1 MHz and its overshoot 7.9 % at most (ff_1v62_m40). The stretch row still misses at ff_1v98_85 (8.35 %), and the high range's stress reaches 2.017 V at fs_1v98_m40_rctyp and 2.014 V at ss_1v98_m40, as before.
 
 The kick bench hits rfin with a 20 ps, 0.5 V pulse from the 50 ohm source and reads how far the ringing at rfout has decayed from 1.2 to 4 ns to 16 to 21 ns. It rings down by 101 dB at ff_1v98_m40 (``signoff sim`` at commit 655df58). The same kick on the circuit before the fix rings down too (100 dB), and so did that circuit with a reactive source of 2 or 10 ohm and 0.3 to 4 nH, so this bench shows that the IP is quiet in the fixture but does not by itself find a conditionally stable design. The mu rows do that.
 
@@ -393,6 +393,110 @@ Scratch decks without signoff's start-up settings
 
 A planted fault that the fix made harmless
    The planted fault that wires the output shunt MIM to rfout without its 6 ohm used to fail mu_hi. With the interstage damped it leaves mu_hi at 1.0063 (a scratch run at ff_1v98_m40 on the circuit of commit 4fb089b), so signoff reported that it no longer moved its row. The same slip still takes mu to 0.993 at 2.2 GHz with the 1.3 nH bondwires, so the fault now names mu_long_gnd_hi, and a second fault (the damper returned to vss_pa) guards the damper itself.
+
+The low range
+-------------
+
+The low range carries the same 3.84 MHz channel as the high range on at most 7 mW of quiescent power, judged as the mean plus three sigma over 300 mismatch samples at tt. At 1.8 V that leaves about 3.5 mA as a mean. The bias generator and detector take 0.7 mA of it (the divider, the two follower sinks, the driver's and the pair's bias, the reference and the 325 uA tail that the envelope rows need), and the driver and the output stage share the rest.
+
+What the budget allows
+   Operating points of the present circuit (``op`` in scratch copies of envelope_lo's run folders from ``signoff run`` at commit 15c2c36, with signoff's ngspice settings) and the admittance of the low segment's cascode node at 1.95 GHz (an AC test current into xstage_dcs_lo in copies of that run's sparam folders, low range):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Driver current and gm
+        - Stage current and gm
+        - Common-gate gm and gmbs
+        - Cascode node, G and C
+        - Share of the CS current that reaches the drain
+      * - tt
+        - 1.42 mA, 18.3 mS
+        - 0.99 mA, 19.7 mS
+        - 19.4 and 3.4 mS
+        - 46 mS, 7.5 pF
+        - 0.22 (-13.1 dB), -63 deg
+      * - ss_1v62_m40
+        - 1.17 mA, 18.0 mS
+        - 0.77 mA, 18.9 mS
+        - 19.0 and 3.8 mS
+        - 49 mS, 7.9 pF
+        - 0.21 (-13.6 dB), -63 deg
+      * - ss_1v62_85
+        - 1.36 mA, 16.2 mS
+        - 0.92 mA, 15.7 mS
+        - 15.1 and 3.0 mS
+        - 38 mS, 7.6 pF
+        - 0.18 (-15.0 dB), -68 deg
+      * - ff_1v98_m40
+        - 1.67 mA, 26.0 mS
+        - 1.16 mA, 30.0 mS
+        - 29.1 and 4.5 mS
+        - 64 mS, 7.2 pF
+        - 0.31 (-10.3 dB), -54 deg
+      * - fs_1v62_85
+        - 1.29 mA, 15.4 mS
+        - 0.93 mA, 15.8 mS
+        - 15.2 and 3.0 mS
+        - 41 mS, 7.9 pF
+        - 0.17 (-15.2 dB), -67 deg
+
+   The share is the common gate's gm plus gmbs over the node's whole admittance, G + j omega C. G holds more than the common gate's own conductance, since the node also sees the lossy gate networks through the CS's and CG's gate capacitance. The driver works into the 77 to 99 ohm interstage and the stage into a load line of about 30 ohm, so the small-signal S21 comes out at -3.4 dB at ff_1v98_m40 and -13.0 to -19.9 dB elsewhere (README, "Results"). The stage rests at 1.0 to 1.5 uA/um, a twelfth to a tenth of the current density where its gm3 changes sign (11.9 to 16.2 uA/um at VDS = 0.5 V over the five corners, the gm3 zero of ``design/gmid.py``'s tables), and at P1dB the whole IP draws 19 to 53 mA. Two things then raise the gain with the drive: the stage's own conduction in class AB, and above all the cascode node. The common-gate rows are sized for the high range's 110 mA peak, 4.96 mm of them on the low segment, and at the low range's rest current their gm puts the node's corner below 1 GHz, so at rest only a fifth to a third of the CS current reaches the drain, 54 to 68 degrees late. As the drive raises the common gate's large-signal gm the corner moves up toward the band, which gives the gain back (10.8 to 18.0 dB of expansion from drive_lo's first step up to P1dB) and turns the phase by 46 to 98 degrees.
+
+   Resting the 800 um segment at its gm3 zero would take 10 to 13 mA. A dedicated branch with a small cascode of its own (attempt 3 below, 400 um under 620 um at about 4 uA/um) moves its own gain by only 3.2 dB and its phase by 6 degrees up to P1dB, but by hand it needs about 0.35 V of gate swing at 3 dBm out, which the driver cannot give on 1.2 to 1.6 mA in class A: 0.35 V across the interstage is 4 to 5 mA peak. By the same hand count the driver and such a branch together need about 6 mA, 11 to 12 mW.
+
+   Means that cancel the expansion inside the budget, and what each does:
+
+   - A driver that compresses where the stage expands: with less driver current and more stage current (attempt 1) the expansion fell from 19 to 8 dB at tt, but the driver's compression then sets P1dB and the stage's current raises pq_lo by 1.4 mW.
+   - Two CS segments at different gate biases whose gm3 cancel: not tried. The partner would have to rest above its gm3 zero, 12 to 16 uA/um, which for even 100 um is 1.2 to 1.6 mA, and most of the expansion here comes from the cascode node, which cancelling the CS's gm3 does not touch. Both CS segments share one gate bus in the drawn core.
+   - A different split of segments or current between the ranges (attempts 2 and 3).
+
+Three attempts
+   Each attempt was run as text substitutions in scratch copies of drive_lo's run folders (the core extracted, signoff's ngspice settings), stepping the drive from -20 dBm in 2.6 dB steps, on the circuit of commit 18b8fb1 unless named. The ACLR is a static estimate: the gain and phase of each stepped drive fitted with the model's polynomial of degree 8 and applied to the model bench's QPSK record (2,560 chips) at 3 dB below the drive's P1dB and at -1 dBm out. On the circuit of 18b8fb1 the estimate gives 26.7 and 19.1 dB at tt and 26.6 and 22.7 dB at fs_1v62_85, where the model bench gives 26.0 and 18.9 dB on the present circuit at tt. Quiescent powers in this list are the first step's supply power in the same runs, which reads about 0.3 mW above the idle bench.
+
+   #. The split between driver and stage. With the driver's low segment at 50 um and the stage at about 1.4 mA: 28.5 and 23.9 dB at tt, 28.0 and 26.7 dB at fs_1v62_85, P1dB 3.3 dBm at fs_1v62_85, and 1.6 mW more quiescent power. With 70 um and about 1.2 mA: 29.1 and 23.0 dB at tt, P1dB 4.7 dBm at fs_1v62_85, also 1.5 mW more. The split that costs nothing (85 um, 0.73 mA) gave 27.1 and 19.6 dB at tt, no better than before.
+   #. A narrower always-on cascode: only one of the eight common-gate devices of the low segment on in the low range, the rest switched with the range. The phase turned by 44 degrees in place of 68 at tt, but the sources of the seven idle devices stay on the node, the small-signal gain did not move (-10.5 dB at tt), and the single device limits the current: P1dB 8.3 dBm at tt and 0.1 dBm at fs_1v62_85. ACLR 26.4 and 22.5 dB at tt. With two of eight, P1dB 2.6 dBm at fs_1v62_85.
+   #. A dedicated branch with its own small cascode, always on, and every older common gate switched with the range. 200 um under 620 um at the high range's density (1.5 mA): 34.2 and 33.9 dB at tt, its gain moving 2.2 dB and the phase 15 degrees over the whole drive, but P1dB 2.8 dBm at tt and -7.1 dBm at fs_1v62_85. 400 um under 620 um at about 4 uA/um with a 70 um driver segment (on the circuit of commit 9648678): 33.5 and 31.8 dB at tt, 36.1 dB at 3 dB below P1dB at fs_1v62_85, but P1dB -5.1 dBm there. Probing the nodes showed the branch's own gain moving 3.2 dB and 6 degrees while the driver compressed by 9.7 dB: the driver, at 1.2 mA, cannot swing the narrow branch's gate, and the idle 1.2 mm of CS on the same gate loads it too. The 400 um segment always on in place of the 800 um (the common gates' roles swapped) gave 30.7 and 26.7 dB at tt but 0.5 dBm of P1dB at fs_1v62_85.
+
+   None reaches 33 dB with P1dB at 3 dBm or more at fs_1v62_85 inside 7 mW, so aclr_lo and aclr_lo_rated stay listed in signoff/pending with their figures from the model bench.
+
+The design
+   The low range's envelope path was slow because its reference rested at 22 uA, whose gm (0.5 mS) against the 9 pF at pa_gate and the reference node put the falling edge at 8 to 14 MHz. A segment three times the reference's width now joins it in the low range through a thick-oxide switch in its drain, and the low range's quiescent share rose from 22 to 100 uA, so the reference runs four times the current at the same density, with four times the gm, and the stage's rest current stays near 1 mA. The low range's tail rose from 150 to 325 uA, and the high range's part of it fell by as much. The driver's bias is split with the range (75 uA in the low range, 100 uA in the high range), which pays for the rest inside 7 mW and keeps the high range's driver as it was. envelope_lo then reads 25.7 to 47.7 MHz, with 6.4 % of overshoot at most (at ff_1v98_m40, ``signoff run`` at commit 15c2c36).
+
+   Over 300 mismatch samples at tt (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 15c2c36, outside CI) the low-range quiescent power has a mean of 5.72 mW and a sigma of 0.221 mW, so the mean plus three sigma is 6.38 mW, against 7 mW. The samples span 4.93 to 6.62 mW.
+
+   drive_lo now starts at -16 dBm, 22 dB below the least input P1dB (6.1 dBm at ff_1v98_m40), and steps 2.7 dB to +19.1 dBm, 10 dB past the largest (8.4 dBm at fs_1v62_85). The model bench's low-range drive starts at -18 dBm, and its envelope stimulus takes its pole at envelope_lo's own levels, 17 and 1 dB below the least input P1dB (-10.9 and +5.1 dBm).
+
+The envelope step that vanished at ff_1v98_m40
+   With the reference's gm raised three times and the tail left at 150 uA, the envelope step at pa_gate fell from 22.8 mV to 0.17 mV at ff_1v98_m40, and the envelope measurement refused it. The RF that reaches the reference diode through the feed rectifies in its exponential and pulls the reference down as the drive rises (see "Envelope corner at ss_1v62_85 and the rectifying reference"), and at ff_1v98_m40, where the low range has the most gain, that took back nearly all of the smaller envelope step. The tail at 325 uA gives 5 mV of step there.
+
+The high range moved by the low range's changes
+   The first cut of these changes took the driver's low segment from 100 to 85 um and the high one from 200 to 215 um to pay for the envelope path. The high switch then carried 7 % more current, and the high range lost 0.15 dB of P1dB at fs_1v62_85 (12.58 against 12.74 dBm). The quiescent share was drawn as 40 um and 35 um in 5 um fingers in place of a single 9 um finger and 65 um, and the narrow finger had carried less per um, so the high range's reference ran 5 % higher, with 0.26 dB more gain and 0.13 dB less P1dB at tt. A switch in the drain of the driver's bias cost that part 7 % of its current. The driver's segments are back at 100 and 200 um, the high range's quiescent share is 30 um, and the driver's bias is switched at its gate. Against commit 18b8fb1 (``signoff sim`` of sparam and drive_hi on both commits) the high range's P1dB and PAE are the same or better at every corner, and its gain is 0.02 dB less at fs_1v62_85 (16.50 against 16.53 dB), the same at tt and ff_1v98_m40 and up to 0.5 dB more at the slow corners. The high range's envelope corner is 0.1 to 1 MHz lower at four corners (29.8 against 30.8 MHz at tt); its least over the corners is 24.96 MHz at fs_1v62_85 against 24.9 MHz before. In scratch copies of the envelope run at tt, the gate switch of the driver's bias accounts for 0.7 MHz of that (the part's gate tied straight to pd gave 30.5 MHz), and the rest follows the quiet group's wider layout; neither the reference segment nor the new splits of the tail and the quiescent share move it by more than 0.2 MHz.
+
+The model's ACLR on the transistors
+   ``make qpsk`` (outside CI) runs the model bench at tt, then drives the whole IP's transistors (core extracted) with 96 chips of the model bench's QPSK record (same seed and shaping, 16 chips of cyclic prefix ahead of it) at 64 points a carrier period, at the input where the model bench printed its ACLR, and runs the model on the same record. The transistors' output is brought to baseband by its phasor over each carrier period. At commit 15c2c36 (about 25 minutes of one core a range):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Range
+        - Input, average
+        - Transistors, 96 chips
+        - Model, same record
+        - Model bench, 2,560 chips
+      * - high
+        - -11.0 dBm
+        - 34.06 dB
+        - 34.92 dB
+        - 34.60 dB
+      * - low
+        - 3.7 dBm
+        - 25.45 dB
+        - 25.51 dB
+        - 26.03 dB
+
+   The low range agrees within 0.06 dB. The high range's model is 0.86 dB optimistic, against the 0.5 dB aimed at. Comparing the two records sample by sample (on the circuit of commit 87e0cfa, whose figures were 34.15 and 35.08 dB) the gain agrees within 0.13 dB at every drive, and the phase differs by up to 0.5 degrees in a shape across the drive, with the transistors' phase 0.2 to 0.4 degrees apart on rising and falling envelopes at the same drive: memory at the envelope's rate. The bias term is not where it comes from. On that record the model without its bias term gives 34.84 dB (34.65 dB at commit 15c2c36), and refits of the bias term from the envelope stimulus moved the model's figure by 0.1 dB at most: constant terms fitted to the samples within 10 dB of the top of the drive gave 34.98 dB, a window of 10 or 120 ns after each edge 35.08 dB, and the quadratic terms fitted to the top 6 or 10 dB alone ran away below that range and stopped ngspice. The envelope stimulus, whose steps settle within each level, does not hold the memory that the QPSK record shows, so the model stays as fitted and the difference is listed in signoff/pending. A run of the same record with the supply bondwires ideal, to see whether the supply network's resonance near 15 MHz carries that memory, is recorded below when it has run.
 
 Release run
 -----------

@@ -336,9 +336,9 @@ open.
      - The low range's envelope path falls at about 11 MHz and no row
        judged it.
      - serious
-     - Open. The envelope_lo bench feeds the locked rows env_corner_lo and
-       env_overshoot_lo; the corner is listed in signoff/pending with its
-       figures until the low range is reworked.
+     - The low range's reference runs four times the current in four times
+       the width (a segment switched in with the range), with a 325 uA tail:
+       25.7 to 47.7 MHz. See the design notes, "The low range".
      - env_corner_lo and env_overshoot_lo.
    * - R26, R27, R28
      - The low range rests at about 0.7 uA/um: negative small-signal gain,
@@ -346,10 +346,13 @@ open.
        first plan's targets were out of the 7 mW budget; drive_lo starts too
        close to P1dB.
      - serious
-     - Open, the next piece of work: analysis of what 7 mW allows, then the
-       split and the linearization, with aclr_lo as a row of the project's
-       own.
-     - Listed in signoff/pending when built.
+     - Analysed and attempted three ways in the design notes ("The low
+       range"): the common-gate rows' cascode node loses 10 to 15 dB at the
+       low range's rest current, and no split inside 7 mW keeps P1dB at
+       3 dBm at fs_1v62_85 with 33 dB of ACLR. drive_lo starts 22 dB below
+       the least input P1dB.
+     - aclr_lo and aclr_lo_rated, rows of the project's own, listed in
+       signoff/pending with their figures.
    * - R29
      - A higher interstage load for low-range gain moves the shared
        interstage toward the band.
@@ -393,6 +396,9 @@ open.
      - The model's ACLR is 0.4 to 1.2 dB above the transistors' on the same
        QPSK record.
      - moderate
-     - Open, with the low range's work: the bias term refitted where the
-       envelope peaks, and one transistor QPSK run a range recorded.
+     - ``make qpsk`` records one transistor QPSK run a range at tt beside
+       the model on the same record: the low range agrees within 0.06 dB,
+       the high range's model is 0.86 dB optimistic. Refits of the bias term
+       where the envelope peaks moved it by 0.1 dB at most; listed in
+       signoff/pending (design notes, "The low range").
      - aclr_hi on the model; the recorded transistor runs.

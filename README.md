@@ -24,62 +24,67 @@ A Verilog-A model of each range (`model/oshtide_pa.va`, compiled by OpenVAF) car
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 31cae99 (`bash .ci/run` on a fresh clone, which runs `signoff run` on both configurations), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' logs. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout. Rows marked "own" are the project's, not the specification's.
+Every figure in this section comes from `signoff run signoff/oshtide.toml` at commit 15c2c36 (run outside CI on the machine of the CI runs), taken from its `build/signoff/oshtide/spec/values.csv` and the benches' logs; the clean-clone CI run named under "Run time" gave the same values. The core (output stage, detector and bias generator) is simulated as its merged extracted netlist, and the driver, the coils and the interstage as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout. Rows marked "own" are the project's, not the specification's.
 
 | Figure | Limit | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Status |
 |---|---|---|---|---|---|---|---|
-| High-range gain at 1.95 GHz | at least 15 dB | 21.0 dB | 19.7 dB | 18.4 dB | 26.7 dB | 16.5 dB | met |
-| High-range output P1dB | at least 12 dBm | 14.52 dBm | 13.90 dBm | 12.79 dBm | 13.30 dBm | 12.74 dBm | met |
-| High-range PAE at P1dB | at least 20 % | 28.8 % | 31.2 % | 25.2 % | 25.2 % | 24.9 % | met |
-| Low-range output P1dB | at least 2 dBm | 13.4 dBm | 11.2 dBm | 6.7 dBm | 15.3 dBm | 5.0 dBm | met |
-| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.26 to 6.32 mW | | | | | met |
+| High-range gain at 1.95 GHz | at least 15 dB | 21.0 dB | 20.2 dB | 18.5 dB | 26.7 dB | 16.5 dB | met |
+| High-range output P1dB | at least 12 dBm | 14.56 dBm | 13.92 dBm | 12.82 dBm | 13.34 dBm | 12.76 dBm | met |
+| High-range PAE at P1dB | at least 20 % | 28.9 % | 31.2 % | 25.3 % | 25.3 % | 24.9 % | met |
+| Low-range output P1dB | at least 2 dBm | 13.2 dBm | 11.0 dBm | 6.3 dBm | 15.5 dBm | 4.9 dBm | met |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.28 to 6.03 mW | | | | | met |
 | mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0505 | 1.0577 | 1.0576 | 1.0439 | 1.0576 | met |
 | mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0504 | 1.0577 | 1.0576 | 1.0438 | 1.0575 | met |
 | mu, both ranges, 0.01 to 20 GHz (own) | above 1.001 | 1.0057 | 1.0054 | 1.0051 | 1.0065 | 1.0051 | met |
 | mu, both ranges, 0.01 to 20 GHz, ground bondwires 0.7 and 1.3 nH (own) | above 1.001 | 1.0057 | 1.0054 | 1.0051 | 1.0065 | 1.0051 | met |
-| Ring-down after a kick at rfin (own) | at least 40 dB | 104 dB | 98 dB | 108 dB | 101 dB | 107 dB | met |
-| ACLR at 5 MHz, high range, on the model | at least 33 dB | 34.7 dB | 35.7 dB | 37.9 dB | 35.0 dB | 36.7 dB | met |
-| Envelope path corner at pa_gate, high range | above 20.01 MHz | 30.8 MHz | 26.4 MHz | 24.9 MHz | 34.1 MHz | 25.9 MHz | met |
-| Envelope step overshoot, high range | at most 10 % | 0.0022 % | 0.024 % | 0.013 % | 0.042 % | 0.0019 % | met |
-| Envelope path corner at pa_gate, low range | above 20.01 MHz | 10.6 MHz | 11.4 MHz | 8.7 MHz | 13.8 MHz | 8.1 MHz | missed, listed |
-| Envelope step overshoot, low range | at most 10 % | 0.10 % | 0.048 % | 0.010 % | 0.60 % | 0.0053 % | met |
+| Ring-down after a kick at rfin (own) | at least 40 dB | 104 dB | 99 dB | 108 dB | 101 dB | 107 dB | met |
+| ACLR at 5 MHz, high range, on the model | at least 33 dB | 34.6 dB | 36.0 dB | 38.0 dB | 34.9 dB | 36.6 dB | met |
+| ACLR at 5 MHz, low range, 3 dB below its P1dB, on the model (own) | at least 33 dB | 26.0 dB | 26.5 dB | 26.4 dB | 32.6 dB | 26.3 dB | missed, listed |
+| ACLR at 5 MHz, low range, -1 dBm average output, on the model (own) | at least 33 dB | 18.9 dB | 19.4 dB | 21.4 dB | 22.0 dB | 22.5 dB | missed, listed |
+| Envelope path corner at pa_gate, high range | above 20.01 MHz | 29.8 MHz | 25.7 MHz | 25.0 MHz | 33.6 MHz | 25.0 MHz | met |
+| Envelope step overshoot, high range | at most 10 % | 0.0053 % | 0.027 % | 0.11 % | 0.0013 % | 0.012 % | met |
+| Envelope path corner at pa_gate, low range | above 20.01 MHz | 33.7 MHz | 32.9 MHz | 26.6 MHz | 47.7 MHz | 25.7 MHz | met |
+| Envelope step overshoot, low range | at most 10 % | 1.3 % | 0.58 % | 0.41 % | 6.4 % | 0.43 % | met |
 | Whole IP, high-range gain in the top transient | at least 15 dB | 21.6 dB | | | | | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 94 ns | 140 ns | 148 ns | 60 ns | 149 ns | met |
-| Model against transistors, high range, output power | at most 0.5 dB | 0.06 dB | 0.04 dB | 0.02 dB | 0.06 dB | 0.04 dB | met |
-| Model against transistors, high range, phase | at most 3 deg | 0.56 deg | 0.93 deg | 0.54 deg | 0.51 deg | 0.57 deg | met |
-| Model against transistors, low range, output power | at most 0.5 dB | 0.10 dB | 0.06 dB | 0.08 dB | 0.06 dB | 0.08 dB | met |
-| Model against transistors, low range, phase | at most 3 deg | 0.62 deg | 0.25 deg | 0.19 deg | 0.32 deg | 0.24 deg | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 14.0 % | 14.9 % | 11.3 % | 10.6 % | 11.1 % | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 88 ns | 141 ns | 141 ns | 55 ns | 145 ns | met |
+| Model against transistors, high range, output power | at most 0.5 dB | 0.05 dB | 0.03 dB | 0.02 dB | 0.05 dB | 0.05 dB | met |
+| Model against transistors, high range, phase | at most 3 deg | 0.59 deg | 0.93 deg | 0.59 deg | 0.53 deg | 0.58 deg | met |
+| Model against transistors, low range, output power | at most 0.5 dB | 0.07 dB | 0.09 dB | 0.08 dB | 0.12 dB | 0.08 dB | met |
+| Model against transistors, low range, phase | at most 3 deg | 0.91 deg | 0.18 deg | 0.24 deg | 0.67 deg | 0.28 deg | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 14.1 % | 15.0 % | 11.3 % | 10.7 % | 11.2 % | met |
 
 The wide mu rows find their least value at 10 MHz, where the IP is passive and nearly lossless, so mu is about one over abs(S22) and a 20 kohm bleed on rfout sets it. Above 0.1 GHz the same records give 1.032 or more in every case, the least at 11.2 GHz at ff_1v98_m40 with the bondwires at 1.3 nH. The kick bench drives a 20 ps pulse into rfin from the 50 ohm source and reads how far the ringing at rfout has fallen between 1.2 to 4 ns and 16 to 21 ns after it.
 
-A run of 300 mismatch samples at tt outside CI (commit 3cd92c8, whose low-range bias is unchanged since) gives a low-range quiescent power of 5.87 mW mean and 0.238 mW sigma, so the mean plus three sigma is 6.58 mW. Over 20 mismatch samples of sparam and sparam_pkg at ff_1v98_m40, fs_1v62_85 and ss_1v62_85 (the circuit of commit 4fb089b, outside CI), the in-band mu_hi stays at 1.0438 or more, the high-range gain has a sigma of 0.6 dB and its least sample is 15.19 dB at fs_1v62_85, and three samples at ff_1v98_m40 with the ground bondwires at 1.3 nH reach only 0.994, which is listed in `signoff/pending`. The design notes give these runs, the comparison with Magic's unmerged netlist, and the seventeen corner crossings run by `make crossings`.
+A run of 300 mismatch samples at tt outside CI (commit 15c2c36) gives a low-range quiescent power of 5.72 mW mean and 0.221 mW sigma, so the mean plus three sigma is 6.38 mW. Over 20 mismatch samples of sparam and sparam_pkg at ff_1v98_m40, fs_1v62_85 and ss_1v62_85 (the circuit of commit 4fb089b, outside CI), the in-band mu_hi stays at 1.0438 or more, the high-range gain has a sigma of 0.6 dB and its least sample is 15.19 dB at fs_1v62_85, and three samples at ff_1v98_m40 with the ground bondwires at 1.3 nH reach only 0.994, which is listed in `signoff/pending`. The design notes give these runs, the comparison with Magic's unmerged netlist, and the seventeen corner crossings run by `make crossings`.
 
-The low range rests deep in class AB. Its small-signal gain is low and its gain expands strongly before it compresses. The table gives S21 from the sparam bench, the gain of the first drive step (-10 dBm available) and the peak gain of the stepped drive, which is the gain at P1dB plus 1 dB.
+The low range rests deep in class AB on its 7 mW, and the common-gate rows sized for the high range's 110 mA peak put its cascode node's corner below 1 GHz at the low range's rest current. Its small-signal gain is therefore low, and its gain expands and its phase turns as the drive raises the common gate's gm; the design notes ("The low range") work the chain at each corner and record three attempts to linearize it inside the budget. The table gives S21 from the sparam bench, the gain of drive_lo's first step (-16 dBm available), the expansion from there to the peak gain (the gain at P1dB plus 1 dB), the phase turn from the first step to P1dB, the available input power at P1dB, the PAE at P1dB and the model's ACLR.
 
 | Low range | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 |
 |---|---|---|---|---|---|
-| S21 at 1.95 GHz | -13.3 dB | -16.9 dB | -18.6 dB | -4.5 dB | -21.1 dB |
-| Gain at -10 dBm in | -6.0 dB | -6.0 dB | -12.0 dB | 5.1 dB | -15.3 dB |
-| Peak gain | 7.8 dB | 6.7 dB | 0.5 dB | 11.4 dB | -1.6 dB |
-| Input power at P1dB | 6.6 dBm | 5.6 dBm | 7.1 dBm | 4.9 dBm | 7.6 dBm |
+| S21 at 1.95 GHz | -13.0 dB | -14.6 dB | -18.7 dB | -3.4 dB | -19.9 dB |
+| Gain at -16 dBm in | -11.4 dB | -11.9 dB | -17.3 dB | -0.4 dB | -18.7 dB |
+| Expansion up to the peak gain | 18.0 dB | 17.7 dB | 16.6 dB | 10.8 dB | 16.3 dB |
+| Phase turn up to P1dB (AM-PM) | 82 deg | 88 deg | 98 deg | 46 deg | 98 deg |
+| Input power at P1dB | 7.6 dBm | 6.2 dBm | 8.1 dBm | 6.1 dBm | 8.4 dBm |
+| PAE at P1dB | 20.3 % | 16.2 % | -6.1 % | 29.6 % | -12.3 % |
+| ACLR, 3 dB below P1dB and at -1 dBm out | 26.0 and 18.9 dB | 26.5 and 19.4 dB | 26.4 and 21.4 dB | 32.6 and 22.0 dB | 26.3 and 22.5 dB |
 
 The drive benches print figures that no row holds. At the high range's P1dB the whole IP draws 54 mA at tt and 43 to 48 mA at the other corners, and the output network loses 1.68 to 1.82 dB. Both also print stress_max_v, the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive (which ends about 10 dB past P1dB), and a `stress_worst` line naming the device, the pair and the instant. Extracted devices are named by Magic's numbers, so the table names them by what they are.
 
 | Bench | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Worst device |
 |---|---|---|---|---|---|---|
 | drive_hi | 1.83 V | 1.65 V | 1.64 V | 2.014 V | 1.64 V | the envelope pair's det side, body to source, which spans the rails |
-| drive_lo | 2.75 V | 2.91 V | 2.99 V | 2.48 V | 2.98 V | driver input transistors, gate to source (Mlo) or gate to drain (Mhi) |
+| drive_lo | 3.54 V | 3.75 V | 3.88 V | 3.17 V | 3.86 V | driver input transistors, gate to source (Mlo) or gate to drain (Mhi) |
 
-The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip bounce just after a drive step takes the devices that span the rails to 2.014 V; three attempts at more decoupling brought it to 1.992 V at best. At the crossings the high range reaches 2.017 V (fs_1v98_m40_rctyp). In the low range the last step drives the input pin at +16 dBm, 10 dB past the range's input P1dB, which swings the driver's gate by 2 V by itself. It stays below 1.98 V up to about +10 dBm in. Both are listed in `signoff/pending`, and the design notes give the reasons.
+The goal is 1.98 V. At ff_1v98_m40 the supply itself is 1.98 V and its on-chip bounce just after a drive step takes the devices that span the rails to 2.014 V; three attempts at more decoupling brought it to 1.992 V at best. At the crossings the high range reaches 2.017 V (fs_1v98_m40_rctyp). In the low range the last step drives the input pin at +19.1 dBm, 10 dB past the range's largest input P1dB (8.4 dBm at fs_1v62_85), which swings the driver's gate by 2.8 V by itself. Step by step it stays at or below 1.98 V up to +8.3 dBm in at the slow corners and +11.0 dBm at tt, just past P1dB, while at ff_1v98_m40 the supply's own bounce puts 1.98 to 2.02 V on the devices that span the rails at every step. Both are listed in `signoff/pending`, and the design notes give the reasons.
 
 ![Output power, gain and PAE of both ranges at tt](doc/drive_tt.png)
 
-The plot is drawn by doc/plot_drive.py (`make plots` redraws it) from the stepped-drive records of `make plots` run on the circuit and layout of commit 31cae99. The datasheet holds the same curves at fs_1v62_85, the S-parameters, and the model's AM-AM, AM-PM, step response and ACLR spectrum.
+The plot is drawn by doc/plot_drive.py (`make plots` redraws it) from the stepped-drive records of `make plots` run on the circuit and layout of commit 15c2c36. The datasheet holds the same curves at fs_1v62_85, the S-parameters, and the model's AM-AM, AM-PM, step response and ACLR spectrum.
 
 With the core extracted with resistance as well (`make rc` at commit 431f3e7, before the exact netlist and the stability fixes), the high range missed its P1dB row at ss_1v62_85 (11.74 dBm; PAE 20.71 % was met); see "Resistance" below. It has not been rerun on the present circuit.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints: the two stress figures above, with the attempts made on the high range's, the long-bondwire stability over mismatch, the figures with resistance extracted and the driver's layout. One row of the specification is open, the low range's envelope corner (env_corner_lo). The `envelope_lo` bench finds it below the limit at every corner, set by the falling edge, which is the slower one.
+Every open item, with its reason, is in `signoff/pending`, which CI prints: the low range's two ACLR rows of the project's own, with the analysis and the three attempts, the two stress figures above, with the attempts made on the high range's, the long-bondwire stability over mismatch, the model's ACLR against the transistors, the figures with resistance extracted and the driver's layout. Every row of the specification is met.
 
 ## Use
 
@@ -94,12 +99,13 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints: the 
 | `make crossings` | runs six benches once at seventeen corner crossings outside the sign-off corners, on the extracted core (see the design notes); not part of CI |
 | `make unmerged` | sparam and drive_hi at the five corners, and 20 mismatch samples of sparam and idle at tt, on Magic's unmerged netlist of the core and on the merged one (about 20 minutes); not part of CI |
 | `make standby` | supply power with ibias at 0 at the five sign-off corners; not part of CI |
+| `make qpsk` | the model bench at tt, then a QPSK record of 96 chips on the whole IP's transistors in each range at the level where the model printed its ACLR, beside the model on the same record (about 30 minutes); not part of CI |
 | `make rc` | drive_hi at ss_1v62_m40 and ss_1v62_85 with the core extracted with resistance as well, unmerged (one to two hours); not part of CI |
 | `make gds` | draws the core into `build/gds/pa_core.gds` (layout/pa_core.py) |
 | `make layout-plot` | redraws doc/layout.png from the drawn core |
 | `make extract` | extracts the drawn core with Magic (`signoff extract`) and merges its parallel fingers into `build/extracted/pa_core_merged.spice` |
 | `make tables` | sweeps nfet_01v8 and nfet_g5v0d10v5 in ngspice and writes gm/ID tables under `build/gmid/` |
-| `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables |
+| `python3 design/gmid.py query nfet_01v8 --l 0.15 --id-per-um 20 --corner tt` | one row of the tables, with gm2 and gm3 (the second and third Taylor coefficients of the drain current); `build/gmid/thresholds.csv` gives where each table's gm3 changes sign |
 
 The project needs these tools on the machine: ngspice (45), OpenVAF, the SKY130 PDK under `$PDK_ROOT`, GNU make, patch, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest and gdstk, pinned in `requirements.txt`) are installed by `make` into `.venv`.
 
@@ -118,7 +124,7 @@ With ibias at 0 no bias branch draws current. The testbench's 1 Mohm across the 
 
 ## Drawn core
 
-The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 742 by 195 um.
+The core (`pa_core`: output stage, envelope detector and adaptive bias) is drawn by `layout/pa_core.py` and checked by `signoff run signoff/pa_core.toml`. The cell is 748 by 195 um.
 
 ![Plan view of the drawn core](doc/layout.png)
 
@@ -140,7 +146,7 @@ The CG gates are joined by a met1 sheet north of the CG row, which is stacked up
 
 ### Quiet group
 
-The detector and the bias generator form a quiet group to the left of the stage, beside the end where the CS gate bus is fed, with its own tie ring. It holds the divider resistors, an nfet row and two pfet rows, and the MIMs. The nfet row holds the follower and its replica in pairs of fingers (ABBA ABBA, with a dummy at each end whose gate and outer side are on vss_pa), the sinks, the ibias diode, the pd sink, the divider's foot switch and the two thick-oxide nfets of the inverter and the cg_hi switch. The first pfet row is the mirror with a dummy at each end (XMtail_hi is split into two islands, so that every finger lies within 15 um of a well tie). The second pfet row holds the pair (the rep side between the two halves of the det side, a dummy at each end) in the mirror's thin-oxide well, and the thick-oxide range switches, the inverter's pfet and the cg_hi switch's pfet in an n-well of their own under hvi, 2 um clear of the thin one. The five MIMs (XCvfb, XChold, XCrep, XCref and XCib) share one vss plate above the rows. The group's nets meet each other and the stage on a column of met3 tracks between the group and the stage. Rb and Cdet sit at the foot of that column, a few um from where the CS gate bus leaves the stage.
+The detector and the bias generator form a quiet group to the left of the stage, beside the end where the CS gate bus is fed, with its own tie ring. It holds the divider resistors, an nfet row and two pfet rows, and the MIMs. The nfet row holds the follower and its replica in pairs of fingers (ABBA ABBA, with a dummy at each end whose gate and outer side are on vss_pa), the sinks, the ibias diode, the pd sink, the divider's foot switch, the low range's reference segment, and the thick-oxide nfets of the inverter, the cg_hi switch, the driver bias's gate switch and the reference segment's switch. The first pfet row is the mirror with a dummy at each end (XMtail_hi is split into two islands, so that every finger lies within 15 um of a well tie). The second pfet row holds the pair (the rep side between the two halves of the det side, a dummy at each end) in the mirror's thin-oxide well, and the thick-oxide range switches, the driver bias's gate pull-up, the inverter's pfet and the cg_hi switch's pfet in an n-well of their own under hvi, 2 um clear of the thin one. The five MIMs (XCvfb, XChold, XCrep, XCref and XCib) share one vss plate above the rows. The group's nets meet each other and the stage on a column of met3 tracks between the group and the stage. Rb and Cdet sit at the foot of that column, a few um from where the CS gate bus leaves the stage.
 
 | Port | Metal | Place |
 |---|---|---|
@@ -203,13 +209,15 @@ An li strip over every CG gate, tied to the gate, would shield the drain from th
 
 ### Simulated netlist
 
-Magic's netlist has one MOS device for every finger, which would make the whole-IP benches far slower than the schematic. `make extract` therefore runs `signoff extract` and then `python3 -m layout.merge_fingers`, which writes `build/extracted/pa_core_merged.spice`. Fingers with the same model, W, L and nf on the same four nets (drain and source either way round) become one finger written with m and the kit's mult set to their count, and the mean of their junction areas and perimeters. Capacitors, MIMs, resistors, the subcircuit header and its ports are copied unchanged. m keeps every finger's own body network: the kit's nfet cards put five 50 ohm body resistors on every instance, and ngspice does not scale them with nf, so a device written with nf = 496 reached its body through about 31 ohm and read the gain 0.5 to 0.8 dB low. mult scales the kit's mismatch with the whole width. `make unmerged` (outside CI) runs sparam and drive_hi on both netlists at the five corners, and they agree to the last printed digit.
+Magic's netlist has one MOS device for every finger, which would make the whole-IP benches far slower than the schematic. `make extract` therefore runs `signoff extract` and then `python3 -m layout.merge_fingers`, which writes `build/extracted/pa_core_merged.spice`. Fingers with the same model, W, L and nf on the same four nets (drain and source either way round) become one finger written with m and the kit's mult set to their count, and the mean of their junction areas and perimeters. Capacitors, MIMs, resistors, the subcircuit header and its ports are copied unchanged. m keeps every finger's own body network: the kit's nfet cards put five 50 ohm body resistors on every instance, and ngspice does not scale them with nf, so a device written with nf = 496 reached its body through about 31 ohm and read the gain 0.5 to 0.8 dB low. mult scales the kit's mismatch with the whole width. `make unmerged` (outside CI, at commit 4fb089b, before the low range's rework) ran sparam and drive_hi on both netlists at the five corners, and they agreed to the last printed digit.
+
+At commit 15c2c36 (`make extract`):
 
 | Netlist | MOS devices | MIMs and resistors | Wiring capacitors |
 |---|---|---|---|
-| Schematic (pa_stage, env_detector, bias_gen) | 37 | 13 | none |
-| Magic's extraction | 1,167 | 13 | 159 (7.33 pF) |
-| Merged | 29 | 13 | 159 (7.33 pF) |
+| Schematic (pa_stage, env_detector, bias_gen) | 42 | 13 | none |
+| Magic's extraction | 1,189 | 13 | 190 (7.46 pF) |
+| Merged | 34 | 13 | 190 (7.46 pF) |
 
 The merged netlist holds fewer devices than the schematic because the twelve CG devices become two. The four shorted pfet dummies, which the schematic leaves out, become two.
 
@@ -220,10 +228,10 @@ Both configurations give this file as `extracted` for pa_core, so every row is j
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file: `driver`, `pa_stage`, `env_detector`, `bias_gen`, `pa_core` (the three core blocks), `coil` and the top `oshtide` |
-| `benches/` | ngspice decks: `sparam`, `sparam_pkg`, `kick`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `envelope_lo`, `top`, the fixture they share, and the model bench's deck templates (`model_*.sp`) |
-| `model/` | the Verilog-A model `oshtide_pa.va`, its fit, the QPSK record and the model bench (`python3 -m model.bench`, run by signoff) |
+| `benches/` | ngspice decks: `sparam`, `sparam_pkg`, `kick`, `drive_hi`, `drive_lo`, `idle`, `envelope`, `envelope_lo`, `top`, the fixture they share, and the deck templates of the model bench (`model_*.sp`) and of `make qpsk` (`qpsk_tran.sp`) |
+| `model/` | the Verilog-A model `oshtide_pa.va`, its fit, the QPSK record, the model bench (`python3 -m model.bench`, run by signoff) and the QPSK record on the transistors (`transistor_qpsk.py`, run by `make qpsk`) |
 | `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, kick ring-down, envelope fit, settling, quiescent power, ACLR |
-| `design/` | `gmid.py`, the sizing tables, `crossings.toml` (the corner crossings run by `make crossings`), `unmerged.toml` (`make unmerged`), `rc.toml` (`make rc`) and `standby.toml` (`make standby`) |
+| `design/` | `gmid.py`, the sizing tables, `crossings.toml` (the corner crossings run by `make crossings`), `unmerged.toml` (`make unmerged`), `rc.toml` (`make rc`), `standby.toml` (`make standby`) and `qpsk.toml` (`make qpsk`) |
 | `layout/` | `pa_core.py`, the gdstk script that draws the core, `merge_fingers.py`, which merges the fingers of its extracted netlist, `netcap.py`, which sums an extracted netlist's capacitance per net, and `strap_drop.py`, which gives the straps' peak drops |
 | `signoff/` | the locked limits, the configurations (`oshtide.toml` for the whole IP, `pa_core.toml` for the drawn core) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
