@@ -6,11 +6,11 @@ These notes describe the design as it stands and keep every failure we met on th
 How it works
 ------------
 
-The driver is two nfet_01v8 segments on one gate (85 um always on, 215 um more in the high range), biased at 20 uA/um from a 5 um diode fed with 100 uA. It draws 1.6 mA in the low range and 6 mA in the high range at tt. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 25 ohm in series feed the output stage's gate, and a damper of 60 ohm and 0.14 pF from the interstage to vss_drv and 50 ohm in the high switch's gate keep the IP stable above the band (see "Stability to 20 GHz").
+The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more in the high range), biased from a 5 um diode fed with 100 uA in the high range (20 uA/um) and 75 uA in the low range. It draws 1.4 mA in the low range and 5.3 mA in the high range at tt. Each segment sits under its own 300 um g5v0d10v5 switch, so an idle thin-oxide device never sees the interstage swing. The high segment's switch gate (sw_hi) has a 10 pF bypass, and the input resistor's far end (vb_drv) 13 pF. An 8 nH interstage coil and a 4 pF coupling capacitor with 25 ohm in series feed the output stage's gate, and a damper of 60 ohm and 0.14 pF from the interstage to vss_drv and 50 ohm in the high switch's gate keep the IP stable above the band (see "Stability to 20 GHz").
 
 The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 1.6 nH series coil with 1.6 pF to ground at rfout, the last through 6 ohm. A 20 kohm resistor holds rfout at ground for DC.
 
-The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. In the low range a segment three times its width joins it through a thick-oxide switch in its drain, so that the low range's reference runs four times the current at the same density and with four times the gm. The reference carries a quiescent current (100 uA, plus 88 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (325 uA, plus 650 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
+The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. In the low range a segment three times its width joins it through a thick-oxide switch in its drain, so that the low range's reference runs four times the current at the same density and with four times the gm. The reference carries a quiescent current (100 uA, plus 75 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (325 uA, plus 650 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
 
 Failures of the first cut
 -------------------------
@@ -472,7 +472,7 @@ The envelope step that vanished at ff_1v98_m40
    With the reference's gm raised three times and the tail left at 150 uA, the envelope step at pa_gate fell from 22.8 mV to 0.17 mV at ff_1v98_m40, and the envelope measurement refused it. The RF that reaches the reference diode through the feed rectifies in its exponential and pulls the reference down as the drive rises (see "Envelope corner at ss_1v62_85 and the rectifying reference"), and at ff_1v98_m40, where the low range has the most gain, that took back nearly all of the smaller envelope step. The tail at 325 uA gives 5 mV of step there.
 
 The high range moved by the low range's changes
-   The first cut of these changes took the driver's low segment from 100 to 85 um and the high one from 200 to 215 um to pay for the envelope path. The high switch then carried 7 % more current, and the high range lost 0.15 dB of P1dB at fs_1v62_85 (12.58 against 12.74 dBm). The quiescent share was drawn as 40 um and 35 um in 5 um fingers in place of a single 9 um finger and 65 um, and the narrow finger had carried less per um, so the high range's reference ran 5 % higher, with 0.26 dB more gain and 0.13 dB less P1dB at tt. A switch in the drain of the driver's bias cost that part 7 % of its current. The driver's segments are back at 100 and 200 um, the high range's quiescent share is 30 um, and the driver's bias is switched at its gate. Against commit 18b8fb1 (``signoff sim`` of sparam and drive_hi on both commits) the high range's P1dB and PAE are the same or better at every corner, and its gain is 0.02 dB less at fs_1v62_85 (16.50 against 16.53 dB), the same at tt and ff_1v98_m40 and up to 0.5 dB more at the slow corners. The high range's envelope corner is 0.1 to 1 MHz lower at four corners (29.8 against 30.8 MHz at tt); its least over the corners is 24.96 MHz at fs_1v62_85 against 24.9 MHz before. In scratch copies of the envelope run at tt, the gate switch of the driver's bias accounts for 0.7 MHz of that (the part's gate tied straight to pd gave 30.5 MHz), and the rest follows the quiet group's wider layout; neither the reference segment nor the new splits of the tail and the quiescent share move it by more than 0.2 MHz.
+   The first cut of these changes took the driver's low segment from 100 to 85 um and the high one from 200 to 215 um to pay for the envelope path. The high switch then carried 7 % more current, and the high range lost 0.15 dB of P1dB at fs_1v62_85 (12.58 against 12.74 dBm). The quiescent share was drawn as 40 um and 35 um in 5 um fingers in place of a single 9 um finger and 65 um, and the narrow finger had carried less per um, so the high range's reference ran 5 % higher, with 0.26 dB more gain and 0.13 dB less P1dB at tt. A switch in the drain of the driver's bias cost that part 7 % of its current. The driver's segments are back at 100 and 200 um, the high range's quiescent share is 30 um, and the driver's bias is switched at its gate. Against commit 18b8fb1 (``signoff sim`` of sparam and drive_hi on both commits) the high range's P1dB and PAE are the same or better at every corner, and its gain is 0.02 dB less at fs_1v62_85 (16.50 against 16.53 dB), the same at tt and ff_1v98_m40 and up to 0.5 dB more at the slow corners. The high range's envelope corner is 0.1 to 1 MHz lower at four corners (29.8 against 30.8 MHz at tt); its least over the corners is 24.96 MHz at fs_1v62_85 against 24.9 MHz before. In scratch copies of the envelope run at tt, the gate switch of the driver's bias accounts for 0.7 MHz of that (the part's gate tied straight to pd gave 30.5 MHz), and the rest was not traced further: the reference segment and the new splits of the tail and the quiescent share each move it by 0.2 MHz or less, which leaves the quiet group's changed wiring.
 
 The model's ACLR on the transistors
    ``make qpsk`` (outside CI) runs the model bench at tt, then drives the whole IP's transistors (core extracted) with 96 chips of the model bench's QPSK record (same seed and shaping, 16 chips of cyclic prefix ahead of it) at 64 points a carrier period, at the input where the model bench printed its ACLR, and runs the model on the same record. The transistors' output is brought to baseband by its phasor over each carrier period. At commit 15c2c36 (about 25 minutes of one core a range):

@@ -4,6 +4,8 @@ oshtide-relay is a 1.95 GHz linear power-amplifier driver for the uplink transmi
 
 A common-source driver with a resistive 50 ohm input match feeds a cascode class-AB output stage (nfet_01v8 common-source under a g5v0d10v5 common-gate whose gate sits at the supply). The output stage is linearized by adaptive bias. A source-follower detector at the stage's gate senses the drive, and a pair steers an envelope-proportional current into the reference of the stage's bias mirror, so the class-AB bias rises with signal level. Both stages are split into segments, and the range pin switches the segments' cascodes. The coils are lumped (Q = 10) and off the core.
 
+The low range meets every row of the specification, but on its 7 mW it rests deep in class AB and is not linear: on the model its ACLR is 26 to 33 dB at 3 dB below its P1dB and 19 to 22 dB at -1 dBm average output, against the 33 dB of the project's own rows, which stay listed in `signoff/pending` with the analysis in the design notes.
+
 At every sign-off corner the IP is unconditionally stable from 0.01 to 20 GHz, also with each ground bondwire 30 % shorter or longer, although over mismatch 3 of 20 samples at ff_1v98_m40 with the longer bondwires reach only 0.994 (listed in `signoff/pending`). Above 10 GHz the output stage's gate current returns through both stages' ground bondwires, which makes the driver's load inductive, so a damper (60 ohm and 0.14 pF to vss_drv) sits on the interstage and the high driver switch has 50 ohm in its gate. A 20 kohm resistor holds rfout at ground for DC.
 
 ```
