@@ -127,7 +127,7 @@ Small-signal response
 
    S11, S21, S22 and mu of both ranges from 0.1 to 10 GHz at tt, with the core extracted. The grey line marks 1.95 GHz.
 
-The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 15c2c36. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In ``signoff run`` at commit 15c2c36 mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive, and at 1.032 or more above 0.1 GHz. Over 20 mismatch samples with the 1.3 nH bondwires, three at ff_1v98_m40 reach only 0.994. The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.2 to -4.5 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
+The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 15c2c36. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In ``signoff run`` at commit 15c2c36 mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive, and at 1.032 or more above 0.1 GHz. Over 20 mismatch samples with the 1.3 nH bondwires, three at ff_1v98_m40 reach only 0.993 (``signoff sim`` at commit ca630d1, outside CI). The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.2 to -4.5 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
 
 .. list-table::
    :header-rows: 1

@@ -382,7 +382,7 @@ A damper to vss_pa does not work (0.86 at 14.5 GHz), because the driver's curren
 
 Below 0.1 GHz the IP is passive and nearly lossless, so mu tends to one over abs(S22) and was 1.0005 at 10 MHz. A 20 kohm resistor from rfout to vss_pa gives the output some loss there (mu 1.005 at 10 MHz) and keeps rfout at ground for DC. It costs under 0.01 dB.
 
-The kit's models are trusted above 10 GHz only as far as the kit is, so we do not tune to a figure there. The project's own rows hold the least mu from 0.01 to 20 GHz at 1.001 in both ranges, at every corner, with each ground bondwire at 1 nH (sparam) and at 0.7 and 1.3 nH (sparam_pkg). Over 20 mismatch samples (``signoff sim signoff/oshtide.toml sparam sparam_pkg --samples 20`` at ff_1v98_m40, fs_1v62_85 and ss_1v62_85, commit 4fb089b) the in-band mu_hi holds 1.0438 or more and every wide row 1.005 or more, but with the bondwires at 1.3 nH three samples at ff_1v98_m40 fall to 0.994 (at 1.1 and 11.6 GHz). The high-range gain has a sigma of 0.6 dB at every corner, and its least sample at fs_1v62_85 is 15.19 dB. More damping would take that gain below its row, so the long-bondwire case over mismatch is listed in signoff/pending. The spread comes from the high range's quiescent current, and narrowing it would help both.
+The kit's models are trusted above 10 GHz only as far as the kit is, so we do not tune to a figure there. The project's own rows hold the least mu from 0.01 to 20 GHz at 1.001 in both ranges, at every corner, with each ground bondwire at 1 nH (sparam) and at 0.7 and 1.3 nH (sparam_pkg). Over 20 mismatch samples (``signoff sim signoff/oshtide.toml sparam sparam_pkg --samples 20`` at ff_1v98_m40, fs_1v62_85 and ss_1v62_85, commit 4fb089b) the in-band mu_hi holds 1.0438 or more and every wide row 1.005 or more, but with the bondwires at 1.3 nH three samples at ff_1v98_m40 fall to 0.994 (at 1.1 and 11.6 GHz). The high-range gain has a sigma of 0.6 dB at every corner, and its least sample at fs_1v62_85 is 15.19 dB. More damping would take that gain below its row, so the long-bondwire case over mismatch is listed in signoff/pending. The spread comes from the high range's quiescent current, and narrowing it would help both. Rerun after the low range's rework (``signoff sim`` of sparam and sparam_pkg with 20 samples at commit ca630d1, outside CI), three samples at ff_1v98_m40 with 1.3 nH reach 0.9933, 0.9969 and 0.9995, all near 11.6 GHz, the in-band mu_hi holds 1.0438 or more, and the least high-range gain over 20 samples is 15.62 dB at fs_1v62_85 (17.69 dB at most, sigma 0.56 dB).
 
 At the seventeen corner crossings (``make crossings`` at commit 4fb089b) every mu row holds 1.0436 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths. The thinnest locked rows there are the high-range P1dB at ff_1v62_85 (12.34 dBm) and PAE at ff_1v98_85 (20.58 %), and the stretch row misses at ff_1v98_85 (8.24 %). After the low range's rework (``make crossings`` at commit 15c2c36) every locked row is met at every crossing again: the mu rows as above, the high-range P1dB 12.36 dBm at least (ff_1v62_85), its PAE 20.74 % (ff_1v98_85), the low-range P1dB 5.38 dBm (fs_1v62_85_rctyp), the low range's envelope corner 28.1 MHz and its overshoot 7.9 % at most (ff_1v62_m40). The stretch row still misses at ff_1v98_85 (8.35 %), and the high range's stress reaches 2.017 V at fs_1v98_m40_rctyp and 2.014 V at ss_1v98_m40, as before.
 
@@ -473,6 +473,9 @@ The envelope step that vanished at ff_1v98_m40
 
 The high range moved by the low range's changes
    The first cut of these changes took the driver's low segment from 100 to 85 um and the high one from 200 to 215 um to pay for the envelope path. The high switch then carried 7 % more current, and the high range lost 0.15 dB of P1dB at fs_1v62_85 (12.58 against 12.74 dBm). The quiescent share was drawn as 40 um and 35 um in 5 um fingers in place of a single 9 um finger and 65 um, and the narrow finger had carried less per um, so the high range's reference ran 5 % higher, with 0.26 dB more gain and 0.13 dB less P1dB at tt. A switch in the drain of the driver's bias cost that part 7 % of its current. The driver's segments are back at 100 and 200 um, the high range's quiescent share is 30 um, and the driver's bias is switched at its gate. Against commit 18b8fb1 (``signoff sim`` of sparam and drive_hi on both commits) the high range's P1dB and PAE are the same or better at every corner, and its gain is 0.02 dB less at fs_1v62_85 (16.50 against 16.53 dB), the same at tt and ff_1v98_m40 and up to 0.5 dB more at the slow corners. The high range's envelope corner is 0.1 to 1 MHz lower at four corners (29.8 against 30.8 MHz at tt); its least over the corners is 24.96 MHz at fs_1v62_85 against 24.9 MHz before. In scratch copies of the envelope run at tt, the gate switch of the driver's bias accounts for 0.7 MHz of that (the part's gate tied straight to pd gave 30.5 MHz), and the rest was not traced further: the reference segment and the new splits of the tail and the quiescent share each move it by 0.2 MHz or less, which leaves the quiet group's changed wiring.
+
+The planted fault that stopped the model bench again
+   With the low range's envelope stimulus at envelope_lo's fixed levels, the planted fault of the small interstage MIM (``tests/faults/interstage_cap_small.patch``) left pa_gate with a step of 18 mV that settles through a 435 MHz pole in the low range, so the envelope lagged the drive by 0.14 dB at most and the bias fit refused the range. The whole model bench then stopped at tt and one other corner, and ``signoff run`` (at commit 15c2c36, and the clean-clone CI run of commit ca630d1) counted the fault as not caught, although the high range's ACLR fell to 21.8 dB. An envelope path with no lag needs no bias term, so a range whose envelope lags the drive by less than 1 dB now gets the static part alone, and the bench prints a text line for each range (``bias_term_hi``, ``bias_term_lo``) saying whether its bias term was fitted. On a patched copy of commit b253192 the model bench at tt then gave 21.8 dB for aclr_hi and ``bias_term_lo: none``, while the clean circuit fits both ranges as before.
 
 The model's ACLR on the transistors
    ``make qpsk`` (outside CI) runs the model bench at tt, then drives the whole IP's transistors (core extracted) with 96 chips of the model bench's QPSK record (same seed and shaping, 16 chips of cyclic prefix ahead of it) at 64 points a carrier period, at the input where the model bench printed its ACLR, and runs the model on the same record. The transistors' output is brought to baseband by its phasor over each carrier period. At commit 15c2c36 (about 25 minutes of one core a range):

@@ -138,8 +138,16 @@ def fit_range(records, pin, stimulus, hold):
     envelope_power = fit.dbm(fit.envelope(centres, np.abs(incident), corner_hz))
     since = since_edge(centres, edges(hold))
     lagging = (since >= SETTLE) & (since <= BIAS_WINDOW)
-    model.update(fit.bias(model, power[lagging], envelope_power[lagging], gain[lagging], phase[lagging]))
-    return model, corner_hz, compared
+    # An envelope path far faster than the edges leaves no lag to fit, and then the static part
+    # alone is the model; the bench says so in its output rather than failing the range.
+    lag, _ = fit.lag_terms(model, power[lagging], envelope_power[lagging])
+    if np.max(np.abs(lag)) < fit.LEAST_LAG_DB:
+        bias = (f"none, the envelope follows the drive through a {corner_hz / 1e6:.4g} MHz pole "
+                f"and lags it by at most {np.max(np.abs(lag)):.3g} dB")
+    else:
+        model.update(fit.bias(model, power[lagging], envelope_power[lagging], gain[lagging], phase[lagging]))
+        bias = f"fitted on {int(np.count_nonzero(lagging))} periods that lag the drive by up to {np.max(np.abs(lag)):.3g} dB"
+    return model, corner_hz, compared, bias
 
 
 def since_edge(times, edge_times):
@@ -284,7 +292,7 @@ def measure():
     saved = {}
     for name, settings in RANGES.items():
         records, pin, schedule, stimulus = results[name]
-        model, corner_hz, compared = fit_range(records, pin, stimulus, settings["hold"])
+        model, corner_hz, compared, bias = fit_range(records, pin, stimulus, settings["hold"])
         steps = compare_steps(name, folder, model, corner_hz, records, compared)
         response = compare_envelope(name, folder, model, corner_hz, schedule, stimulus, settings["hold"])
 
@@ -299,6 +307,7 @@ def measure():
             f"step_err_static_{name}_db": response["step_err_static_db"],
             f"corner_{name}_mhz": corner_hz / 1e6,
             f"op1db_{name}_dbm": op1db,
+            f"bias_term_{name}": bias,
         })
         parameters = {key: np.asarray(value).tolist() for key, value in model.items()}
         saved[name] = {"card": fit.card(f"pa_{name}", model, corner_hz), "fit": parameters, "op1db_dbm": op1db,

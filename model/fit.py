@@ -6,6 +6,9 @@ from meas import MeasureError, signals
 DEGREE = 8
 Z0 = 50.0
 
+# the least lag of the envelope behind the drive (dB) from which the bias term is fitted
+LEAST_LAG_DB = 1.0
+
 
 def dbm(amplitude):
     """Power in dBm of a peak envelope amplitude on 50 ohm."""
@@ -99,7 +102,7 @@ def bias(model, power, envelope_power, gain_db, phase_deg):
     as lag * (k0 + k1 s + k2 s^2). Phase is compared modulo 360 degrees.
     """
     lag, s = lag_terms(model, power, envelope_power)
-    if np.max(np.abs(lag)) < 1:
+    if np.max(np.abs(lag)) < LEAST_LAG_DB:
         raise MeasureError(f"the envelope lags the drive by at most {np.max(np.abs(lag)):.3g} dB, too little to fit the bias term")
     static_gain, static_phase = static_response(model, power)
     phase_error = (np.asarray(phase_deg) - static_phase + 180) % 360 - 180

@@ -57,7 +57,7 @@ Every figure in this section comes from `signoff run signoff/oshtide.toml` at co
 
 The wide mu rows find their least value at 10 MHz, where the IP is passive and nearly lossless, so mu is about one over abs(S22) and a 20 kohm bleed on rfout sets it. Above 0.1 GHz the same records give 1.032 or more in every case, the least at 11.2 GHz at ff_1v98_m40 with the bondwires at 1.3 nH. The kick bench drives a 20 ps pulse into rfin from the 50 ohm source and reads how far the ringing at rfout has fallen between 1.2 to 4 ns and 16 to 21 ns after it.
 
-A run of 300 mismatch samples at tt outside CI (commit 15c2c36) gives a low-range quiescent power of 5.72 mW mean and 0.221 mW sigma, so the mean plus three sigma is 6.38 mW. Over 20 mismatch samples of sparam and sparam_pkg at ff_1v98_m40, fs_1v62_85 and ss_1v62_85 (the circuit of commit 4fb089b, outside CI), the in-band mu_hi stays at 1.0438 or more, the high-range gain has a sigma of 0.6 dB and its least sample is 15.19 dB at fs_1v62_85, and three samples at ff_1v98_m40 with the ground bondwires at 1.3 nH reach only 0.994, which is listed in `signoff/pending`. The design notes give these runs, the comparison with Magic's unmerged netlist, and the seventeen corner crossings run by `make crossings`.
+A run of 300 mismatch samples at tt outside CI (commit 15c2c36) gives a low-range quiescent power of 5.72 mW mean and 0.221 mW sigma, so the mean plus three sigma is 6.38 mW. Over 20 mismatch samples of sparam and sparam_pkg at ff_1v98_m40, fs_1v62_85 and ss_1v62_85 (the circuit of commit 4fb089b, outside CI), the in-band mu_hi stays at 1.0438 or more, the high-range gain has a sigma of 0.6 dB and its least sample is 15.19 dB at fs_1v62_85, and three samples at ff_1v98_m40 with the ground bondwires at 1.3 nH reach only 0.994, which is listed in `signoff/pending`. Rerun after the low range's rework (commit ca630d1), the same 20 samples give 0.993 at worst there (at 11.7 GHz), 1.0438 or more in the band, and a least high-range gain of 15.62 dB at fs_1v62_85. The design notes give these runs, the comparison with Magic's unmerged netlist, and the seventeen corner crossings run by `make crossings`.
 
 The low range rests deep in class AB on its 7 mW, and the common-gate rows sized for the high range's 110 mA peak put its cascode node's corner below 1 GHz at the low range's rest current. Its small-signal gain is therefore low, and its gain expands and its phase turns as the drive raises the common gate's gm; the design notes ("The low range") work the chain at each corner and record three attempts to linearize it inside the budget. The table gives S21 from the sparam bench, the gain of drive_lo's first step (-16 dBm available), the expansion from there to the peak gain (the gain at P1dB plus 1 dB), the phase turn from the first step to P1dB, the available input power at P1dB, the PAE at P1dB and the model's ACLR.
 
