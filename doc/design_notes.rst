@@ -499,7 +499,7 @@ The model's ACLR on the transistors
         - 25.51 dB
         - 26.03 dB
 
-   The low range agrees within 0.06 dB. The high range's model is 0.86 dB optimistic, against the 0.5 dB aimed at. Comparing the two records sample by sample (on the circuit of commit 87e0cfa, whose figures were 34.15 and 35.08 dB) the gain agrees within 0.13 dB at every drive, and the phase differs by up to 0.5 degrees in a shape across the drive, with the transistors' phase 0.2 to 0.4 degrees apart on rising and falling envelopes at the same drive: memory at the envelope's rate. The bias term is not where it comes from. On that record the model without its bias term gives 34.84 dB (34.65 dB at commit 15c2c36), and refits of the bias term from the envelope stimulus moved the model's figure by 0.1 dB at most: constant terms fitted to the samples within 10 dB of the top of the drive gave 34.98 dB, a window of 10 or 120 ns after each edge 35.08 dB, and the quadratic terms fitted to the top 6 or 10 dB alone ran away below that range and stopped ngspice. The envelope stimulus, whose steps settle within each level, does not hold the memory that the QPSK record shows, so the model stays as fitted and the difference is listed in signoff/pending. A run of the same record with the supply bondwires ideal, to see whether the supply network's resonance near 15 MHz carries that memory, is recorded below when it has run.
+   The low range agrees within 0.06 dB. The high range's model is 0.86 dB optimistic, against the 0.5 dB aimed at. Comparing the two records sample by sample (on the circuit of commit 87e0cfa, whose figures were 34.15 and 35.08 dB) the gain agrees within 0.13 dB at every drive, and the phase differs by up to 0.5 degrees in a shape across the drive, with the transistors' phase 0.2 to 0.4 degrees apart on rising and falling envelopes at the same drive: memory at the envelope's rate. The bias term is not where it comes from. On that record the model without its bias term gives 34.84 dB (34.65 dB at commit 15c2c36), and refits of the bias term from the envelope stimulus moved the model's figure by 0.1 dB at most: constant terms fitted to the samples within 10 dB of the top of the drive gave 34.98 dB, a window of 10 or 120 ns after each edge 35.08 dB, and the quadratic terms fitted to the top 6 or 10 dB alone ran away below that range and stopped ngspice. The envelope stimulus, whose steps settle within each level, does not hold the memory that the QPSK record shows, so the model stays as fitted and the difference is listed in signoff/pending. The same transistor run with both supply bondwires at 1 pH instead of 1 nH (a scratch copy of the high range's deck at commit 15c2c36, with signoff's ngspice settings) gives 35.81 dB: the supply bondwires and their decoupling, whose resonance lies near 15 MHz inside the envelope's band, cost the transistors 1.75 dB of ACLR on this record. That memory sits in the supply network, which the envelope stimulus's settled levels do not show to the fit, and it points at the supply decoupling as the place to gain ACLR in both ranges.
 
 Release run
 -----------
