@@ -180,15 +180,15 @@ The extracted resistance from the pins to the farthest fingers gives 60 mV on vs
 
 ### Checks
 
-The results below are from the CI run of commit 31cae99 (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 31 s (DRC), 18 s (LVS), 17 s (extraction), 26 s (the core_envelope bench at five corners) and 20 s (the two planted faults).
+The results below are from the clean-clone CI run of commit c41ec9b (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 37 s (DRC), 20 s (LVS), 18 s (extraction), 31 s (the core_envelope bench at five corners) and 19 s (the two planted faults).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
-| LVS, Magic and netgen | match |
-| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,180 devices (one a finger, the four shorted pfet dummies among them) and 159 wiring capacitors |
-| core_env_corner, the envelope corner at pa_gate with the core extracted | 30.8 MHz at tt, 24.9 MHz at ss_1v62_85 (least), 20.01 MHz the limit |
+| LVS, Magic and netgen | match (55 devices and 8 ports) |
+| `signoff extract -D merged= signoff/pa_core.toml pa_core` | 1,202 devices (1,189 MOS fingers, the four shorted pfet dummies among them, and 13 MIMs and resistors) and 190 wiring capacitors |
+| core_env_corner, the envelope corner at pa_gate with the core extracted | 29.8 MHz at tt, 24.96 MHz at fs_1v62_85 (least), 20.01 MHz the limit |
 | planted fault `tests/faults/cs_drain_bar_shorted.patch` (the CS drain bar drawn once for both ranges) | caught by LVS |
 | planted fault `tests/faults/cg_bypass_missing.patch` (the high-range CG bypass MIM placed from the wrong edge) | caught by LVS |
 
@@ -259,4 +259,4 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The latest clean-clone CI run, of commit 2f9e86a (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing, no other job on this project's 8-core machine), passed in 11 min 21 s of wall time. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN, with only env_corner_lo open and listed, and all three planted faults caught, and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The run of commit 5b77d67 before it took 10 min 30 s and 44 min of CPU, of which `signoff run signoff/oshtide.toml` spent 253 s on its rows and 276 s on the faults. Its values.csv equals that of the CI run of commit 31cae99, from which the figures above are taken.
+The latest clean-clone CI run, of commit c41ec9b (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing, no other job on this project's 8-core machine), passed in 14 min 8 s of wall time, 292 tests. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN (25 of 27 rows; the low range's two ACLR rows of the project's own open and listed; 282 s) with all three planted faults caught (466 s), and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of `signoff run` at commit 15c2c36, from which the figures above are taken.
