@@ -224,6 +224,45 @@ def compare_envelope(name, folder, model, corner_hz, schedule, stimulus, hold):
     }
 
 
+def write_record(folder, file, shaped, level, prefix):
+    """Write the incident wave of a QPSK record at an average input of level dBm for ngspice's filesource.
+
+    The record is preceded by prefix chips of its own end (a cyclic prefix) and followed by the
+    first sample of its next period. Returns the sample times.
+    """
+    rate = OVERSAMPLE * qpsk.CHIP_RATE
+    drive_in = amplitude(level) / 2 * np.concatenate([shaped[-prefix * OVERSAMPLE:], shaped, shaped[:1]])
+    times = np.arange(drive_in.size) / rate
+    np.savetxt(Path(folder) / file, np.column_stack([times, drive_in.real, drive_in.imag]), fmt="%.9g")
+    return times
+
+
+def record_stop(times):
+    """The transient's stop for a written record.
+
+    linearize rounds its row count to the nearest whole step and fills in a row that lands
+    past the stop, which is then no sample of the response. We stop a quarter sample after the
+    record's last sample, so every row lies inside the transient, and the source runs on to
+    the next sample.
+    """
+    return times[-2] + 0.25 * (times[1] - times[0])
+
+
+def model_on_record(name, folder, model, corner_hz, file, times, skipped):
+    """The model's output envelope on a record written by write_record, its first skipped samples left out."""
+    step = times[1] - times[0]
+    source = ("a_qpsk %v([in_i in_q]) qpsk\n"
+              f'.model qpsk filesource (file="{file}" amploffset=[0 0] amplscale=[1 1] timeoffset=0 '
+              "timescale=1 timerelative=false amplstep=false)")
+    data = run_model(name, folder, model, corner_hz, source, step, record_stop(times))
+    kept = data["time"] >= times[skipped] - 0.5 * step
+    out = (data["out_i"] + 1j * data["out_q"])[kept]
+    expected = times.size - 1 - skipped
+    if out.size != expected:
+        raise MeasureError(f"the model's QPSK record holds {out.size} samples after its prefix, {expected} expected")
+    return out
+
+
 def aclr_run(folder, model, corner_hz, target, tag=""):
     """ACLR of the model at an average output of target dBm; tag keeps each run's files apart."""
     shaped, _ = qpsk.record(CHIPS, SEED, OVERSAMPLE)
@@ -248,25 +287,9 @@ def aclr_run(folder, model, corner_hz, target, tag=""):
         low, high = (level, high) if average(level) < target else (low, level)
     level = (low + high) / 2
 
-    # Cyclic prefix, the record and the first sample of the next period
-    prefix = shaped[-PREFIX * OVERSAMPLE:]
-    drive_in = amplitude(level) / 2 * np.concatenate([prefix, shaped, shaped[:1]])
-    times = np.arange(drive_in.size) / rate
-    np.savetxt(folder / f"qpsk_in{tag}.txt", np.column_stack([times, drive_in.real, drive_in.imag]), fmt="%.9g")
-    source = ("a_qpsk %v([in_i in_q]) qpsk\n"
-              f'.model qpsk filesource (file="qpsk_in{tag}.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 '
-              "timescale=1 timerelative=false amplstep=false)")
-
-    # linearize rounds its row count to the nearest whole step and fills in a row that lands
-    # past the stop, which is then no sample of the response. We stop a quarter sample after the
-    # record's last sample, so every row lies inside the transient, and the source runs on to
-    # the next sample.
-    data = run_model(f"model_qpsk{tag}", folder, model, corner_hz, source, 1 / rate, times[-2] + 0.25 / rate)
-
-    kept = data["time"] >= PREFIX * OVERSAMPLE / rate - 0.5 / rate
-    out = (data["out_i"] + 1j * data["out_q"])[kept]
-    if out.size != shaped.size:
-        raise MeasureError(f"the model's QPSK record holds {out.size} samples after its prefix, {shaped.size} expected")
+    file = f"qpsk_in{tag}.txt"
+    times = write_record(folder, file, shaped, level, PREFIX)
+    out = model_on_record(f"model_qpsk{tag}", folder, model, corner_hz, file, times, PREFIX * OVERSAMPLE)
     achieved = 10 * np.log10(np.mean(np.abs(out) ** 2) / (2 * fit.Z0) / 1e-3)
     if abs(achieved - target) > 0.1:
         raise MeasureError(f"the model gave {achieved:.4g} dBm in ngspice where its equations give {target:.4g} dBm")

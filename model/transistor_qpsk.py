@@ -47,16 +47,14 @@ def one_range(name, settings, folder, base, model_run):
     model, corner_hz, level, model_aclr = saved_model(model_run, name)
     shaped, _ = qpsk.record(CHIPS, bench.SEED, bench.OVERSAMPLE)
     rate = bench.OVERSAMPLE * qpsk.CHIP_RATE
-    prefix = shaped[-PREFIX * bench.OVERSAMPLE:]
-    incident = bench.amplitude(level) / 2 * np.concatenate([prefix, shaped, shaped[:1]])
-    times = np.arange(incident.size) / rate
     file = f"qpsk_{name}_in.txt"
-    np.savetxt(folder / file, np.column_stack([times, incident.real, incident.imag]), fmt="%.9g")
-    samples = times[PREFIX * bench.OVERSAMPLE:-1]
+    times = bench.write_record(folder, file, shaped, level, PREFIX)
+    skipped = PREFIX * bench.OVERSAMPLE
+    samples = times[skipped:-1]
 
     # transistors
     record = f"qpsk_{name}.raw"
-    stop = times[-2] + 0.25 / rate
+    stop = bench.record_stop(times)
     runs.run("qpsk_tran.sp", f"qpsk_{name}", folder,
              {**base, "range": settings["range"], "file": file, "record": record, "stop": f"{stop:.9g}"})
     data = rawfile.read(folder / record)
@@ -65,14 +63,7 @@ def one_range(name, settings, folder, base, model_run):
     transistors = aclr.measure(baseband(data["time"], data["v(vout)"], samples), rate)
 
     # the model on the same record
-    source = ("a_qpsk %v([in_i in_q]) qpsk\n"
-              f'.model qpsk filesource (file="{file}" amploffset=[0 0] amplscale=[1 1] timeoffset=0 '
-              "timescale=1 timerelative=false amplstep=false)")
-    out = bench.run_model(f"model_qpsk_{name}_{CHIPS}", folder, model, corner_hz, source, 1 / rate, stop)
-    kept = out["time"] >= samples[0] - 0.5 / rate
-    response = (out["out_i"] + 1j * out["out_q"])[kept]
-    if response.size != samples.size:
-        raise MeasureError(f"the model's record holds {response.size} samples, {samples.size} expected")
+    response = bench.model_on_record(f"model_qpsk_{name}_{CHIPS}", folder, model, corner_hz, file, times, skipped)
     modelled = aclr.measure(response, rate)
     return {f"aclr_transistors_{name}_db": transistors["aclr_db"], f"aclr_model_{name}_db": modelled["aclr_db"],
             f"aclr_model_bench_{name}_db": model_aclr, f"pin_avg_{name}_dbm": level}
