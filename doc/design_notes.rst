@@ -477,6 +477,9 @@ The high range moved by the low range's changes
 The planted fault that stopped the model bench again
    With the low range's envelope stimulus at envelope_lo's fixed levels, the planted fault of the small interstage MIM (``tests/faults/interstage_cap_small.patch``) left pa_gate with a step of 18 mV that settles through a 435 MHz pole in the low range, so the envelope lagged the drive by 0.14 dB at most and the bias fit refused the range. The whole model bench then stopped at tt and one other corner, and ``signoff run`` (at commit 15c2c36, and the clean-clone CI run of commit ca630d1) counted the fault as not caught, although the high range's ACLR fell to 21.8 dB. An envelope path with no lag needs no bias term, so a range whose envelope lags the drive by less than 1 dB now gets the static part alone, and the bench prints a text line for each range (``bias_term_hi``, ``bias_term_lo``) saying whether its bias term was fitted. On a patched copy of commit b253192 the model bench at tt then gave 21.8 dB for aclr_hi and ``bias_term_lo: none``, while the clean circuit fits both ranges as before.
 
+The transistor QPSK record that lost its time grid
+   The first ``make qpsk`` wrote the transistors' record with wrdata, and at 3.6 million rows the printed time steps (ten digits) drifted off their grid by 0.03 % of a step at row 1.9 million, so the record reader refused it after 25 minutes of simulation. The deck now writes the record in binary (``write`` with ``set filetype=binary``), read by meas.rawfile, and the reader's grid check is unchanged.
+
 The model's ACLR on the transistors
    ``make qpsk`` (outside CI) runs the model bench at tt, then drives the whole IP's transistors (core extracted) with 96 chips of the model bench's QPSK record (same seed and shaping, 16 chips of cyclic prefix ahead of it) at 64 points a carrier period, at the input where the model bench printed its ACLR, and runs the model on the same record. The transistors' output is brought to baseband by its phasor over each carrier period. At commit 15c2c36 (about 25 minutes of one core a range):
 
