@@ -259,4 +259,4 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The latest clean-clone CI run, of commit c41ec9b (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing, no other job on this project's 8-core machine), passed in 14 min 8 s of wall time, 292 tests. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN (25 of 27 rows; the low range's two ACLR rows of the project's own open and listed; 282 s) with all three planted faults caught (466 s), and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of `signoff run` at commit 15c2c36, from which the figures above are taken.
+The latest clean-clone CI run, of commit ec2e427 (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing, no other job on this project's 8-core machine), passed in 14 min 46 s of wall time, 292 tests. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN (25 of 27 rows; the low range's two ACLR rows of the project's own open and listed; 298 s) with all three planted faults caught (490 s), and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of `signoff run` at commit 15c2c36, from which the figures above are taken. The commit after it adds only a design note.
