@@ -36,7 +36,7 @@ build/model/oshtide_pa.osdi: model/oshtide_pa.va
 gds: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.py $(VENV)/ready
-	python3 layout/pa_core.py $@
+	python3 -m layout.pa_core $@
 
 # Magic's netlist of the core, then its parallel fingers merged into one device each
 extract: build/extracted/pa_core_merged.spice

@@ -1,6 +1,6 @@
 """Peak IR drop of the drain and vss straps of pa_core at the 110 mA peak, from the script's dimensions."""
 
-import pa_core as core
+from layout import pa_core as core
 
 PEAK = 0.110                                        # A, drain and vss alike
 SHEET = {"met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}   # ohm/sq

@@ -159,7 +159,7 @@ The detector and the bias generator form a quiet group to the left of the stage,
 
 ### Straps
 
-The straps are sized for the 110 mA peak at P1dB. The drops below, of the straps alone, are printed by `python3 layout/strap_drop.py` from the script's dimensions. They run from the label to the farthest finger, with the current spread evenly along the row and 0.125, 0.047, 0.047 and 0.0285 ohm/sq for met2 to met5.
+The straps are sized for the 110 mA peak at P1dB. The drops below, of the straps alone, are printed by `python3 -m layout.strap_drop` from the script's dimensions. They run from the label to the farthest finger, with the current spread evenly along the row and 0.125, 0.047, 0.047 and 0.0285 ohm/sq for met2 to met5.
 
 | Strap | Metal | Peak drop |
 |---|---|---|
