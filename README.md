@@ -178,6 +178,8 @@ The straps are sized for the 110 mA peak at P1dB. The drops below, of the straps
 
 The extracted resistance from the pins to the farthest fingers gives 60 mV on vss_pa and 77 mV on the drain at the 110 mA peak, against the 14 and 17 mV of the straps alone in the table above. Most of the lost gain comes from the body ties, which are drawn on li only and reach metal only at the tie ring's sides (about 15 ohm to the stage's bodies), and the rest from the CS gate bus, which is fed from one end (about 22 ohm to the CS gates). The design notes give the runs that found this. The body ties now run on metal and the gate bus is wider (commit 95412b3); with the final circuit, `make rc` at commit 431f3e7 gives 11.74 dBm and 20.71 % at ss_1v62_85, and 12.96 dBm and 26.26 % at ss_1v62_m40, so PAE is met and P1dB at ss_1v62_85 stays listed in `signoff/pending` with the drops.
 
+`python3 -m layout.ir_drop NETLIST --net drain --current 0.110` solves one net of such a netlist for its DC drop at the given peak current, shared by width among the drain or source terminals on the net (`--source-of pa_gate` keeps the CS fingers alone for vss_pa). With Magic's `.res.ext` of the same extraction as `--coordinates` and the device rows as `--rows 20:25,28:38`, it places the worst terminal and shares the drop among contacts and vias, fingers and straps.
+
 ### Checks
 
 The results below are from the clean-clone CI run of commit c41ec9b (`signoff run signoff/pa_core.toml`, which ends SIGNOFF PASS). Its checks took 37 s (DRC), 20 s (LVS), 18 s (extraction), 31 s (the core_envelope bench at five corners) and 19 s (the two planted faults).
@@ -234,7 +236,7 @@ Both configurations give this file as `extracted` for pa_core, so every row is j
 | `model/` | the Verilog-A model `oshtide_pa.va`, its fit, the QPSK record, the model bench (`python3 -m model.bench`, run by signoff) and the QPSK record on the transistors (`transistor_qpsk.py`, run by `make qpsk`) |
 | `meas/` | measurement code run after each deck: P1dB and PAE, thin-oxide stress, mu, kick ring-down, envelope fit, settling, quiescent power, ACLR |
 | `design/` | `gmid.py`, the sizing tables, `crossings.toml` (the corner crossings run by `make crossings`), `unmerged.toml` (`make unmerged`), `rc.toml` (`make rc`), `standby.toml` (`make standby`) and `qpsk.toml` (`make qpsk`) |
-| `layout/` | `pa_core.py`, the gdstk script that draws the core, `merge_fingers.py`, which merges the fingers of its extracted netlist, `netcap.py`, which sums an extracted netlist's capacitance per net, and `strap_drop.py`, which gives the straps' peak drops |
+| `layout/` | `pa_core.py`, the gdstk script that draws the core, `merge_fingers.py`, which merges the fingers of its extracted netlist, `netcap.py`, which sums an extracted netlist's capacitance per net, `strap_drop.py`, which gives the straps' peak drops, and `ir_drop.py`, which solves a net of the netlist extracted with resistance for its DC drop |
 | `signoff/` | the locked limits, the configurations (`oshtide.toml` for the whole IP, `pa_core.toml` for the drawn core) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its generated table (`datasheet_table.py`), the design review, the design notes, and the plots with their generators (`plot_drive.py`, `plot_sparam.py`, `plot_model.py`, `plot_layout.py`) |
