@@ -39,8 +39,8 @@ PAIR_REP = (5.0, 0.15, 2)         # XMpair_rep
 INV_P = (4.0, 0.5, 1)             # XMinv_p, thick oxide
 INV_N = (2.0, 0.5, 1)             # XMinv_n, thick oxide
 
-# MIM sides (w = l) and high-po resistor lengths
-C_CG = 140.0                      # XCcg_lo and XCcg_hi
+# MIM sides and high-po resistor lengths
+C_CG = (140.0, 70.0)              # XCcg_lo1, XCcg_lo2, XCcg_hi1 and XCcg_hi2, as (w, l)
 C_DET = 10.0                      # XCdet
 C_VFB = 30.0                      # XCvfb
 C_HOLD = 22.0                     # XChold and XCrep
@@ -51,53 +51,50 @@ R_BOTTOM = 137.0                  # XRbot, _0p69
 R_FOLLOWER = 5.26                 # XRdet and XRrep, _0p69
 R_FEED = (5.73, 3.0)              # XRb, _5p73, as (w, l)
 
-# floorplan
+# The stage is four slices stacked in two pairs, each pair mirrored about the drain band it shares.
+# Every slice is cut into two halves by a corridor in the middle, which carries the drain, vss and
+# pa_gate spines, so that each slice is fed at its middle. Each half holds an eighth of every segment.
+SLICES = 4
+HALF = 2 * SLICES
+REF_SLICES = (0, 2, 3)            # slices whose left half holds a pair of reference fingers
 CS_CLUSTER = 8                    # CS fingers in one cluster under its share of CG
 CS_CG_GAP = 3.0                   # from the CS fingers' top to the CG fingers' bottom
-DRAIN_EXIT = 60.0                 # width of the drain's way out between the MIMs
-DRAIN_BAR = 10.0                  # the drain's met5 north of the CG fingers
-VSS_GAP = 6.5                     # from the CS fingers' bottom down to the vss strap
-VSS_STRAP = 13.5                  # width of the vss strap's met5
+VSS_GAP = 6.5                     # from the CS fingers' bottom down to the vss band
 VSS_BAND = 0.6                    # lower edge of the CS source band above the fingers' bottom
 VREF_TRACK = 6.3                  # from the CS fingers' bottom down to the reference track
 GATE_BUS = 2.4                    # from the CS fingers' bottom down to the gate bus's met3
+BANDS = (12.0, 14.0, 12.0)        # heights of the three vss bands, bottom to top
+SPINE_VSS = 12.0                  # width of each vss spine in the corridor
+SPINE_DRAIN = 24.0                # width of the drain spine
+STRAP = 2.5                       # width of the CG gate straps beside the stage ends
+TILE = 5.0                        # pitch of the blocks of cuts in long straps
 
-# met1 spans of the (source, drain) strips inside the rows; each strip carries its current on li
-# for the rest of the finger, so that source and drain met1 face each other over 1 to 2 um only.
-# The CG drain strips stop 0.31 um short of the fingers' top, because the CG gate sheet beyond
-# is wide met1 and needs 0.28 um.
-CS_STRIPS = ((0.0, 3.5), (1.5, 5.0))
+# met1 spans of the (source, drain) strips inside the rows
+CS_STRIPS = ((0.0, 5.0), (1.5, 5.0))
 CG_STRIPS = ((0.0, 5.5), (4.5, 9.85))
 
 
-def draw_stage(d, x_left, y_cs):
-    """CS clusters under the CG rows, their straps, ties and the CG-gate MIMs.
+def draw_half(d, has_ref):
+    """One half slice in its own frame: outer end at x = 0, vss band edge at y = 0, CS row, CG row, gate sheets.
 
-    The RF nets are kept apart in plan. Inside the rows the source and drain strips carry met1 on
-    opposite halves of the fingers, the CS drains meet the CG sources on met2 between the rows,
-    and the drain climbs to met4 and met5 only over the CG drain strips and north of the row,
-    where the CG gate is an AC ground. The vss strap lies south of the CS gate bus and crosses it
-    on met5 only, at the clusters.
+    The high-range section sits at the outer end. Its gate sheet leaves on met1 and the low-range
+    sheet passes over it on met2 and met3, so both reach the straps beyond the outer end.
+    Returns the frame's features.
     """
     assert REF[:2] == CS_LO[:2] == CS_HI[:2]
     cs_w, cs_l = CS_LO[:2]
     cg_w, cg_l = CG_LO[:2]
+    y_cs = VSS_GAP
     y_cg = y_cs + cs_w + CS_CG_GAP
     cg_pitch = cg_l + 0.29
-    lo_x0 = x_left + 2.5
-    lo_x1 = lo_x0 + 0.29 + CG_LO[2] * cg_pitch
-    hi_x0 = lo_x1 + 3.0
-    hi_x1 = hi_x0 + 0.29 + CG_HI[2] * cg_pitch
-    x_right = hi_x1 + 2.5
-    centre = (lo_x0 + hi_x1) / 2
-    exit_x0, exit_x1 = centre - DRAIN_EXIT / 2, centre + DRAIN_EXIT / 2
-    y_bar = y_cg + cg_w + DRAIN_BAR
-    y_mim = y_bar + 4.0
-    mim_top = y_mim + C_CG
+    hi_x0 = 2.5
+    hi_x1 = hi_x0 + 0.29 + CG_HI[2] // HALF * cg_pitch
+    lo_x0 = hi_x1 + 3.0
+    lo_x1 = lo_x0 + 0.29 + CG_LO[2] // HALF * cg_pitch
+    x_end = lo_x1 + 2.5
 
-    # CG rows; the sources reach down to a met2 bar below the row, the drains up a met2 and
-    # met3 comb into the met4 plate over the drain half
-    sections = [(lo_x0, lo_x1, CG_LO[2], CS_LO[2]), (hi_x0, hi_x1, CG_HI[2], CS_HI[2])]
+    # CG rows; sources down to a met2 bar below the row, drains up a met2 and met3 comb into met4
+    sections = [(hi_x0, hi_x1, CG_HI[2] // HALF, CS_HI[2] // HALF), (lo_x0, lo_x1, CG_LO[2] // HALF, CS_LO[2] // HALF)]
     y_source = y_cg + CG_STRIPS[0][1] - 2.3
     y_drain = y_cg + CG_STRIPS[1][0] + 2.3
     for x0, x1, cg_fingers, _ in sections:
@@ -115,30 +112,27 @@ def draw_stage(d, x_left, y_cs):
             d.cuts(VIA3, x - 0.1, y_drain + 0.09, x + 0.1, y_cg + cg_w - 0.09, 0.2, 0.2)
         d.box(M2, x0, y_cg - 1.4, x1, y_cg - 0.2)
         d.box(M4, x0, y_drain, x1, y_cg + cg_w)
-        d.cuts(VIA4, x0 + 0.31, y_drain + 0.31, x1 - 0.31, y_cg + cg_w - 0.31, 0.8, 0.8)
+        for start in range(0, int(x1 - x0 - 3.0), round(TILE)):
+            d.cuts(VIA4, x0 + start + 0.31, y_drain + 0.31, x0 + start + TILE - 2.31, y_cg + cg_w - 0.31, 0.8, 0.8)
 
-    # CS clusters, each centred under its share of CG
+    # CS clusters, each centred under its share of CG; a reference pair goes into the middle one
     clusters = []
     for x0, x1, _, cs_fingers in sections:
         counts = split(cs_fingers, round(cs_fingers / CS_CLUSTER))
         step = (x1 - x0) / len(counts)
         clusters += [[x0 + (i + 0.5) * step, count, False] for i, count in enumerate(counts)]
-
-    # reference fingers go in pairs into the clusters nearest evenly spread places along the row
-    pairs = REF[2] // 2
-    for k in range(pairs):
-        target = lo_x0 + (k + 0.5) / pairs * (hi_x1 - lo_x0)
-        min(clusters, key=lambda cluster: abs(cluster[0] - target))[2] = True
+    if has_ref:
+        clusters[len(clusters) // 2][2] = True
 
     ref_drains, extents = [], []
     cs_pitch = cs_l + 0.33
-    y_vss = y_cs + VSS_BAND + 1.6
-    y_dcs = y_cs + CS_STRIPS[0][1] + 0.2
-    for middle, count, has_ref in clusters:
-        fingers = count + (2 if has_ref else 0)
+    y_vss = y_cs + VSS_BAND + 2.6
+    y_dcs = y_vss + 0.5
+    for middle, count, ref in clusters:
+        fingers = count + (2 if ref else 0)
         x0 = snap(middle - (0.29 + fingers * cs_pitch) / 2)
         drains = list(range(1, fingers + 1, 2))
-        if has_ref:
+        if ref:
             # an even count of CS fingers on the left, so that a source column flanks the pair
             left = count // 4 * 2
             bars = [(0, left, "bottom"), (left, 2, "top"), (left + 2, count - left, "bottom")]
@@ -146,7 +140,7 @@ def draw_stage(d, x_left, y_cs):
             bars = [(0, fingers, "bottom")]
         row = Row(d, x0, y_cs, "nfet", cs_w, cs_l, fingers, bars, CS_STRIPS)
         row.via1(range(0, fingers + 1, 2), y_cs + VSS_BAND, y_vss)
-        if has_ref:
+        if ref:
             # diode: the drain strip runs up onto the pair's gate bar and down to the vref track
             x = row.sd[left + 1]
             drains.remove(left + 1)
@@ -157,78 +151,181 @@ def draw_stage(d, x_left, y_cs):
         for i in drains:
             d.box(M2, row.sd[i] - 0.16, y_dcs, row.sd[i] + 0.16, y_cg - 0.2)
 
-        # sources up to met5, which crosses the gate bus to the vss strap
+        # sources up to met5, which alone crosses the gate bus into the vss band
         d.stack(row.x0, y_cs + VSS_BAND, row.x1, y_vss, M2, M5)
-        d.box(M5, row.x0, y_cs - VSS_GAP, row.x1, y_vss)
+        d.box(M5, row.x0, -1.0, row.x1, y_vss)
 
     # substrate ties between the clusters, on met1 joined to the clusters' outer source strips, and
     # a tie row between the CS and CG rows with met1 from gap to gap; under the clusters the row
     # keeps to li, so that no vss met1 lies under the CS drains' met2
-    ties = [lo_x0 - 1.0] + [(a[1] + b[0]) / 2 - 0.25 for a, b in zip(extents, extents[1:])] + [hi_x1 - 0.5]
+    ties = [(a[1] + b[0]) / 2 - 0.25 for a, b in zip(extents, extents[1:])]
     for x in ties:
         x = snap(x)
         tap(d, x, y_cs, x + 0.5, y_cs + cs_w + 0.8)
     y_row = y_cs + cs_w + 0.8
-    tap(d, x_left + 0.5, y_row, x_right - 0.5, y_row + 0.5, metal=False)
-    edges = [x_left] + [edge for extent in extents for edge in extent] + [x_right]
+    tap(d, 0.5, y_row, x_end - 0.5, y_row + 0.5, metal=False)
+    edges = [0.0] + [edge for extent in extents for edge in extent] + [x_end]
     for left, right in zip(edges[::2], edges[1::2]):
-        d.box(M1, max(left - 0.275, x_left), y_cs + 2.6, min(right + 0.275, x_right), y_cs + 3.1)
+        d.box(M1, max(left - 0.275, 0.0), y_cs + 2.6, min(right + 0.275, x_end), y_cs + 3.1)
         d.box(M1, left, y_row, right, y_row + 0.5)
-        d.cuts(MCON, max(left, x_left + 0.5) + 0.12, y_row + 0.12, min(right, x_right - 0.5) - 0.12, y_row + 0.38,
-               0.17, 0.19)
+        d.cuts(MCON, max(left, 0.5) + 0.12, y_row + 0.12, min(right, x_end - 0.5) - 0.12, y_row + 0.38, 0.17, 0.19)
 
-    # tie ring; its lower side is wide enough to stack up to the vss strap
-    y_ring0, y_ring1 = y_cs - VSS_GAP - 2.4, y_mim - 1.0
-    tap(d, x_left, y_ring0, x_right, y_ring0 + 2.2)
-    tap(d, x_left, y_ring1 - 0.5, x_right, y_ring1)
-    tap(d, x_left, y_ring0 + 2.2, x_left + 0.5, y_ring1 - 0.5)
-    tap(d, x_right - 0.5, y_ring0 + 2.2, x_right, y_ring1 - 0.5)
-    d.stack(x_left + 0.1, y_ring0 + 0.1, x_right - 0.1, y_ring0 + 2.1, M1, M5)
+    # end ties, 2 um clear of the thick-oxide rows
+    for x in (0.0, x_end - 0.5):
+        tap(d, x, y_cs, x + 0.5, y_cg + cg_w)
 
-    # CS gate bus on met1 to met3, parted on met1 where the reference drains drop to their track;
-    # met3, the least loaded metal, widens down towards the track
+    # CS gate bus on met1 to met3, parted on met1 where the reference drains drop to their track
     gaps = sorted((x - 0.43, x + 0.43) for x in ref_drains)
-    bus_x0, bus_x1 = lo_x0 - 1.5, hi_x1
-    edges = [bus_x0] + [edge for gap in gaps for edge in gap] + [bus_x1]
+    edges = [hi_x0 - 1.5] + [edge for gap in gaps for edge in gap] + [x_end]
     for left, right in zip(edges[::2], edges[1::2]):
         d.box(M1, left, y_cs - 1.3, right, y_cs - 0.16)
         d.cuts(VIA1, left + 0.085, y_cs - 1.0, right - 0.085, y_cs - 0.6, 0.15, 0.17)
-    d.stack(bus_x0, y_cs - 1.0, bus_x1, y_cs - 0.6, M2, M3)
-    d.box(M3, bus_x0, y_cs - GATE_BUS, bus_x1, y_cs - 0.6)
+    d.stack(hi_x0 - 1.5, y_cs - 1.0, x_end, y_cs - 0.6, M2, M3)
+    d.box(M3, hi_x0 - 1.5, y_cs - GATE_BUS, x_end - 0.3, y_cs - 0.6)
     y_vref = y_cs - VREF_TRACK
-    d.box(M1, x_left + 1.0, y_vref - 0.2, max(ref_drains) + 0.13, y_vref + 0.2)
-    d.stack(x_left + 1.0, y_vref - 0.2, x_left + 1.6, y_vref + 0.2, M1, M2)
+    if ref_drains:
+        d.box(M1, min(ref_drains) - 0.13, y_vref - 0.2, x_end, y_vref + 0.2)
 
-    # drain: met5 over the drain half and on north over the CG gate sheet, out between the MIMs
-    d.box(M5, lo_x0, y_drain, hi_x1, y_bar)
-    d.stack(exit_x0, y_bar - 2.0, exit_x1, mim_top + 2.0, M4, M5)
+    # CG gate sheets, and the drain's met4 and met5 band over them up to the mirror line
+    y_sheet = y_cg + cg_w + 0.16
+    y_mirror = y_sheet + 3.84
+    d.box(M1, -STRAP - 1.5, y_sheet, hi_x1, y_sheet + 1.34)
+    d.box(M1, lo_x0, y_sheet, lo_x1, y_sheet + 3.34)
+    d.stack(lo_x0, y_sheet + 1.74, lo_x1, y_sheet + 3.34, M1, M3, tile=TILE)
+    d.stack(-2 * STRAP - 3.25, y_sheet + 1.74, lo_x0 - 0.5, y_sheet + 3.34, M2, M3, tile=TILE)
+    for layer in (M2, M3):
+        d.box(layer, lo_x0 - 0.5, y_sheet + 1.74, lo_x0 + 1.0, y_sheet + 3.34)
+    d.box(M4, hi_x0, y_drain, x_end, y_mirror)
+    d.box(M5, hi_x0, y_drain, x_end - 1.7, y_mirror)
+    return dict(x_end=x_end, y_mirror=y_mirror, y_vref=y_vref, y_bus=(y_cs - GATE_BUS, y_cs - 0.6),
+                y_drain=y_drain, y_sheet=y_sheet)
 
-    # CG gates: a met1 sheet north of each row under the drain's met5, then met1 to met4 along
-    # the sheet's far edge, clear of the drain exit, and met4 on up into the MIM top plates
-    mims = [lo_x0 + 20.0, hi_x1 - 20.0 - C_CG]
-    for (x0, x1, _, _), mim_x in zip(sections, mims):
-        d.box(M1, x0, y_cg + cg_w + 0.16, x1, y_bar + 1.5)
-        for left, right in ((x0, min(x1, exit_x0 - 0.6)), (max(x0, exit_x1 + 0.6), x1)):
-            if right - left > 2.0:
-                d.stack(left, y_bar + 0.3, right, y_bar + 1.5, M1, M4)
-                d.box(M4, left, y_bar + 0.3, right, y_mim + 0.2)
-        mim(d, mim_x, y_mim, C_CG)
 
-    # MIM bottom plates reach vss through bands outside the ring, down to the vss strap
-    y_bottom = y_cs - VSS_GAP - VSS_STRAP
-    for band_x0, mim_x in ((x_left - 6.0, mims[0]), (x_right + 1.0, mims[1])):
-        band_x1 = band_x0 + 5.0
-        d.box(M3, band_x0, y_bottom, band_x1, mim_top + 0.3)
-        d.box(M3, min(band_x0, mim_x), y_mim - 0.3, max(band_x1, mim_x + C_CG), mim_top + 0.3)
-        d.stack(band_x0, y_ring0, band_x1, y_ring0 + 2.2, M3, M5)
-    d.box(M3, x_left - 6.0, y_ring0 + 0.1, x_right + 6.0, y_ring0 + 2.1)
+def draw_stage(d):
+    """Four slices, the vss bands and the corridor's spines; returns the places that main needs.
 
-    # vss strap south of the gate bus
-    d.box(M5, x_left - 6.0, y_bottom, x_right + 6.0, y_cs - VSS_GAP)
+    The stage's lower left corner (the left halves' outer end and the bottom band's lower edge)
+    is at the origin.
+    """
+    plain = Drawing("half")
+    frame = draw_half(plain, False)
+    with_ref = Drawing("half_ref")
+    draw_half(with_ref, True)
+    x_end, y_mirror = frame["x_end"], frame["y_mirror"]
+    corridor = 2 * SPINE_VSS + SPINE_DRAIN + 2 * 1.7
+    width = 2 * x_end + corridor
+    xc0, xc1 = x_end, x_end + corridor
+    centre = width / 2
 
-    return dict(y_cg=y_cg, mim_top=mim_top, centre=centre, lo_x0=lo_x0, mims=mims, y_bottom=y_bottom,
-                y_gate_strip=y_bar + 0.9, gate_bus=(bus_x0, y_cs - GATE_BUS, y_cs - 0.6))
+    # slices: the lower of each pair upright, the upper one mirrored about the pair's drain band;
+    # each slice's right half is its left half mirrored about the corridor's centre line
+    bands = []
+    bases = []
+    y = 0.0
+    for pair in range(SLICES // 2):
+        bands.append((y, y + BANDS[pair]))
+        y += BANDS[pair]
+        bases += [(y, False), (y + 2 * y_mirror, True)]
+        y += 2 * y_mirror
+    bands.append((y, y + BANDS[-1]))
+    height = y + BANDS[-1]
+    for index, (base, flipped) in enumerate(bases):
+        left = with_ref if index in REF_SLICES else plain
+        d.place(left, 0.0, base, mirror_y=flipped)
+        d.place(plain, width, base, mirror_x=True, mirror_y=flipped)
 
+    def frame_y(index, y_local):
+        base, flipped = bases[index]
+        return base - y_local if flipped else base + y_local
+
+    # vss bands: a tie strip under met1 to met5 across each half, met4 and met5 on into the corridor
+    for y0, y1 in bands:
+        for x0, x1 in ((0.0, x_end), (width - x_end, width)):
+            tap(d, x0 + 0.5, y0 + 0.5, x1 - 0.5, y1 - 0.5)
+            d.stack(x0 + 0.5, y0 + 0.5, x1 - 0.5, y1 - 0.5, M1, M5, tile=TILE)
+        for x0, x1 in ((x_end - 1.0, xc0 + 1.0), (xc1 - 1.0, width - x_end + 1.0)):
+            d.box(M4, x0, y0 + 0.5, x1, y1 - 0.5)
+            d.box(M5, x0, y0 + 0.5, x1, y1 - 0.5)
+    y_top = bands[-1][1]
+
+    # corridor: a vss spine on each side over a pa_gate spine, and the drain spine between them
+    drain_bands = [(frame_y(2 * pair, frame["y_drain"]), frame_y(2 * pair + 1, frame["y_drain"]))
+                   for pair in range(SLICES // 2)]
+    for x0, x1 in ((xc0, xc0 + SPINE_VSS), (xc1 - SPINE_VSS, xc1)):
+        d.box(M5, x0, bands[0][0] + 0.5, x1, y_top - 0.5)
+        lows = [bands[0][0] + 0.5] + [top + 0.6 for _, top in drain_bands]
+        highs = [bottom - 0.6 for bottom, _ in drain_bands] + [y_top - 0.5]
+        for low, high in zip(lows, highs):
+            d.stack(x0, low, x1, high, M4, M5, tile=TILE)
+        for bottom, top in drain_bands:
+            # the drain's met4 crosses here: a vss met3 shield keeps it off the pa_gate spine
+            d.box(M3, x0 + 1.0, bottom - 2.0, x1 - 1.0, top + 2.0)
+            for y_cut in (bottom - 1.7, top + 0.9):
+                d.cuts(VIA3, x0 + 1.1, y_cut, x1 - 1.1, y_cut + 0.8, 0.2, 0.2)
+    x_drain0, x_drain1 = xc0 + SPINE_VSS + 1.7, xc1 - SPINE_VSS - 1.7
+    y_exit = y_top + 6.0
+    d.stack(x_drain0, drain_bands[0][0], x_drain1, y_exit, M4, M5, tile=TILE)
+    for bottom, top in drain_bands:
+        d.box(M4, xc0 - 0.5, bottom, xc1 + 0.5, top)
+    # below the first drain band the corridor's middle is vss as well
+    d.stack(xc0 + SPINE_VSS, bands[0][0] + 0.5, xc1 - SPINE_VSS, drain_bands[0][0] - 1.6, M4, M5, tile=TILE)
+
+    # pa_gate spines under the vss spines, joined below the bottom band; each gate bus reaches
+    # its spine on met2
+    y_gate = bands[0][0] - 2.0
+    pa_x = [(xc0 + 2.0, xc0 + 4.0), (xc1 - 4.0, xc1 - 2.0)]
+    buses = [sorted((frame_y(index, frame["y_bus"][0]), frame_y(index, frame["y_bus"][1]))) for index in range(SLICES)]
+    for x0, x1 in pa_x:
+        d.box(M2, x0, y_gate - 0.5, x1, max(top for _, top in buses))
+    d.box(M2, pa_x[0][0], y_gate - 0.5, pa_x[1][1], y_gate + 0.5)
+    for low, high in buses:
+        d.box(M2, xc0 - 0.5, low, pa_x[0][1], high)
+        d.box(M2, pa_x[1][0], low, xc1 + 0.5, high)
+
+    # vref spine on met1 at the corridor's left edge, from the reference tracks down below the stage
+    y_vref = y_gate - 1.5
+    tracks = [frame_y(index, frame["y_vref"]) for index in REF_SLICES]
+    d.box(M1, xc0 + 0.6, y_vref - 0.2, xc0 + 1.1, max(tracks) + 0.2)
+    for y in tracks:
+        d.box(M1, x_end - 1.0, y - 0.2, xc0 + 1.1, y + 0.2)
+
+    # CG gate straps beyond each end: cg_hi nearer the stage, vdd_pa beyond it, then the MIMs and a
+    # vss strap that joins their bottom plates to the bands' met5
+    sheets = [frame_y(index, frame["y_sheet"]) for index in range(SLICES)]
+    columns = []
+    for side in (-1, 1):
+        end = 0.0 if side < 0 else width
+        cg_hi = sorted((end + side * 1.5, end + side * (1.5 + STRAP)))
+        vdd = sorted((end + side * (3.0 + STRAP), end + side * (3.0 + 2 * STRAP)))
+        mim_edge = end + side * (5.0 + 2 * STRAP)
+        mim_x = mim_edge if side > 0 else mim_edge - C_CG[0]
+        vss = sorted((end + side * (7.5 + 2 * STRAP + C_CG[0]), end + side * (11.5 + 2 * STRAP + C_CG[0])))
+        columns.append(dict(cg_hi=cg_hi, vdd=vdd, vss=vss, mim_x=mim_x))
+        for x0, x1 in (cg_hi, vdd):
+            d.box(M4, x0, bands[0][1], x1, y_top + 4.0)
+        for index, y in enumerate(sheets):
+            flipped = bases[index][1]
+            hi_sheet = sorted((y, y - 1.34 if flipped else y + 1.34))
+            lo_sheet = sorted((y - 1.74 if flipped else y + 1.74, y - 3.34 if flipped else y + 3.34))
+            d.stack(cg_hi[0], hi_sheet[0], cg_hi[1], hi_sheet[1], M1, M4)
+            d.stack(vdd[0], lo_sheet[0], vdd[1], lo_sheet[1], M3, M4)
+        d.stack(vss[0], bands[0][0] + 0.5, vss[1], y_top - 0.5, M3, M5, tile=TILE)
+        for y0, y1 in (bands[0], bands[-1]):
+            d.box(M5, min(end - side, vss[0]), y0 + 0.5, max(end - side, vss[1]), y1 - 0.5)
+        y_low, y_high = bands[0][0] + 3.0, y_top - 3.0 - C_CG[1]
+        for y_mim, net in ((y_low, "vdd"), (y_high, "cg_hi")):
+            mim(d, mim_x, y_mim, C_CG[0], C_CG[1])
+            d.box(M3, min(mim_x, vss[0]), y_mim + 10.0, max(mim_x + C_CG[0], vss[1]), y_mim + 20.0)
+        # vdd_pa plate out to its strap on met4, the cg_hi plate over it on met5
+        plate = mim_edge + side * 0.1
+        d.box(M4, min(plate, vdd[0]), y_low + 0.1, max(plate, vdd[1]), y_low + C_CG[1] - 0.1)
+        y_bridge = y_high + C_CG[1] / 2
+        d.stack(min(plate, plate + side * 3.0), y_bridge - 1.5, max(plate, plate + side * 3.0), y_bridge + 1.5, M4, M5)
+        d.stack(cg_hi[0], y_bridge - 1.5, cg_hi[1], y_bridge + 1.5, M4, M5)
+        d.box(M5, min(cg_hi[0], plate + side * 3.0), y_bridge - 1.5, max(cg_hi[1], plate + side * 3.0), y_bridge + 1.5)
+
+    return dict(width=width, height=height, centre=centre, y_top=y_top, y_exit=y_exit, y_gate=y_gate,
+                y_vref=y_vref, x_vref=xc0 + 0.85, columns=columns, bands=bands)
 
 
 def follower_block():
@@ -400,40 +497,44 @@ def draw_quiet(d, spine, x0, y0):
 
 def main(path):
     d = Drawing("pa_core")
-    y_cs = 20.0
-    stage = draw_stage(d, 0.0, y_cs)
-    spine = Spine(d, -9.0, SPINE, band=-3.5)
+    stage = draw_stage(d)
+    left = stage["columns"][0]
+    right = stage["columns"][1]
+    band = (left["vss"][0] + left["vss"][1]) / 2
+    spine = Spine(d, left["vss"][0] - 3.0, SPINE, band=band)
+    y_bottom = stage["y_vref"] - 2.5
 
-    # stage to spine: the reference on met2, vdd_pa from the CG gate strip on met4, and the CS gate
-    # bus on met4 across the vss band to a met3 and met4 plate beside its track, which reaches
-    # down to the pin; the plate's cuts keep clear of the track's own
-    x_pa = spine.x["pa_gate"]
-    bus_x0, bus_y0, bus_y1 = stage["gate_bus"]
-    for layer in (M3, M4):
-        d.box(layer, x_pa - 0.25, stage["y_bottom"], x_pa + 2.55, bus_y1)
-    d.stack(x_pa + 0.4, stage["y_bottom"], x_pa + 2.55, bus_y1, M3, M4)
-    d.box(M4, x_pa - 0.25, bus_y0, bus_x0 + 8.0, bus_y1)
-    d.stack(bus_x0, bus_y0, bus_x0 + 8.0, bus_y1, M3, M4)
-    spine.hook("vref", 1.6, y_cs - VREF_TRACK)
-    spine.hook("vdd", stage["lo_x0"] + 1.0, stage["y_gate_strip"], layer=M4)
+    # quiet group left of its spine
     trial = Drawing("trial")
-    width = draw_quiet(trial, Spine(trial, -9.0, SPINE, band=-3.5), 0.0, stage["y_bottom"])
-    draw_quiet(d, spine, spine.x["vdd"] - 2.0 - width, stage["y_bottom"])
+    width = draw_quiet(trial, Spine(trial, left["vss"][0] - 3.0, SPINE, band=band), 0.0, y_bottom)
+    draw_quiet(d, spine, spine.x["vdd"] - 2.0 - width, y_bottom)
 
-    # cg_hi climbs the spine and crosses above the MIMs to the high-range MIM's top plate
-    y_cg_hi = stage["mim_top"] + 3.0
-    x_cg_hi = stage["mims"][1] + C_CG / 2
-    spine.hook("cg_hi", x_cg_hi, y_cg_hi, layer=M4)
-    d.box(M4, x_cg_hi - 2.0, stage["mim_top"] - 2.0, x_cg_hi + 2.0, y_cg_hi)
+    # below the stage: pa_gate from the corridor's spines and vref from its track, out to the spine
+    spine.hook("pa_gate", stage["centre"], stage["y_gate"])
+    x_vref = stage["x_vref"]
+    d.box(M1, x_vref - 0.25, stage["y_vref"] - 0.25, x_vref + 0.25, stage["y_vref"] + 0.25)
+    d.cuts(VIA1, x_vref - 0.075, stage["y_vref"] - 0.075, x_vref + 0.075, stage["y_vref"] + 0.075, 0.15, 0.17)
+    spine.hook("vref", x_vref + 0.3, stage["y_vref"])
+    spine.reach("vss", stage["bands"][0][0] + 10.0)
 
-    # ports: control pins at the lower end of the spine, supplies and drain on their straps
-    for net in ("pa_gate", "ibias", "range_hi", "range_hi_b", "vb_drv"):
-        spine.reach(net, stage["y_bottom"])
-        d.label(M3, net, spine.x[net], stage["y_bottom"] + 0.5)
+    # above the stage: cg_hi and vdd_pa across to both columns' straps
+    y_cg_hi, y_vdd = stage["y_top"] + 1.0, stage["y_top"] + 2.5
+    spine.hook("cg_hi", right["cg_hi"][1], y_cg_hi)
+    spine.hook("vdd", right["vdd"][1], y_vdd)
+    for column in (left, right):
+        for net, y in (("cg_hi", y_cg_hi), ("vdd", y_vdd)):
+            x0, x1 = column[net]
+            d.stack(x0, y - 0.25, x1, y + 0.25, M2, M4)
+
+    # ports: control pins at the lower end of the spine, the rest on the stage
+    for net in ("ibias", "range_hi", "range_hi_b", "vb_drv"):
+        spine.reach(net, y_bottom)
+        d.label(M3, net, spine.x[net], y_bottom + 0.5)
     spine.finish()
-    d.label(M5, "vss_pa", stage["centre"], stage["y_bottom"] + 1.0)
-    d.label(M5, "drain", stage["centre"], stage["mim_top"] + 1.0)
-    d.label(M4, "vdd_pa", stage["mims"][0] + C_CG / 2, stage["mim_top"] - 1.0)
+    d.label(M2, "pa_gate", stage["centre"], stage["y_gate"])
+    d.label(M5, "vss_pa", stage["centre"], stage["bands"][0][0] + 1.0)
+    d.label(M5, "drain", stage["centre"], stage["y_exit"] - 1.0)
+    d.label(M4, "vdd_pa", sum(left["vdd"]) / 2, stage["y_top"] + 3.5)
 
     write(d, path)
 

@@ -36,6 +36,17 @@ class Drawing:
         if x1 > x0 and y1 > y0:
             self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
+    def place(self, other, dx=0.0, dy=0.0, mirror_x=False, mirror_y=False):
+        """Copies another drawing's shapes in, mirrored about its own axes first, then moved."""
+        for polygon in other.cell.polygons:
+            polygon = polygon.copy()
+            if mirror_x:
+                polygon.mirror((0, 0), (0, 1))
+            if mirror_y:
+                polygon.mirror((0, 0), (1, 0))
+            polygon.translate(snap(dx), snap(dy))
+            self.cell.add(polygon)
+
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=5))
         self.box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -51,15 +62,27 @@ class Drawing:
             for j in range(ny):
                 self.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
-    def stack(self, x0, y0, x1, y1, bottom, top):
-        """Plates on every metal from bottom to top over one rectangle, with the cuts between them."""
+    def stack(self, x0, y0, x1, y1, bottom, top, tile=None):
+        """Plates on every metal from bottom to top over one rectangle, with the cuts between them.
+
+        With a tile size the cuts go in separate blocks of that pitch, 2 um apart. Magic's resistance
+        extraction takes one unbroken array of cuts as a single contact at its centre, so a long
+        strap drawn with one array reaches its upper metal there only.
+        """
         first, last = METALS.index(bottom), METALS.index(top)
         for layer in METALS[first:last + 1]:
             self.box(layer, x0, y0, x1, y1)
+        blocks = [(x0, y0, x1, y1)]
+        if tile:
+            xs = [x0 + i * tile for i in range(max(1, round((x1 - x0) / tile)))] + [x1]
+            ys = [y0 + i * tile for i in range(max(1, round((y1 - y0) / tile)))] + [y1]
+            blocks = [(xa, ya, xb - (2.0 if xb < x1 else 0.0), yb - (2.0 if yb < y1 else 0.0))
+                      for xa, xb in zip(xs, xs[1:]) for ya, yb in zip(ys, ys[1:])]
         for layer in METALS[first:last]:
             cut = CUT_ABOVE[layer]
             size, space, margin = CUTS[cut]
-            self.cuts(cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
+            for bx0, by0, bx1, by1 in blocks:
+                self.cuts(cut, bx0 + margin, by0 + margin, bx1 - margin, by1 - margin, size, space)
 
 
 # contact-to-gate gap, source/drain implant and thick-oxide markers of each kind
@@ -189,12 +212,13 @@ def resistor(d, x, y, width, length):
     return ends
 
 
-def mim(d, x0, y0, side):
-    """A square cap_mim_m3_1 with its capm corner at (x0, y0): met3 below, met4 on top."""
-    d.box(M3, x0 - 0.3, y0 - 0.3, x0 + side + 0.3, y0 + side + 0.3)
-    d.box(CAPM, x0, y0, x0 + side, y0 + side)
-    d.box(M4, x0 + 0.1, y0 + 0.1, x0 + side - 0.1, y0 + side - 0.1)
-    d.cuts(VIA3, x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2, 0.2, 0.2)
+def mim(d, x0, y0, side, height=None):
+    """A cap_mim_m3_1 with its capm corner at (x0, y0), square unless a height is given: met3 below, met4 on top."""
+    height = height or side
+    d.box(M3, x0 - 0.3, y0 - 0.3, x0 + side + 0.3, y0 + height + 0.3)
+    d.box(CAPM, x0, y0, x0 + side, y0 + height)
+    d.box(M4, x0 + 0.1, y0 + 0.1, x0 + side - 0.1, y0 + height - 0.1)
+    d.cuts(VIA3, x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + height - 0.2, 0.2, 0.2)
 
 
 def split(total, parts):
