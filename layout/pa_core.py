@@ -328,6 +328,55 @@ def draw_stage(d):
                 y_vref=y_vref, x_vref=xc0 + 0.85, columns=columns, bands=bands)
 
 
+def draw_slice(d):
+    """One slice alone, with its vss band below, the half drain band above and its piece of the corridor.
+
+    It is the unit of the folded stage, drawn by itself to see what its fingers, vias and straps drop.
+    Each half's gate sheets end in pins of their own at the outer end.
+    """
+    plain = Drawing("half")
+    frame = draw_half(plain, False)
+    x_end, y_mirror = frame["x_end"], frame["y_mirror"]
+    corridor = 2 * SPINE_VSS + SPINE_DRAIN + 2 * 1.7
+    width = 2 * x_end + corridor
+    xc0, xc1 = x_end, x_end + corridor
+    base = BANDS[0]
+    d.place(plain, 0.0, base)
+    d.place(plain, width, base, mirror_x=True)
+
+    for x0, x1 in ((0.0, x_end), (width - x_end, width)):
+        tap(d, x0 + 0.5, 0.5, x1 - 0.5, base - 0.5)
+        d.stack(x0 + 0.5, 0.5, x1 - 0.5, base - 0.5, M1, M5, tile=TILE)
+    d.stack(x_end - 1.0, 0.5, width - x_end + 1.0, base - 0.5, M4, M5, tile=TILE)
+    y_band = base + frame["y_drain"]
+    d.stack(xc0, base - 1.0, xc1, y_band - 1.6, M4, M5, tile=TILE)
+
+    # drain band into the corridor, then the drain spine up to the pin
+    x_drain0, x_drain1 = xc0 + SPINE_VSS + 1.7, xc1 - SPINE_VSS - 1.7
+    y_top = base + y_mirror
+    d.box(M4, xc0 - 0.5, y_band, xc1 + 0.5, y_top)
+    d.stack(x_drain0, y_band, x_drain1, y_top + 6.0, M4, M5, tile=TILE)
+
+    # pa_gate spines down to a bar below the band
+    y_bus = sorted(base + y for y in frame["y_bus"])
+    y_gate = -2.0
+    pa_x = [(xc0 + 2.0, xc0 + 4.0), (xc1 - 4.0, xc1 - 2.0)]
+    for x0, x1 in pa_x:
+        d.box(M2, x0, y_gate - 0.5, x1, y_bus[1])
+    d.box(M2, pa_x[0][0], y_gate - 0.5, pa_x[1][1], y_gate + 0.5)
+    d.box(M2, xc0 - 0.5, y_bus[0], pa_x[0][1], y_bus[1])
+    d.box(M2, pa_x[1][0], y_bus[0], xc1 + 0.5, y_bus[1])
+
+    centre = width / 2
+    y_sheet = base + frame["y_sheet"]
+    d.label(M2, "pa_gate", centre, y_gate)
+    d.label(M5, "vss_pa", centre, 1.0)
+    d.label(M5, "drain", centre, y_top + 5.0)
+    for side, x in (("left", -3.0), ("right", width + 3.0)):
+        d.label(M1, f"cg_hi_{side}", x, y_sheet + 0.67)
+        d.label(M3, f"vdd_pa_{side}", x + (-4.0 if side == "left" else 4.0), y_sheet + 2.54)
+
+
 def follower_block():
     """XMdet and XMrep in pairs of fingers sharing their vdd_pa drains, ABBA ABBA, a dummy at each end.
 
@@ -539,5 +588,14 @@ def main(path):
     write(d, path)
 
 
+def main_slice(path):
+    d = Drawing("pa_slice")
+    draw_slice(d)
+    write(d, path)
+
+
 if __name__ == "__main__":
-    main(pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_core.gds"))
+    if sys.argv[1:2] == ["--slice"]:
+        main_slice(pathlib.Path(sys.argv[2]))
+    else:
+        main(pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_core.gds"))
