@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: qpsk typical venv tables model gds extract layout-plot pytest signoff test crossings standby unmerged rc plots plot-runs drive-plots sparam-plot model-plots datasheet-table clean
+.PHONY: qpsk typical venv tables model gds extract layout-plot pytest signoff test crossings standby unmerged rc drops slice plots plot-runs drive-plots sparam-plot model-plots datasheet-table clean
 
 # whole IP at the typical corner, every bench's figures, the benches side by side
 typical: venv model extract
@@ -35,7 +35,7 @@ build/model/oshtide_pa.osdi: model/oshtide_pa.va
 # the drawn core
 gds: build/gds/pa_core.gds
 
-build/gds/pa_core.gds: layout/pa_core.py $(VENV)/ready
+build/gds/pa_core.gds: layout/pa_core.py layout/rows.py $(VENV)/ready
 	python3 -m layout.pa_core $@
 
 # Magic's netlist of the core, then its parallel fingers merged into one device each
@@ -83,10 +83,33 @@ qpsk: venv model extract
 	signoff sim signoff/oshtide.toml model --corner tt -j 1 || test -s $(MODEL_RUN)/model.json
 	MODEL_RUN=$(CURDIR)/$(MODEL_RUN) signoff sim design/qpsk.toml qpsk --corner tt -j 1
 
-# drive_hi on the core extracted with resistance, at both slow corners, once outside CI;
+# drive_hi on the core extracted with resistance, at the three slow corners, once outside CI;
 # one corner at a time, since each ngspice run holds about 13 GB
+RC_CORNERS := ss_1v62_85,ss_1v62_m40,fs_1v62_85
 rc: venv gds
-	signoff sim design/rc.toml drive_hi --corner ss_1v62_m40,ss_1v62_85 -j 1
+	signoff sim design/rc.toml drive_hi --corner $(RC_CORNERS) -j 1
+
+# the peak drops on the drain and vss_pa at 110 mA, solved on the core extracted with resistance;
+# signoff extract writes that netlist over the capacitance-only one, which is extracted again after
+RC_DIR := build/signoff/rc.extract.pa_core/cells/pa_core/rc
+drops: venv gds
+	signoff extract design/rc.toml pa_core
+	mv build/extracted/pa_core.spice build/extracted/pa_core_rc.spice
+	python3 -m layout.ir_drop build/extracted/pa_core_rc.spice --net drain --current 0.110 \
+		--coordinates $(RC_DIR)/flat.res.ext --rows $$(python3 -m layout.pa_core --rows 4)
+	python3 -m layout.ir_drop build/extracted/pa_core_rc.spice --net vss_pa --current 0.110 --source-of pa_gate \
+		--coordinates $(RC_DIR)/flat.res.ext --rows $$(python3 -m layout.pa_core --rows 4)
+	signoff extract -D merged= signoff/pa_core.toml pa_core
+
+# one slice of the stage drawn alone and extracted with resistance, its drops at a quarter of the peak
+SLICE_DIR := build/signoff/slice.extract.pa_slice/cells/pa_slice/rc
+slice: venv
+	python3 -m layout.pa_core --slice build/gds/pa_slice.gds
+	signoff extract design/slice.toml pa_slice
+	python3 -m layout.ir_drop build/extracted/pa_slice.spice --net drain --current 0.0275 \
+		--coordinates $(SLICE_DIR)/flat.res.ext --rows $$(python3 -m layout.pa_core --rows 1)
+	python3 -m layout.ir_drop build/extracted/pa_slice.spice --net vss_pa --current 0.0275 --source-of pa_gate \
+		--coordinates $(SLICE_DIR)/flat.res.ext --rows $$(python3 -m layout.pa_core --rows 1)
 
 # the drive and S-parameter plots, from sparam and both drive benches at tt and the slowest corner
 PLOT_CORNERS := tt,fs_1v62_85

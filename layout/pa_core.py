@@ -588,6 +588,23 @@ def main(path):
     write(d, path)
 
 
+def device_rows(slices):
+    """y spans of the CS and CG rows of the first slices of the stage, as ir_drop's --rows takes them."""
+    cs_w, cg_w = CS_LO[0], CG_LO[0]
+    y_mirror = VSS_GAP + cs_w + CS_CG_GAP + cg_w + 0.16 + 3.84
+    spans, base = [], 0.0
+    for index in range(slices):
+        if index % 2 == 0:
+            base += BANDS[index // 2]
+            local = [(VSS_GAP, VSS_GAP + cs_w), (VSS_GAP + cs_w + CS_CG_GAP, y_mirror - 4.0)]
+            spans += [(base + low, base + high) for low, high in local]
+        else:
+            top = base + 2 * y_mirror
+            spans += [(top - high, top - low) for low, high in local]
+            base = top
+    return ",".join(f"{low:g}:{high:g}" for low, high in sorted(spans))
+
+
 def main_slice(path):
     d = Drawing("pa_slice")
     draw_slice(d)
@@ -595,7 +612,9 @@ def main_slice(path):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--slice"]:
+    if sys.argv[1:2] == ["--rows"]:
+        print(device_rows(int(sys.argv[2])))
+    elif sys.argv[1:2] == ["--slice"]:
         main_slice(pathlib.Path(sys.argv[2]))
     else:
         main(pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_core.gds"))

@@ -7,8 +7,6 @@ import pytest
 from layout import netcap
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-import strap_drop  # noqa: E402
 
 
 def write(tmp_path, text):
@@ -52,15 +50,3 @@ def test_missing_netlist_fails_from_the_command_line(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "netcap:" in done.stderr
-
-
-def test_strap_drop_of_an_evenly_shedding_strap():
-    # 100 um of 10 um met5 (0.0285 ohm/sq) carrying 100 mA shed evenly: I R / 2
-    resistance = 100 / 10 * 0.0285
-    assert strap_drop.run_drop(100, [("met5", 10)], 0.1) == pytest.approx(0.1 * resistance / 2)
-
-
-def test_strap_conductance_adds_layers_in_parallel():
-    one = strap_drop.conductance([("met4", 5)])
-    assert strap_drop.conductance([("met4", 5), ("met4", 5)]) == pytest.approx(2 * one)
-    assert strap_drop.conductance([("met2", 5), ("met5", 5)]) > strap_drop.conductance([("met5", 5)])
