@@ -130,7 +130,7 @@ def draw_half(d, has_ref):
     y_dcs = y_vss + 0.5
     for middle, count, ref in clusters:
         fingers = count + (2 if ref else 0)
-        x0 = snap(middle - (0.29 + fingers * cs_pitch) / 2)
+        x0 = snap(middle - (0.12 + (fingers // 2 + 1) * 0.51 + (fingers + 1) // 2 * 0.17 + fingers * (cs_l + 0.16)) / 2)
         drains = list(range(1, fingers + 1, 2))
         if ref:
             # an even count of CS fingers on the left, so that a source column flanks the pair
@@ -138,7 +138,7 @@ def draw_half(d, has_ref):
             bars = [(0, left, "bottom"), (left, 2, "top"), (left + 2, count - left, "bottom")]
         else:
             bars = [(0, fingers, "bottom")]
-        row = Row(d, x0, y_cs, "nfet", cs_w, cs_l, fingers, bars, CS_STRIPS)
+        row = Row(d, x0, y_cs, "nfet", cs_w, cs_l, fingers, bars, CS_STRIPS, wide=True)
         row.via1(range(0, fingers + 1, 2), y_cs + VSS_BAND, y_vss)
         if ref:
             # diode: the drain strip runs up onto the pair's gate bar and down to the vref track

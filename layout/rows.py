@@ -103,17 +103,20 @@ class Row:
     width by default), so callers only add via1s onto the strips.
     """
 
-    def __init__(self, d, x0, y0, kind, w, l, nf, bars, strips=None):
+    def __init__(self, d, x0, y0, kind, w, l, nf, bars, strips=None, wide=False):
         gap, implant, markers = KINDS[kind]
         if l >= 0.5:
             gap = 0.06
         self.d = d
         self.kind = kind
-        pitch = l + 0.17 + 2 * gap
-        first = x0 + 0.06 + 0.085
-        self.sd = [snap(first + i * pitch) for i in range(nf + 1)]
-        self.gate = [snap(first + 0.085 + gap + i * pitch) for i in range(nf)]
-        self.x0, self.x1 = x0, self.sd[-1] + 0.085 + 0.06
+        # with wide, every even column carries two rows of licons
+        half = [0.255 if wide and i % 2 == 0 else 0.085 for i in range(nf + 1)]
+        self.sd, self.gate = [snap(x0 + 0.06 + half[0])], []
+        for i in range(nf):
+            self.gate.append(snap(self.sd[i] + half[i] + gap))
+            self.sd.append(snap(self.gate[i] + l + gap + half[i + 1]))
+        self.half = half
+        self.x0, self.x1 = x0, self.sd[-1] + half[-1] + 0.06
 
         d.box(DIFF, self.x0, y0, self.x1, y0 + w)
         d.box(implant, self.x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y0 + w + 0.125)
@@ -123,10 +126,11 @@ class Row:
         spans = strips or ((0.0, w), (0.0, w))
         for i, x in enumerate(self.sd):
             lo, hi = spans[i % 2]
-            d.box(LI, x - 0.085, y0 - 0.02, x + 0.085, y0 + w + 0.02)
-            d.box(M1, x - 0.13, y0 + lo, x + 0.13, y0 + hi)
-            d.cuts(LICON, x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06, 0.17, 0.17)
-            d.cuts(MCON, x - 0.085, y0 + lo + 0.06, x + 0.085, y0 + hi - 0.06, 0.17, 0.19)
+            h = half[i]
+            d.box(LI, x - h, y0 - 0.02, x + h, y0 + w + 0.02)
+            d.box(M1, x - h - 0.045, y0 + lo, x + h + 0.045, y0 + hi)
+            d.cuts(LICON, x - h, y0 + 0.06, x + h, y0 + w - 0.06, 0.17, 0.17)
+            d.cuts(MCON, x - h, y0 + lo + 0.06, x + h, y0 + hi - 0.06, 0.17, 0.19)
 
         # poly contacts keep 0.235 um from p+ diffusion against 0.19 um from n+
         lift = 0.045 if implant == PSDM else 0.0
