@@ -64,7 +64,7 @@ VSS_BAND = 0.6                    # lower edge of the CS source band above the f
 VREF_TRACK = 6.3                  # from the CS fingers' bottom down to the reference track
 GATE_BUS = 2.4                    # from the CS fingers' bottom down to the gate bus's met3
 BANDS = (12.0, 14.0, 12.0)        # heights of the three vss bands, bottom to top
-SPINE_VSS = 12.0                  # width of each vss spine in the corridor
+SPINE_VSS = 15.0                  # width of each vss spine in the corridor
 SPINE_DRAIN = 24.0                # width of the drain spine
 STRAP = 2.5                       # width of the CG gate straps beside the stage ends
 TILE = 5.0                        # pitch of the blocks of cuts in long straps
@@ -130,7 +130,7 @@ def draw_half(d, has_ref):
     y_dcs = y_vss + 0.5
     for middle, count, ref in clusters:
         fingers = count + (2 if ref else 0)
-        x0 = snap(middle - (0.12 + (fingers // 2 + 1) * 0.51 + (fingers + 1) // 2 * 0.17 + fingers * (cs_l + 0.16)) / 2)
+        x0 = snap(middle - (0.12 + (fingers // 2 + 1) * 0.85 + (fingers + 1) // 2 * 0.17 + fingers * (cs_l + 0.16)) / 2)
         drains = list(range(1, fingers + 1, 2))
         if ref:
             # an even count of CS fingers on the left, so that a source column flanks the pair
@@ -153,7 +153,7 @@ def draw_half(d, has_ref):
 
         # sources up to met5, which alone crosses the gate bus into the vss band
         d.stack(row.x0, y_cs + VSS_BAND, row.x1, y_vss, M2, M5)
-        d.box(M5, row.x0, -1.0, row.x1, y_vss)
+        d.box(M5, row.x0 - 1.5, -1.0, row.x1 + 1.5, y_vss)
 
     # substrate ties between the clusters, on met1 joined to the clusters' outer source strips, and
     # a tie row between the CS and CG rows with met1 from gap to gap; under the clusters the row

@@ -109,8 +109,8 @@ class Row:
             gap = 0.06
         self.d = d
         self.kind = kind
-        # with wide, every even column carries two rows of licons
-        half = [0.255 if wide and i % 2 == 0 else 0.085 for i in range(nf + 1)]
+        # with wide, every even column carries three columns of licons
+        half = [0.425 if wide and i % 2 == 0 else 0.085 for i in range(nf + 1)]
         self.sd, self.gate = [snap(x0 + 0.06 + half[0])], []
         for i in range(nf):
             self.gate.append(snap(self.sd[i] + half[i] + gap))
