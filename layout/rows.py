@@ -189,6 +189,27 @@ def resistor(d, x, y, width, length):
     return ends
 
 
+def poly_resistor(d, x, y, width, length):
+    """A generic n+ poly resistor (res_generic_po), drawn as resistor() draws a high-po one.
+
+    Magic reads poly under the poly.res marker with no rpm as this device, and takes w and l from
+    the marker. Returns the met1 rectangles of the lower and upper ends.
+    """
+    half = width / 2
+    top = y + length
+    d.box(POLYRES, x - half, y, x + half, top)
+    d.box(POLY, x - half, y - 0.62, x + half, top + 0.62)
+    ends = []
+    for lo, hi in ((y - 0.5, y - 0.17), (top + 0.17, top + 0.5)):
+        d.box(NPC, x - half - 0.1, lo - 0.12, x + half + 0.1, hi + 0.12)
+        d.cuts(LICON, x - half + 0.08, lo + 0.08, x + half - 0.08, hi - 0.08, 0.17, 0.17)
+        d.box(LI, x - half, lo, x + half, hi)
+        d.cuts(MCON, x - half + 0.08, lo, x + half - 0.08, hi, 0.17, 0.19)
+        d.box(M1, x - half + 0.05, lo, x + half - 0.05, hi)
+        ends.append((x - half + 0.05, lo, x + half - 0.05, hi))
+    return ends
+
+
 def mim(d, x0, y0, side):
     """A square cap_mim_m3_1 with its capm corner at (x0, y0): met3 below, met4 on top."""
     d.box(M3, x0 - 0.3, y0 - 0.3, x0 + side + 0.3, y0 + side + 0.3)
