@@ -32,18 +32,25 @@ build/model/oshtide_pa.osdi: model/oshtide_pa.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the drawn core
-gds: build/gds/pa_core.gds
+# the drawn blocks
+gds: build/gds/pa_core.gds build/gds/driver.gds
 
 build/gds/pa_core.gds: layout/pa_core.py $(VENV)/ready
 	python3 -m layout.pa_core $@
 
-# Magic's netlist of the core, then its parallel fingers merged into one device each
-extract: build/extracted/pa_core_merged.spice
+build/gds/driver.gds: layout/driver.py layout/rows.py $(VENV)/ready
+	python3 -m layout.driver $@
+
+# Magic's netlists of the drawn blocks, then their parallel fingers merged into one device each
+extract: build/extracted/pa_core_merged.spice build/extracted/driver_merged.spice
 
 build/extracted/pa_core_merged.spice: build/gds/pa_core.gds layout/merge_fingers.py signoff/pa_core.toml $(wildcard cells/*.spice)
 	signoff extract -D merged= signoff/pa_core.toml pa_core
 	python3 -m layout.merge_fingers build/extracted/pa_core.spice $@
+
+build/extracted/driver_merged.spice: build/gds/driver.gds layout/merge_fingers.py signoff/driver.toml cells/driver.spice
+	signoff extract -D merged= signoff/driver.toml driver
+	python3 -m layout.merge_fingers build/extracted/driver.spice $@
 
 # doc/layout.png is generated from the drawn core; commit it after a change to the layout
 layout-plot: gds
