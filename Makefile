@@ -52,9 +52,10 @@ build/extracted/driver_merged.spice: build/gds/driver.gds layout/merge_fingers.p
 	signoff extract -D merged= signoff/driver.toml driver
 	python3 -m layout.merge_fingers build/extracted/driver.spice $@
 
-# doc/layout.png is generated from the drawn core; commit it after a change to the layout
+# doc/layout.png and doc/layout_driver.png are generated from the drawn blocks; commit them after a change to a layout
 layout-plot: gds
 	python3 doc/plot_layout.py build/gds/pa_core.gds doc/layout.png
+	python3 doc/plot_layout.py build/gds/driver.gds doc/layout_driver.png --cell driver
 
 pytest: venv
 	python3 -m pytest -q tests

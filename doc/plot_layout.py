@@ -1,4 +1,4 @@
-"""Draw a plan view of the pa_core GDS into a PNG (generated; rebuilt by `make layout-plot`)."""
+"""Draw a plan view of a drawn block's GDS into a PNG (generated; rebuilt by `make layout-plot`)."""
 
 import argparse
 
