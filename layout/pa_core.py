@@ -62,7 +62,7 @@ CS_CG_GAP = 3.0                   # from the CS fingers' top to the CG fingers' 
 VSS_GAP = 6.5                     # from the CS fingers' bottom down to the vss band
 VSS_BAND = 0.6                    # lower edge of the CS source band above the fingers' bottom
 VREF_TRACK = 6.3                  # from the CS fingers' bottom down to the reference track
-GATE_BUS = 2.4                    # from the CS fingers' bottom down to the gate bus's met3
+GATE_BUS = 2.4                    # from the CS fingers' bottom down to the gate bus's reach into the corridor
 BANDS = (12.0, 14.0, 12.0)        # heights of the three vss bands, bottom to top
 SPINE_VSS = 15.0                  # width of each vss spine in the corridor
 SPINE_DRAIN = 24.0                # width of the drain spine
@@ -153,7 +153,7 @@ def draw_half(d, has_ref):
 
         # sources up to met5, which alone crosses the gate bus into the vss band
         d.stack(row.x0, y_cs + VSS_BAND, row.x1, y_vss, M2, M5)
-        d.box(M5, row.x0 - 1.5, -1.0, row.x1 + 1.5, y_vss)
+        d.box(M5, row.x0, -1.0, row.x1, y_vss)
 
     # substrate ties between the clusters, on met1 joined to the clusters' outer source strips, and
     # a tie row between the CS and CG rows with met1 from gap to gap; under the clusters the row
@@ -181,7 +181,6 @@ def draw_half(d, has_ref):
         d.box(M1, left, y_cs - 1.3, right, y_cs - 0.16)
         d.cuts(VIA1, left + 0.085, y_cs - 1.0, right - 0.085, y_cs - 0.6, 0.15, 0.17)
     d.stack(hi_x0 - 1.5, y_cs - 1.0, x_end, y_cs - 0.6, M2, M3)
-    d.box(M3, hi_x0 - 1.5, y_cs - GATE_BUS, x_end - 0.3, y_cs - 0.6)
     y_vref = y_cs - VREF_TRACK
     if ref_drains:
         d.box(M1, min(ref_drains) - 0.13, y_vref - 0.2, x_end, y_vref + 0.2)
@@ -255,13 +254,15 @@ def draw_stage(d):
         d.box(M5, x0, bands[0][0] + 0.5, x1, y_top - 0.5)
         lows = [bands[0][0] + 0.5] + [top + 0.6 for _, top in drain_bands]
         highs = [bottom - 0.6 for bottom, _ in drain_bands] + [y_top - 0.5]
+        # met4 keeps off the pa_gate and vref spines below
+        inner = (x0 + 5.0, x1) if x0 < centre else (x0, x1 - 5.0)
         for low, high in zip(lows, highs):
-            d.stack(x0, low, x1, high, M4, M5, tile=TILE)
+            d.stack(inner[0], low, inner[1], high, M4, M5, tile=TILE)
         for bottom, top in drain_bands:
             # the drain's met4 crosses here: a vss met3 shield keeps it off the pa_gate spine
             d.box(M3, x0 + 1.0, bottom - 2.0, x1 - 1.0, top + 2.0)
             for y_cut in (bottom - 1.7, top + 0.9):
-                d.cuts(VIA3, x0 + 1.1, y_cut, x1 - 1.1, y_cut + 0.8, 0.2, 0.2)
+                d.cuts(VIA3, max(x0 + 1.1, inner[0] + 0.1), y_cut, min(x1 - 1.1, inner[1] - 0.1), y_cut + 0.8, 0.2, 0.2)
     x_drain0, x_drain1 = xc0 + SPINE_VSS + 1.7, xc1 - SPINE_VSS - 1.7
     y_exit = y_top + 6.0
     d.stack(x_drain0, drain_bands[0][0], x_drain1, y_exit, M4, M5, tile=TILE)
@@ -273,7 +274,7 @@ def draw_stage(d):
     # pa_gate spines under the vss spines, joined below the bottom band; each gate bus reaches
     # its spine on met2
     y_gate = bands[0][0] - 2.0
-    pa_x = [(xc0 + 2.0, xc0 + 4.0), (xc1 - 4.0, xc1 - 2.0)]
+    pa_x = [(xc0 + 2.75, xc0 + 3.25), (xc1 - 3.25, xc1 - 2.75)]
     buses = [sorted((frame_y(index, frame["y_bus"][0]), frame_y(index, frame["y_bus"][1]))) for index in range(SLICES)]
     for x0, x1 in pa_x:
         d.box(M2, x0, y_gate - 0.5, x1, max(top for _, top in buses))
@@ -283,7 +284,7 @@ def draw_stage(d):
         d.box(M2, pa_x[1][0], low, xc1 + 0.5, high)
 
     # vref spine on met1 at the corridor's left edge, from the reference tracks down below the stage
-    y_vref = y_gate - 1.5
+    y_vref = y_gate - 3.0
     tracks = [frame_y(index, frame["y_vref"]) for index in REF_SLICES]
     d.box(M1, xc0 + 0.6, y_vref - 0.2, xc0 + 1.1, max(tracks) + 0.2)
     for y in tracks:
