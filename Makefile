@@ -152,7 +152,7 @@ TRANSISTOR_BENCHES := sparam,sparam_pkg,kick,drive_hi,drive_lo,idle,envelope,env
 datasheet-table: venv
 	@test -n "$(RUN)" || { echo 'datasheet-table: give the run, as RUN="CI run of commit abc1234"' >&2; exit 1; }
 	python3 doc/datasheet_table.py $(VALUES) --limits signoff/oshtide.limits.toml --own signoff/oshtide.toml --run "$(RUN)" \
-		--source "$(TRANSISTOR_BENCHES)=extracted core" --source "model=model" --output doc/datasheet_table.rst
+		--source "$(TRANSISTOR_BENCHES)=extracted blocks" --source "model=model" --output doc/datasheet_table.rst
 
 clean:
 	rm -rf build
