@@ -12,9 +12,8 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import splu
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
-         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+from layout.merge_fingers import parse_number
+
 MOS_MODEL = re.compile(r"\w*[np]fet\w*", re.IGNORECASE)
 MAGIC_PIECE = re.compile(r"(.+)\.([nt]\d+)")
 NETLIST_PIECE = re.compile(r"(.+)__(.+?)([nt]\d+)")
@@ -38,16 +37,6 @@ VIA_DISTANCE = 0.001        # um
 
 class DropError(Exception):
     """The inputs cannot give a drop: a missing file, an unreadable card or a broken net."""
-
-
-def parse_value(text):
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        return None
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SCALE[match.group(2).lower()]
-    return value
 
 
 def on_net(node, net):
@@ -107,7 +96,7 @@ def read_netlist(path):
         letter = fields[0][0].lower()
         if letter == "r":
             value = fields[3].split("=", 1)[-1] if len(fields) > 3 else ""
-            ohms = parse_value(value)
+            ohms = parse_number(value)
             if ohms is None:
                 raise DropError(f"{path}:{number}: cannot read the value of '{text[:80]}'")
             if ohms <= 0:
@@ -127,10 +116,10 @@ def read_mos(fields):
     if len(fields) < 6 or not MOS_MODEL.fullmatch(fields[5]):
         return None
     params = dict(word.lower().split("=", 1) for word in fields[6:] if "=" in word)
-    width = parse_value(params.get("w", ""))
+    width = parse_number(params.get("w", ""))
     for key in ("m", "mult"):
         if width is not None and key in params:
-            count = parse_value(params[key])
+            count = parse_number(params[key])
             width = None if count is None else width * count
     return Mos(fields[0], *fields[1:5], width)
 
