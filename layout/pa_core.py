@@ -66,7 +66,7 @@ GATE_BUS = 2.4                    # from the CS fingers' bottom down to the gate
 BANDS = (12.0, 14.0, 12.0)        # heights of the three vss bands, bottom to top
 SPINE_VSS = 15.0                  # width of each vss spine in the corridor
 SPINE_DRAIN = 24.0                # width of the drain spine
-STRAP = 2.5                       # width of the CG gate straps beside the stage ends
+STRAP = 8.0                       # width of the CG gate straps beside the stage ends
 TILE = 5.0                        # pitch of the blocks of cuts in long straps
 
 # met1 spans of the (source, drain) strips inside the rows
@@ -264,7 +264,7 @@ def draw_stage(d):
             for y_cut in (bottom - 1.7, top + 0.9):
                 d.cuts(VIA3, max(x0 + 1.1, inner[0] + 0.1), y_cut, min(x1 - 1.1, inner[1] - 0.1), y_cut + 0.8, 0.2, 0.2)
     x_drain0, x_drain1 = xc0 + SPINE_VSS + 1.7, xc1 - SPINE_VSS - 1.7
-    y_exit = y_top + 6.0
+    y_exit = y_top + 10.0
     d.stack(x_drain0, drain_bands[0][0], x_drain1, y_exit, M4, M5, tile=TILE)
     for bottom, top in drain_bands:
         d.box(M4, xc0 - 0.5, bottom, xc1 + 0.5, top)
@@ -303,7 +303,7 @@ def draw_stage(d):
         vss = sorted((end + side * (7.5 + 2 * STRAP + C_CG[0]), end + side * (11.5 + 2 * STRAP + C_CG[0])))
         columns.append(dict(cg_hi=cg_hi, vdd=vdd, vss=vss, mim_x=mim_x))
         for x0, x1 in (cg_hi, vdd):
-            d.box(M4, x0, bands[0][1], x1, y_top + 4.0)
+            d.box(M4, x0, bands[0][1], x1, y_top + 8.0)
         for index, y in enumerate(sheets):
             flipped = bases[index][1]
             hi_sheet = sorted((y, y - 1.34 if flipped else y + 1.34))
@@ -568,13 +568,17 @@ def main(path):
     spine.reach("vss", stage["bands"][0][0] + 10.0)
 
     # above the stage: cg_hi and vdd_pa across to both columns' straps
-    y_cg_hi, y_vdd = stage["y_top"] + 1.0, stage["y_top"] + 2.5
+    # vdd_pa runs on a 6 um met3 bar, because it is the CG gates' way to the supply pin's decoupling
+    # and the bias generator's supply
+    y_cg_hi, y_vdd = stage["y_top"] + 1.0, stage["y_top"] + 5.0
     spine.hook("cg_hi", right["cg_hi"][1], y_cg_hi)
-    spine.hook("vdd", right["vdd"][1], y_vdd)
+    spine.hook("vdd", spine.x["vdd"] + 1.0, y_vdd)
+    d.box(M3, spine.x["vdd"] - 0.25, y_vdd - 3.0, right["vdd"][1], y_vdd + 3.0)
     for column in (left, right):
-        for net, y in (("cg_hi", y_cg_hi), ("vdd", y_vdd)):
-            x0, x1 = column[net]
-            d.stack(x0, y - 0.25, x1, y + 0.25, M2, M4)
+        x0, x1 = column["cg_hi"]
+        d.stack(x0, y_cg_hi - 0.25, x1, y_cg_hi + 0.25, M2, M4)
+        x0, x1 = column["vdd"]
+        d.stack(x0, y_vdd - 3.0, x1, y_vdd + 3.0, M3, M4)
 
     # ports: control pins at the lower end of the spine, the rest on the stage
     for net in ("ibias", "range_hi", "range_hi_b", "vb_drv"):
@@ -584,7 +588,7 @@ def main(path):
     d.label(M2, "pa_gate", stage["centre"], stage["y_gate"])
     d.label(M5, "vss_pa", stage["centre"], stage["bands"][0][0] + 1.0)
     d.label(M5, "drain", stage["centre"], stage["y_exit"] - 1.0)
-    d.label(M4, "vdd_pa", sum(left["vdd"]) / 2, stage["y_top"] + 3.5)
+    d.label(M4, "vdd_pa", sum(left["vdd"]) / 2, stage["y_top"] + 7.5)
 
     write(d, path)
 
