@@ -3,7 +3,7 @@ oshtide-relay datasheet
 
 oshtide-relay is a linear power-amplifier driver for 1.95 GHz on SKY130, made for the uplink transmitter of a fixed multi-hop relay node. The range_hi pin selects one of two ranges. The high range gives at least 12 dBm of output P1dB into 50 ohm for the hop from the relay to the base station, and the low range serves the short hop from the user to the relay on less than 7 mW of quiescent supply power.
 
-A common-source driver with a resistive 50 ohm input match drives a cascode class-AB output stage. The stage is linearized by adaptive bias, which raises its class-AB bias with the signal envelope. The input is matched to 50 ohm, the output drives a 50 ohm load, and both are AC coupled. The output stage, its envelope detector and its bias generator make up the drawn core (pa_core). The driver, the interstage and the output network sit around the core, and their coils are not part of the drawn core.
+A common-source driver with a resistive 50 ohm input match drives a cascode class-AB output stage. The stage is linearized by adaptive bias, which raises its class-AB bias with the signal envelope. The input is matched to 50 ohm, the output drives a 50 ohm load, and both are AC coupled. The output stage, its envelope detector and its bias generator make up the drawn core (pa_core), and the driver is drawn as a block of its own. The interstage and the output network sit around them, and their coils are not drawn.
 
 Pins
 ----
@@ -109,15 +109,15 @@ The specification's rows are judged at five corners.
 
 The kit's fs section gives nfet_01v8 a higher threshold than ss does, so fs_1v62_85 is the slowest corner of the signal path. A row's bound is inclusive. The low-range quiescent power is judged at tt only, on every one of 20 mismatch samples, and the table gives the least and the greatest. The whole-IP gain row is also judged at tt only, beside the settling row that holds at every corner. The stretch row gates nothing.
 
-The Source column says what a figure was simulated on. "extracted core" means that pa_core was extracted from its layout with its wiring capacitance, its parallel fingers merged into one device each, while the driver, the coils and the interstage were simulated as schematics. signoff's own table calls these rows "schematic", because the driver and the coils have no layout. A row labelled "schematic" was simulated with every block as a schematic. Rows marked "model" are judged on the behavioural AM-AM and AM-PM model rather than on transistors. The table's caption names the run that made its figures.
+The Source column says what a figure was simulated on. "extracted blocks" means that pa_core and the driver were extracted from their layouts with their wiring capacitance, their parallel fingers merged into one device each, while the coils and the interstage's capacitor and resistors were simulated as schematics. signoff's own table calls these rows "schematic", because the coils, which lie off the chip, have no layout. A row labelled "schematic" was simulated with every block as a schematic. Rows marked "model" are judged on the behavioural AM-AM and AM-PM model rather than on transistors. The table's caption names the run that made its figures.
 
 .. include:: datasheet_table.rst
 
-Every row of the specification is met. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH, show that a kick at rfin rings down in the 50 ohm fixture, and give the low range's ACLR on the model at 3 dB below its P1dB and at -1 dBm average output. Those two miss their 33 dB (26.0 to 32.6 dB and 18.9 to 22.5 dB): inside 7 mW the low range rests deep in class AB, its gain expands by 11 to 18 dB and its phase turns by 46 to 98 degrees up to P1dB. They are listed in signoff/pending, and the design notes give the analysis and the three attempts made ("The low range").
+Every row of the specification is met. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH, show that a kick at rfin rings down in the 50 ohm fixture, and give the low range's ACLR on the model at 3 dB below its P1dB and at -1 dBm average output. Those two miss their 33 dB (26.1 to 32.3 dB and 18.8 to 24.0 dB): inside 7 mW the low range rests deep in class AB, its gain expands by 11 to 19 dB and its phase turns by 49 to 100 degrees up to P1dB. They are listed in signoff/pending, and the design notes give the analysis and the three attempts made ("The low range").
 
-The rows are judged with the core's wiring capacitance only. With the core's resistance extracted as well (``make rc``, run at commit 431f3e7, before the exact netlist and the stability fixes), the high range gave 11.74 dBm of P1dB at ss_1v62_85, below its row, and 20.71 % PAE, which meets it, and 12.96 dBm and 26.26 % at ss_1v62_m40. The design notes give the cause in the section "Resistance in the core".
+The rows are judged with the blocks' wiring capacitance only. With the core's resistance extracted as well (``make rc`` at commit 303a6b2, outside CI), the high range gave 11.41 dBm of P1dB and 19.8 % PAE at ss_1v62_85, below its rows; the supply path that caused most of it was widened afterwards and the run has not been repeated. doc/layout.rst gives the runs.
 
-Over 300 mismatch samples at tt (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 15c2c36, outside CI, with the core extracted) the low-range quiescent power has a mean of 5.72 mW and a sigma of 0.221 mW, so the mean plus three sigma is 6.38 mW. The design notes give the spread of the other figures in the section "Mismatch".
+Over 300 mismatch samples at tt (``signoff sim signoff/oshtide.toml idle --samples 300 --corner tt`` at commit 15c2c36, outside CI, with the core extracted as a single row and the driver as a schematic, not repeated since) the low-range quiescent power has a mean of 5.72 mW and a sigma of 0.221 mW, so the mean plus three sigma is 6.38 mW. The design notes give the spread of the other figures in the section "Mismatch".
 
 Small-signal response
 ---------------------
@@ -125,9 +125,9 @@ Small-signal response
 .. figure:: sparam.png
    :alt: S11, S21, S22 and mu of both ranges against frequency at tt
 
-   S11, S21, S22 and mu of both ranges from 0.1 to 10 GHz at tt, with the core extracted. The grey line marks 1.95 GHz.
+   S11, S21, S22 and mu of both ranges from 0.1 to 10 GHz at tt, with both blocks extracted. The grey line marks 1.95 GHz.
 
-The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 15c2c36. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In ``signoff run`` at commit 15c2c36 mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive, and at 1.032 or more above 0.1 GHz. Over 20 mismatch samples with the 1.3 nH bondwires, three at ff_1v98_m40 reach only 0.993 (``signoff sim`` at commit ca630d1, outside CI). The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.2 to -4.5 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
+The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 3fbb069, with both blocks extracted. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In ``signoff run`` at commit 3fbb069 mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive (at commit 15c2c36 it was 1.032 or more above 0.1 GHz). Over 20 mismatch samples with the 1.3 nH bondwires, three at ff_1v98_m40 reached only 0.993 (``signoff sim`` at commit ca630d1, outside CI, before the fold and the drawn driver). The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.1 to -4.2 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -138,25 +138,25 @@ The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the spa
      - Low range, tt
      - Low range, fs_1v62_85
    * - S11
-     - -24.0 dB
-     - -26.9 dB
-     - -22.7 dB
-     - -21.3 dB
+     - -24.9 dB
+     - -25.2 dB
+     - -19.7 dB
+     - -18.9 dB
    * - S21
-     - 21.0 dB
-     - 16.5 dB
-     - -13.0 dB
-     - -19.9 dB
+     - 20.1 dB
+     - 15.2 dB
+     - -14.4 dB
+     - -21.8 dB
    * - S12
-     - -55.3 dB
+     - -55.9 dB
+     - -56.8 dB
      - -56.1 dB
-     - -55.3 dB
-     - -56.0 dB
+     - -57.0 dB
    * - S22
-     - -3.2 dB
-     - -3.2 dB
-     - -4.5 dB
+     - -3.1 dB
+     - -3.1 dB
      - -4.2 dB
+     - -3.9 dB
 
 Large-signal response
 ---------------------
@@ -164,13 +164,13 @@ Large-signal response
 .. figure:: drive_worst.png
    :alt: output power, gain and PAE against input power for both ranges at tt and fs_1v62_85
 
-   Output power, gain and PAE against available input power for both ranges at tt and at fs_1v62_85, with the core extracted.
+   Output power, gain and PAE against available input power for both ranges at tt and at fs_1v62_85, with both blocks extracted.
 
 The plot is drawn by doc/plot_drive.py (``make plots`` redraws it) from the stepped-drive records of the same ``make plots`` run. Each drive bench steps the available input power in 14 steps of 40 ns, drive_hi by 2 dB from -23 dBm and drive_lo by 2.7 dB from -16 dBm. fs_1v62_85 is the slowest corner of the signal path, with the least high-range gain and P1dB and the least low-range P1dB.
 
-At the high range's P1dB the whole IP draws 55 mA at tt and 43 to 49 mA at the other corners, and the output network loses 1.68 to 1.82 dB between the drain and rfout. These figures are printed by the drive_hi bench in ``signoff run`` at commit 15c2c36, with the core extracted.
+At the high range's P1dB the whole IP draws 53 mA at tt and 42 to 48 mA at the other corners, and the output network loses 1.67 to 1.81 dB between the drain and rfout. These figures are printed by the drive_hi bench in ``signoff run`` at commit 3fbb069, with both blocks extracted.
 
-The low range rests deep in class AB, so its small-signal gain is low, and its gain expands and its phase turns strongly before it compresses. The table gives S21 from the sparam bench, the gain of drive_lo's first step (-16 dBm available), the expansion from there to the peak gain (the gain at P1dB plus 1 dB), the phase turn from the first step to P1dB, the available input power at P1dB, the PAE at P1dB and the model's ACLR at 3 dB below P1dB and at -1 dBm average output. The figures come from ``signoff run`` at commit 15c2c36, with the core extracted.
+The low range rests deep in class AB, so its small-signal gain is low, and its gain expands and its phase turns strongly before it compresses. The table gives S21 from the sparam bench, the gain of drive_lo's first step (-16 dBm available), the expansion from there to the peak gain (the gain at P1dB plus 1 dB), the phase turn from the first step to P1dB, the available input power at P1dB, the PAE at P1dB and the model's ACLR at 3 dB below P1dB and at -1 dBm average output. The figures come from ``signoff run`` at commit 3fbb069, with both blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -182,58 +182,58 @@ The low range rests deep in class AB, so its small-signal gain is low, and its g
      - ff_1v98_m40
      - fs_1v62_85
    * - S21 at 1.95 GHz
-     - -13.0 dB
-     - -14.6 dB
-     - -18.7 dB
-     - -3.4 dB
-     - -19.9 dB
+     - -14.4 dB
+     - -16.2 dB
+     - -20.5 dB
+     - -4.5 dB
+     - -21.8 dB
    * - Gain at -16 dBm in
-     - -11.4 dB
-     - -11.9 dB
-     - -17.3 dB
-     - -0.4 dB
-     - -18.7 dB
+     - -13.0 dB
+     - -13.9 dB
+     - -19.3 dB
+     - -1.8 dB
+     - -20.9 dB
    * - Expansion up to the peak gain
-     - 18.0 dB
-     - 17.7 dB
-     - 16.6 dB
-     - 10.8 dB
-     - 16.3 dB
+     - 18.6 dB
+     - 18.1 dB
+     - 16.8 dB
+     - 11.4 dB
+     - 16.5 dB
    * - Phase turn up to P1dB
-     - 82 deg
-     - 88 deg
-     - 98 deg
-     - 46 deg
-     - 98 deg
+     - 83 deg
+     - 91 deg
+     - 100 deg
+     - 49 deg
+     - 99 deg
    * - Input power at P1dB
-     - 7.6 dBm
-     - 6.2 dBm
      - 8.1 dBm
-     - 6.1 dBm
-     - 8.4 dBm
+     - 7.0 dBm
+     - 8.7 dBm
+     - 6.5 dBm
+     - 8.8 dBm
    * - PAE at P1dB
-     - 20.3 %
-     - 16.2 %
-     - -6.1 %
-     - 29.6 %
-     - -12.3 %
+     - 17.0 %
+     - 11.4 %
+     - -12.9 %
+     - 27.3 %
+     - -19.3 %
    * - ACLR, 3 dB below P1dB
-     - 26.0 dB
-     - 26.5 dB
-     - 26.4 dB
-     - 32.6 dB
+     - 26.1 dB
      - 26.3 dB
+     - 26.4 dB
+     - 32.3 dB
+     - 26.2 dB
    * - ACLR at -1 dBm out
-     - 18.9 dB
+     - 18.8 dB
      - 19.4 dB
-     - 21.4 dB
-     - 22.0 dB
-     - 22.5 dB
+     - 22.2 dB
+     - 22.1 dB
+     - 24.0 dB
 
 Thin-oxide stress
 -----------------
 
-Both drive benches print the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive, which ends about 10 dB past P1dB. The goal is 1.98 V. The figures come from ``signoff run`` at commit 15c2c36, with the core extracted. Extracted devices carry Magic's numbers, so the table names them by what they are.
+Both drive benches print the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive, which ends about 10 dB past P1dB. The goal is 1.98 V. The figures come from ``signoff run`` at commit 3fbb069, with both blocks extracted. Extracted devices carry Magic's numbers, so the table names them by what they are.
 
 .. list-table::
    :header-rows: 1
@@ -250,18 +250,18 @@ Both drive benches print the largest voltage between any two terminals of any th
      - 1.83 V
      - 1.65 V
      - 1.64 V
-     - 2.014 V
+     - 2.012 V
      - 1.64 V
-     - the envelope pair's det side, body to source, which spans the rails
+     - the envelope pair's det side, body to drain, which spans the rails
    * - drive_lo
      - 3.54 V
-     - 3.75 V
-     - 3.88 V
+     - 3.74 V
+     - 3.87 V
      - 3.17 V
      - 3.86 V
-     - the driver's input transistors, gate to source (Mlo) or gate to drain (Mhi)
+     - the driver's high segment (Mhi), gate to drain
 
-At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip bounce just after a drive step takes the devices that span the rails to 2.014 V, and at the corner crossings of the high supply to 2.017 V. In the low range the last step drives rfin at +19.1 dBm available, 10 dB past the range's largest input P1dB, and that alone swings the driver's gate by 2.8 V. Step by step the low range stays at or below 1.98 V up to +8.3 dBm of available input power at the slow corners and +11.0 dBm at tt, just past its P1dB, so it should not be driven harder than that; at ff_1v98_m40 the 1.98 V supply's own bounce gives 1.98 to 2.02 V at every step. The design notes give the reasons in the section "Thin-oxide stress".
+At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip bounce just after a drive step takes the devices that span the rails to 2.012 V, and at the corner crossings of the high supply (``make crossings`` at commit 4fb089b) to 2.017 V. In the low range the last step drives rfin at +19.1 dBm available, 10 dB past the range's largest input P1dB, and that alone swings the driver's gate by 2.8 V. Step by step (the run at commit 15c2c36) the low range stays at or below 1.98 V up to +8.3 dBm of available input power at the slow corners and +11.0 dBm at tt, just past its P1dB, so it should not be driven harder than that; at ff_1v98_m40 the 1.98 V supply's own bounce gives 1.98 to 2.02 V at every step. The design notes give the reasons in the section "Thin-oxide stress".
 
 Behavioural model
 -----------------
@@ -301,43 +301,43 @@ The bench fits both ranges at every sign-off corner to the transistors of the sa
      - ff_1v98_m40
      - fs_1v62_85
    * - High-range ACLR at 5 MHz, lower and upper side
-     - 35.0, 34.6 dB
-     - 36.3, 36.0 dB
-     - 38.1, 38.0 dB
-     - 34.9, 34.9 dB
-     - 36.6, 36.7 dB
+     - 35.4, 35.0 dB
+     - 36.4, 36.1 dB
+     - 38.3, 38.3 dB
+     - 35.7, 35.7 dB
+     - 36.6, 36.8 dB
    * - Average output of the high range's ACLR record
-     - 11.6 dBm
-     - 10.9 dBm
-     - 9.8 dBm
-     - 10.3 dBm
-     - 9.8 dBm
+     - 11.2 dBm
+     - 10.8 dBm
+     - 9.4 dBm
+     - 10.0 dBm
+     - 9.4 dBm
    * - Average output of the low range's first ACLR record
-     - 10.2 dBm
-     - 8.1 dBm
-     - 3.3 dBm
-     - 12.5 dBm
-     - 1.8 dBm
+     - 9.8 dBm
+     - 7.2 dBm
+     - 2.1 dBm
+     - 12.2 dBm
+     - 0.4 dBm
    * - Envelope pole, high and low range
-     - 29.8, 33.7 MHz
-     - 25.7, 32.9 MHz
-     - 25.0, 26.6 MHz
-     - 33.6, 47.7 MHz
-     - 25.0, 25.7 MHz
+     - 30.6, 33.5 MHz
+     - 26.8, 31.7 MHz
+     - 24.7, 24.4 MHz
+     - 33.7, 47.4 MHz
+     - 25.4, 25.3 MHz
    * - Step-response error, high range, with and without the bias term
-     - 0.33, 1.79 dB
-     - 0.45, 2.31 dB
-     - 0.34, 1.62 dB
-     - 0.49, 1.81 dB
-     - 0.39, 1.63 dB
+     - 0.31, 1.53 dB
+     - 0.39, 2.01 dB
+     - 0.32, 1.45 dB
+     - 0.37, 1.55 dB
+     - 0.42, 1.55 dB
    * - Step-response error, low range, with and without the bias term
-     - 1.10, 5.11 dB
-     - 1.04, 5.29 dB
-     - 0.83, 4.90 dB
-     - 1.28, 1.37 dB
-     - 0.75, 4.51 dB
+     - 1.02, 5.20 dB
+     - 1.05, 5.55 dB
+     - 1.05, 4.91 dB
+     - 1.21, 1.61 dB
+     - 0.74, 4.44 dB
 
-The figures come from the model bench in ``signoff run`` at commit 15c2c36. The low range's envelope path falls more slowly than it rises, which one pole cannot follow, so its step-response error stays near 1 dB.
+The figures come from the model bench in ``signoff run`` at commit 3fbb069, with both blocks extracted. The low range's envelope path falls more slowly than it rises, which one pole cannot follow, so its step-response error stays near 1 dB.
 
 .. figure:: model_am.png
    :alt: gain and phase against available input power, transistors and model, both ranges at tt
@@ -354,4 +354,4 @@ The figures come from the model bench in ``signoff run`` at commit 15c2c36. The 
 
    Spectrum of the high-range model's output at tt under the QPSK record, in 30 kHz, with the three 3.84 MHz channels shaded.
 
-The three plots are drawn by doc/plot_model.py (``make model-plots`` redraws them) from the model bench's run folder at tt in ``make plots`` on the circuit of commit 15c2c36.
+The three plots are drawn by doc/plot_model.py (``make model-plots`` redraws them) from the model bench's run folder at tt in ``make plots`` on the circuit of commit 3fbb069, with both blocks extracted.

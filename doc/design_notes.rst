@@ -250,7 +250,7 @@ Two causes stand out.
 #. **Body ties on li only.** The tie row between the CS and CG rows and the ties between the CS clusters are drawn on li alone, so that no vss met1 lies under the CS-drain metal, and they reach metal only at the tie ring's sides. The bodies of the stage therefore sit behind about 15 ohm of li. The drain's swing drives the CG drain junctions (about a picofarad) into that resistance, which costs about 2 dB of gain. In silicon the substrate's own spreading resistance, which Magic does not extract, adds to it.
 #. **Gate bus fed from one end.** The CS gate bus is 591 um of 1.14 um met1 with 0.4 um of met2 and met3 inset, about 28 ohm end to end, fed from its left end, in series with the CS gate capacitance. It costs about 1.2 dB.
 
-The drops at the 110 mA peak from these mean resistances are 37 mV on vss_pa (60 mV at the farthest CS source) and 51 mV on the drain (77 mV at the farthest CG drain), against 14.4 mV and 17.1 mV that layout/strap_drop.py gives for the straps alone. The rest lies in the vias and the li and met1 of the fingers, and in where Magic puts each device's terminal; these runs do not separate the two.
+The drops at the 110 mA peak from these mean resistances are 37 mV on vss_pa (60 mV at the farthest CS source) and 51 mV on the drain (77 mV at the farthest CG drain), against 14.4 mV and 17.1 mV that an estimate of the straps alone from the script's dimensions gave. These runs did not separate the rest. The later split by ``python3 -m layout.ir_drop`` (see "The folded stage") put 72.9 mV of the drain's 77.3 mV in Magic's strap network, where each long via4 array was one contact at its centre.
 
 The merged netlist also reads 0.6 to 0.8 dB less gain than Magic's own unmerged netlist, both with capacitance only. The sign-off figures are on the low side of Magic's by that much; the cause is not traced.
 
@@ -283,6 +283,133 @@ The fix, at commit 95412b3 (layout/pa_core.py only), carries the ties between th
 PAE now meets its limit at both corners; P1dB misses by 0.2 dB at ss_1v62_85. The stress at ss_1v62_85 was not measured: with both corners running at once, ngspice ran out of memory while writing the stress record (each run holds about 13 GB), so ``make rc`` now runs one corner at a time in a single run. The ties and the gate bus took back about 2.8 dB of S21, but P1dB gained only 0.7 dB: at ss_1v62_85 the compression comes from headroom, and the drops on vss_pa and on the drain (the same 59 and 77 mV at the farthest terminals, since the straps, vias and fingers did not change) take it from the drain's swing.
 
 ``make rc`` of the final circuit, at commit 431f3e7 (the output match at 1.6 nH and 1.6 pF on the layout of commit 95412b3; the output match changed for the AM-PM, not for this row), one corner at a time, took 62 min of wall time at ss_1v62_85 and 71 min at ss_1v62_m40 on one core. At ss_1v62_m40: P1dB 12.96 dBm, PAE 26.26 %, PAE at 6 dB back-off 12.28 %, gain 21.23 dB, stress 1.627 V. At ss_1v62_85: P1dB 11.74 dBm (against 12), PAE 20.71 % (met), PAE at 6 dB back-off 8.98 %, gain 19.86 dB, stress 1.620 V. P1dB at ss_1v62_85 stays open in signoff/pending, after one attempt at a fix.
+
+The folded stage
+----------------
+
+With resistance extracted, the single 591 um row dropped 77 mV on the drain and 59 mV on vss_pa at the 110 mA peak, and missed its P1dB at ss_1v62_85. The stage is now four slices in two mirrored pairs, each slice cut in two by a corridor that carries the drain, vss and pa_gate spines (see doc/layout.rst). Every drop below is from ``python3 -m layout.ir_drop`` on the netlist extracted with resistance, read at the farthest terminal, with the current shared by width.
+
+Magic's resistance network decided more than the straps did. On the single row (the core of commit 3c2dcc2, solved at 110 mA), 72.9 of the drain's 77.3 mV lay in the strap class. Magic takes each unbroken array of cuts as one contact at its centre, so the CG current ran along the 3.2 um met4 plate to the middle of its section's via4 array before it could climb to met5. On vss_pa the split was 24.4 mV in contacts, 16.3 mV in the fingers and 18.1 mV in straps.
+
+.. list-table:: Peak drops, step by step
+   :header-rows: 1
+
+   * - Layout
+     - Current
+     - drain
+     - vss_pa
+   * - single row (commit 3c2dcc2)
+     - 110 mA
+     - 77.3 mV
+     - 58.8 mV
+   * - fold as first drawn, long stacks with their cuts in 5 um blocks
+     - 110 mA
+     - 16.5 mV
+     - 46.8 mV (contacts 25.4, fingers 16.0, straps 5.5)
+   * - CS source strips with met1 over the whole finger and twice the via1s
+     - 110 mA
+     - 16.5 mV
+     - 45.7 mV
+   * - one slice alone, the same strips
+     - 27.5 mA
+     - 8.2 mV
+     - 42.4 mV (contacts 24.7, fingers 15.5, straps 2.2)
+   * - one slice alone, CS source columns two licons wide
+     - 27.5 mA
+     - 8.2 mV
+     - 17.1 mV
+   * - fold, CS sources two licons wide (commit e90dcb4)
+     - 110 mA
+     - 16.5 mV
+     - 20.5 mV
+   * - fold, vss spines 15 um and wider source crossings
+     - 110 mA
+     - 16.8 mV
+     - 20.2 mV
+   * - one slice alone, CS source columns three licons wide
+     - 27.5 mA
+     - 8.5 mV
+     - 12.3 mV
+   * - fold, three licons (commit 303a6b2)
+     - 110 mA
+     - 16.8 mV
+     - 15.5 mV
+   * - fold, pa_gate lightened, source crossings back to the clusters' width (commit 3fbb069)
+     - 110 mA
+     - 16.8 mV
+     - 16.1 mV
+
+The slice alone was drawn after the first fold, not before it, and its rows then served to try each change of the fingers in a minute before the whole core was extracted again.
+
+On the first fold the path from the worst CS finger to the pin ran through 66 ohm of diffusion from the point where Magic joins the transistor to its diffusion, then through one 185 ohm licon carrying 0.13 mA, 38 mV of the 46 mV in all. No strap or via above li touches that part. A licon on n+ diffusion is 185 ohm in the kit's Magic tech file, so a 5 um CS source strip with one column of fourteen licons costs about 13 ohm and drops about 12 mV at its 0.92 mA even with the current spread evenly. Wider source columns with two and then three columns of licons take the contact and the diffusion part down to about 5 mV. They add source diffusion on vss_pa only, and the CS drains, which are the cascode nodes, keep their single column.
+
+The drain's remaining 12.8 mV lie in the drain bands and the drain spine, which carry the whole 110 mA to the pin on the upper edge, and 3.7 mV in the CG drain fingers, whose li below the met1 strip carries the lower 4.5 um of each finger.
+
+Failures met on the way:
+
+CS drain nets not joined
+   The first extraction of the fold did not match the schematic, because the two halves of a slice are not joined across the corridor, and so each half's CS drains form a net of their own. Joining sixteen cascode nodes across the drain and vss spines would have put the drain over the CS drains. The schematic now writes the stage as eight ``pa_half`` instances with cascode nodes of their own, which is the circuit as drawn.
+
+MIM bottom plates off the stage's vss
+   The right-hand MIMs' bottom plates were joined to each other but not to vss_pa: the met5 of the vss bands stopped 0.5 um short of the stage's end, where the band's extension to the MIMs began. The extension now overlaps the band by 1 um. The left-hand ones had reached vss only through the quiet group's own tie.
+
+Overlapping cut arrays
+   KLayout reported via2 and via4 cuts that overlapped or stood too close, wherever two stacks overlapped with their cuts on different grids (the low-range sheet's stack over its own extension, the vss bands' stacks over the vss spines). Each pair now abuts with metal only where they meet. Magic's capm.11 found the vss straps beside the MIMs 1 um from the capm, against 1.34 um, and they moved out by 1.5 um.
+
+The low range's envelope edge at ff_1v98_m40
+   On the fold with single-licon CS sources, envelope_lo's first edge at ff_1v98_m40 drifted by 0.221 % of its 5 mV step in the last fifth of its window, and the post refused it (``signoff run`` at commit c5333e1). It settled with the wider CS source columns (48.5 MHz, 7.3 % overshoot, ``signoff sim`` of envelope_lo at commit e90dcb4).
+
+High-range gain below its limit with both blocks extracted
+   With the core folded and the driver drawn, ``signoff run signoff/oshtide.toml`` at commit f5f9102 gave 14.95 dB of high-range gain at fs_1v62_85 against the locked 15 dB. The fold alone had cost 0.66 dB (15.84 against 16.50 dB, ``signoff sim`` of sparam at commit 3d4c193, with the driver as a schematic) and the drawn driver about 0.65 dB more. A negative capacitor added to a copy of the sparam deck showed where the gain goes: 100 fF less on pa_gate gives 0.48 dB, on the driver's output 0.62 dB, and on the drain only 0.07 dB. pa_gate carried 447 fF of wiring against 290 fF on the single row, and Magic's node areas put most of the difference in met2: the pa_gate spines (2 um wide under the vss spines' met4), the run to the quiet group along the lower edge and the bus ends. The gate buses also kept the widened met3 that the single 591 um bus had needed for its resistance, which an 80 um half bus fed from its end does not. The spines are now 0.5 um wide with no met4 above them, the widened met3 is gone, the source crossings are back to the clusters' width and the vref channel runs 3 um below the pa_gate one. pa_gate carries 387 fF and the gain at fs_1v62_85 is 15.23 dB (``signoff sim`` of sparam at commit 3fbb069). The vss_pa drop rose from 15.5 to 16.1 mV.
+
+Resistance with the fold
+   ``make rc`` ran drive_hi at ss_1v62_85 on the folded core of commit 303a6b2, before pa_gate was lightened and before the CG gates' supply path was widened (2 h 12 min on one core, beside other runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - capacitance only (``signoff run`` at commit 3fbb069)
+        - with resistance (commit 303a6b2)
+        - the project's own target
+      * - High-range P1dB
+        - 12.43 dBm
+        - 11.41 dBm
+        - at least 12.5 dBm
+      * - High-range PAE at P1dB
+        - 23.7 %
+        - 19.8 %
+        - at least 22 %
+      * - PAE at 6 dB back-off (stretch)
+        - 10.6 %
+        - 8.3 %
+        -
+      * - Small-signal gain of the stepped drive
+        - 17.7 dB
+        - 18.4 dB
+        -
+      * - Largest thin-oxide stress
+        - 1.64 V
+        - 1.58 V
+        -
+
+   Both miss, and by more than the single row did (11.74 dBm and 20.7 %), although the drops on the drain and vss_pa fell from 77 and 59 mV to 17 and 16 mV. The cause is vdd_pa, which is both the low-range CG gates' AC ground and the bias generator's supply. A copy of the sparam deck at ss_1v62_85 on the netlist extracted with resistance (a scratch run, driver as a schematic) reads 18.36 dB of S21, and 19.41 dB with vdd_pa's resistors at a thousandth, against at most 0.22 dB for each other net (vss_pa 0.22, cg_hi 0.10, the drain 0.08, pa_gate none). Shorting vdd_pa's resistors by region gives 0.41 dB in the quiet group, 0.82 dB in the 71 resistors beside the MIMs (the 2.5 um straps and the 0.5 um run along the upper edge, which carried vdd_pa to the right-hand MIMs and to the pin) and 0.76 dB in the stage's gate sheets. The straps are now 8 um wide and vdd_pa runs along the upper edge on a 6 um met3 bar (commit 99887ce), which gives 18.99 dB in the same scratch run. ``make rc`` has not been rerun on that commit, and ss_1v62_m40 and fs_1v62_85 have not been run on the folded core at all; all three stay listed in ``signoff/pending``.
+
+The driver drawn
+----------------
+
+The driver is drawn by ``layout/driver.py`` with the core's rows, ties and MIMs (see doc/layout.rst) and checked by ``signoff run signoff/driver.toml``, whose one row is the whole IP's high-range gain with the driver extracted and the core as its schematic: 17.25 dB at fs_1v62_85, the least corner, against 15 (``signoff run signoff/driver.toml`` at commit f5f9102). The schematic did not change. With both blocks extracted the high range's gain at fs_1v62_85 is 0.65 dB below that with the driver as a schematic. Scratch runs of the sparam deck put 0.24 dB of it in the device form alone (each of Magic's fingers takes the kit's corner threshold shift for its own 5 um, so the driver draws 4.67 mA against the schematic's 4.90 mA), 0.24 dB in the wiring on the driver's output, 0.07 dB in the gate's wiring to vss_drv and 0.09 dB in the cascode nodes. Swapping Cin's plates changed nothing, and a met4 and met5 MIM for Cin, about 100 fF less on the gate, would be worth about 0.07 dB.
+
+Failures met on the way:
+
+Tie contacts overlapping the ring's
+   KLayout's licon.1 and licon.2 and Magic's licon.2 failed where the tie row between the CS rows and the switches started at the ring's outer edge, so that its contacts overlapped the ring's. The row now starts at the ring's inner edge.
+
+vss met3 beside the MIMs
+   Magic's capm.11 failed because the vss met3 route to Cvb ran 0.8 um above the capm of Cvb and Cin, against 1.34 um. The route moved 1.7 um above the MIMs and reaches Cvb through a tab over its plate.
+
+drive_hi slow on Magic's netlist
+   The driver's 123 finger devices took drive_hi at tt from 19.6 s to 70 s. Its fingers are now merged as the core's are, which gives 19.4 s and the same figures.
 
 The model and the ACLR
 ----------------------

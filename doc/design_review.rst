@@ -253,15 +253,16 @@ ss_1v62_85, ff_1v98_m40 and fs_1v62_85, with the core extracted.
      - A strap sized for electromigration alone drops 60 to 120 mV at the
        110 mA peak, which a capacitance-only extraction cannot see.
      - serious
-     - Open. The drain and vss_pa straps alone drop 17 mV and 14 mV at
-       110 mA (layout/strap_drop.py), but the netlist extracted with
-       resistance gives 77 mV and 60 mV to the farthest fingers, and its
-       li-only body ties and one-end-fed gate bus take the high-range P1dB
-       at ss_1v62_85 to 11.07 dBm and its PAE to 18.1 %. Listed in
-       signoff/pending; no fix tried yet.
-     - ``make rc`` at commit 2d20d20: drive_hi at ss_1v62_m40 and
-       ss_1v62_85 on the core extracted with resistance, recorded in the
-       design notes with the scratch S21 runs that found the causes.
+     - The stage is folded into four slices fed from a corridor of spines
+       at their middles, long straps carry their cuts in 5 um blocks, and
+       the CS sources carry three columns of licons. The drops from the
+       pins to the farthest fingers are 16.8 mV on the drain and 16.1 mV on
+       vss_pa at 110 mA (make drops at commit 3fbb069), against 77 and
+       60 mV on the single row. P1dB and PAE with resistance extracted are
+       in doc/layout.rst, and the corners not yet run are listed in
+       signoff/pending.
+     - ``make drops`` and ``make slice``; ``make rc`` at the three slow
+       corners, recorded in doc/layout.rst and the design notes.
    * - R19
      - pq_lo sat 2.3 to 2.5 sigma below 7 mW.
      - serious
@@ -363,9 +364,11 @@ open.
      - Folding the stage cuts only the straps' share of the drops seen with
        resistance.
      - serious
-     - Open, with the folded stage: one slice drawn and extracted with
-       resistance first.
-     - core_rc rows in signoff/pending.
+     - A slice alone (make slice) showed that the rest lay in each CS
+       finger's own source contacts, one 185 ohm licon a cut, and three
+       licon columns on the CS sources took the finger's share from about
+       40 to 5 mV. Both drops now meet the 20 mV budget over the whole path.
+     - make drops and make slice; core_rc rows in signoff/pending.
    * - R31
      - A follower dummy had its gate on vdd_pa and its body on vss_pa; the
        stress list named 2.012 V where ss_1v98_m40 gives more.
