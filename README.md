@@ -26,34 +26,34 @@ A Verilog-A model of each range (`model/oshtide_pa.va`, compiled by OpenVAF) car
 
 ## Results
 
-Every figure in the table comes from `signoff run signoff/oshtide.toml` at commit 3fbb069 (run outside CI on the machine of the CI runs), taken from its `build/signoff/oshtide/spec/values.csv`. Both drawn blocks, the core (output stage, detector and bias generator) and the driver, are simulated as their merged extracted netlists, and the coils and the interstage's capacitor and resistors as schematics. signoff's own table still calls these rows "schematic": it labels a row as extracted only when every listed cell has a layout, and the coils, which lie off the chip, are listed as a cell so that the decks take their model from `cells/coil.spice`. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout. Rows marked "own" are the project's, not the specification's.
+Every figure in the table comes from `signoff run signoff/oshtide.toml` in the clean-clone CI run of commit 075166c (named under "Run time"), taken from its `build/signoff/oshtide/spec/values.csv`. The figures below the table come from `signoff run` at commit 3fbb069, before the CG gates' straps and vdd_pa bar were widened, which moved the high range's gain at fs_1v62_85 by 0.02 dB. Both drawn blocks, the core (output stage, detector and bias generator) and the driver, are simulated as their merged extracted netlists, and the coils and the interstage's capacitor and resistors as schematics. signoff's own table still calls these rows "schematic": it labels a row as extracted only when every listed cell has a layout, and the coils, which lie off the chip, are listed as a cell so that the decks take their model from `cells/coil.spice`. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout. Rows marked "own" are the project's, not the specification's.
 
 | Figure | Limit | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | Status |
 |---|---|---|---|---|---|---|---|
 | High-range gain at 1.95 GHz | at least 15 dB | 20.1 dB | 19.1 dB | 17.4 dB | 25.9 dB | 15.2 dB | met |
-| High-range output P1dB | at least 12 dBm | 14.24 dBm | 13.79 dBm | 12.43 dBm | 13.05 dBm | 12.43 dBm | met |
-| High-range PAE at P1dB | at least 20 % | 27.5 % | 30.3 % | 23.7 % | 23.9 % | 23.6 % | met |
+| High-range output P1dB | at least 12 dBm | 14.23 dBm | 13.80 dBm | 12.41 dBm | 13.04 dBm | 12.42 dBm | met |
+| High-range PAE at P1dB | at least 20 % | 27.4 % | 30.3 % | 23.7 % | 23.9 % | 23.6 % | met |
 | Low-range output P1dB | at least 2 dBm | 12.7 dBm | 10.2 dBm | 5.2 dBm | 15.1 dBm | 3.4 dBm | met |
-| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.19 to 6.10 mW | | | | | met |
+| Low-range quiescent power, 20 mismatch samples | at most 7 mW | 5.33 to 6.03 mW | | | | | met |
 | mu, high range, 0.1 to 10 GHz | above 1.001 | 1.0505 | 1.0577 | 1.0576 | 1.0439 | 1.0576 | met |
 | mu, low range, 0.1 to 10 GHz | above 1.001 | 1.0505 | 1.0577 | 1.0576 | 1.0438 | 1.0575 | met |
 | mu, both ranges, 0.01 to 20 GHz (own) | above 1.001 | 1.0057 | 1.0054 | 1.0051 | 1.0065 | 1.0051 | met |
 | mu, both ranges, 0.01 to 20 GHz, ground bondwires 0.7 and 1.3 nH (own) | above 1.001 | 1.0057 | 1.0054 | 1.0051 | 1.0065 | 1.0051 | met |
-| Ring-down after a kick at rfin (own) | at least 40 dB | 104 dB | 98 dB | 106 dB | 101 dB | 106 dB | met |
-| ACLR at 5 MHz, high range, on the model | at least 33 dB | 35.0 dB | 36.1 dB | 38.3 dB | 35.7 dB | 36.6 dB | met |
-| ACLR at 5 MHz, low range, 3 dB below its P1dB, on the model (own) | at least 33 dB | 26.1 dB | 26.3 dB | 26.4 dB | 32.3 dB | 26.2 dB | missed, listed |
+| Ring-down after a kick at rfin (own) | at least 40 dB | 104 dB | 98 dB | 106 dB | 100 dB | 105 dB | met |
+| ACLR at 5 MHz, high range, on the model | at least 33 dB | 35.1 dB | 36.1 dB | 38.3 dB | 35.8 dB | 36.5 dB | met |
+| ACLR at 5 MHz, low range, 3 dB below its P1dB, on the model (own) | at least 33 dB | 26.1 dB | 26.3 dB | 26.4 dB | 32.4 dB | 26.2 dB | missed, listed |
 | ACLR at 5 MHz, low range, -1 dBm average output, on the model (own) | at least 33 dB | 18.8 dB | 19.4 dB | 22.2 dB | 22.1 dB | 24.0 dB | missed, listed |
-| Envelope path corner at pa_gate, high range | above 20.01 MHz | 30.6 MHz | 26.8 MHz | 24.7 MHz | 33.7 MHz | 25.4 MHz | met |
-| Envelope step overshoot, high range | at most 10 % | 0.0047 % | 0.023 % | 0.014 % | 0.0013 % | 0.015 % | met |
-| Envelope path corner at pa_gate, low range | above 20.01 MHz | 33.5 MHz | 31.7 MHz | 24.4 MHz | 47.4 MHz | 25.3 MHz | met |
+| Envelope path corner at pa_gate, high range | above 20.01 MHz | 30.5 MHz | 25.7 MHz | 24.7 MHz | 33.7 MHz | 24.9 MHz | met |
+| Envelope step overshoot, high range | at most 10 % | 0.0054 % | 0.022 % | 0.014 % | 0.0014 % | 0.015 % | met |
+| Envelope path corner at pa_gate, low range | above 20.01 MHz | 33.5 MHz | 31.7 MHz | 24.3 MHz | 47.2 MHz | 25.2 MHz | met |
 | Envelope step overshoot, low range | at most 10 % | 1.3 % | 0.61 % | 0.41 % | 6.5 % | 0.49 % | met |
 | Whole IP, high-range gain in the top transient | at least 15 dB | 20.6 dB | | | | | met |
-| Whole IP, settling after a range-pin edge | at most 1000 ns | 88 ns | 145 ns | 142 ns | 56 ns | 146 ns | met |
-| Model against transistors, high range, output power | at most 0.5 dB | 0.06 dB | 0.04 dB | 0.03 dB | 0.06 dB | 0.06 dB | met |
-| Model against transistors, high range, phase | at most 3 deg | 0.50 deg | 0.83 deg | 0.40 deg | 0.44 deg | 0.53 deg | met |
+| Whole IP, settling after a range-pin edge | at most 1000 ns | 89 ns | 145 ns | 142 ns | 56 ns | 146 ns | met |
+| Model against transistors, high range, output power | at most 0.5 dB | 0.06 dB | 0.04 dB | 0.03 dB | 0.07 dB | 0.06 dB | met |
+| Model against transistors, high range, phase | at most 3 deg | 0.50 deg | 0.83 deg | 0.42 deg | 0.45 deg | 0.53 deg | met |
 | Model against transistors, low range, output power | at most 0.5 dB | 0.11 dB | 0.08 dB | 0.11 dB | 0.12 dB | 0.10 dB | met |
-| Model against transistors, low range, phase | at most 3 deg | 0.61 deg | 0.10 deg | 0.39 deg | 0.96 deg | 0.40 deg | met |
-| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.3 % | 14.5 % | 10.6 % | 10.1 % | 10.6 % | met |
+| Model against transistors, low range, phase | at most 3 deg | 0.60 deg | 0.10 deg | 0.39 deg | 0.96 deg | 0.40 deg | met |
+| High-range PAE at 6 dB back-off (stretch) | at least 10 % | 13.3 % | 14.6 % | 10.5 % | 10.1 % | 10.5 % | met |
 
 The wide mu rows find their least value at 10 MHz, where the IP is passive and nearly lossless, so mu is about one over abs(S22) and a 20 kohm bleed on rfout sets it. In the run at commit 15c2c36, before the fold and the drawn driver, the same records gave 1.032 or more above 0.1 GHz in every case. The kick bench drives a 20 ps pulse into rfin from the 50 ohm source and reads how far the ringing at rfout has fallen between 1.2 to 4 ns and 16 to 21 ns after it.
 
@@ -184,4 +184,4 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The latest clean-clone CI run, of commit ec2e427 (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing, no other job on this project's 8-core machine), passed in 14 min 46 s of wall time, 292 tests. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN (25 of 27 rows; the low range's two ACLR rows of the project's own open and listed; 298 s) with all three planted faults caught (490 s), and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of `signoff run` at commit 15c2c36, from which the figures above are taken. The commit after it adds only a design note.
+The latest clean-clone CI run, of commit 075166c (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing), passed in 21 min 10 s of wall time, with 313 tests. `signoff run signoff/driver.toml` ended SIGNOFF PASS. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN: 25 of 27 rows passed in 544 s, the low range's two ACLR rows of the project's own are open and listed, and all three planted faults were caught (594 s). `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The results table above is taken from this run. The commit after it changes only documents, and CI was not rerun on it.
