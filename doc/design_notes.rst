@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes describe the design as it stands and keep every failure we met on the way, each with its cause and its fix. A figure comes from ``signoff sim signoff/oshtide.toml BENCH --corner C`` at the commit that made the change, or from the run that the note names. Since the core was drawn, every figure of the whole IP is taken with the core's merged extracted netlist in place of its schematic, and the driver, coils and interstage as schematics.
+These notes describe the design as it stands and keep every failure we met on the way, each with its cause and its fix. A figure comes from ``signoff sim signoff/oshtide.toml BENCH --corner C`` at the commit that made the change, or from the run that the note names. Since the core was drawn, every figure of the whole IP is taken with the core's merged extracted netlist in place of its schematic, and since the driver was drawn (commit f5f9102) with the driver's as well, the coils and the interstage staying schematics.
 
 How it works
 ------------
