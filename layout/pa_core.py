@@ -197,7 +197,18 @@ def draw_half(d, has_ref):
     d.box(M4, hi_x0, y_drain, x_end, y_mirror)
     d.box(M5, hi_x0, y_drain, x_end - 1.7, y_mirror)
     return dict(x_end=x_end, y_mirror=y_mirror, y_vref=y_vref, y_bus=(y_cs - GATE_BUS, y_cs - 0.6),
-                y_drain=y_drain, y_sheet=y_sheet)
+                y_drain=y_drain, y_sheet=y_sheet, rows=((y_cs, y_cs + cs_w), (y_cg, y_cg + cg_w)))
+
+
+def corridor(x_end):
+    """The stage's width and the corridor's edges, for halves of the given length."""
+    width = 2 * x_end + 2 * SPINE_VSS + SPINE_DRAIN + 2 * 1.7
+    return width, x_end, width - x_end
+
+
+def pa_spines(xc0, xc1):
+    """x spans of the two pa_gate spines, each under its vss spine."""
+    return [(xc0 + 2.75, xc0 + 3.25), (xc1 - 3.25, xc1 - 2.75)]
 
 
 def draw_stage(d):
@@ -211,9 +222,7 @@ def draw_stage(d):
     with_ref = Drawing("half_ref")
     draw_half(with_ref, True)
     x_end, y_mirror = frame["x_end"], frame["y_mirror"]
-    corridor = 2 * SPINE_VSS + SPINE_DRAIN + 2 * 1.7
-    width = 2 * x_end + corridor
-    xc0, xc1 = x_end, x_end + corridor
+    width, xc0, xc1 = corridor(x_end)
     centre = width / 2
 
     # slices: the lower of each pair upright, the upper one mirrored about the pair's drain band;
@@ -227,7 +236,6 @@ def draw_stage(d):
         bases += [(y, False), (y + 2 * y_mirror, True)]
         y += 2 * y_mirror
     bands.append((y, y + BANDS[-1]))
-    height = y + BANDS[-1]
     for index, (base, flipped) in enumerate(bases):
         left = with_ref if index in REF_SLICES else plain
         d.place(left, 0.0, base, mirror_y=flipped)
@@ -274,7 +282,7 @@ def draw_stage(d):
     # pa_gate spines under the vss spines, joined below the bottom band; each gate bus reaches
     # its spine on met2
     y_gate = bands[0][0] - 2.0
-    pa_x = [(xc0 + 2.75, xc0 + 3.25), (xc1 - 3.25, xc1 - 2.75)]
+    pa_x = pa_spines(xc0, xc1)
     buses = [sorted((frame_y(index, frame["y_bus"][0]), frame_y(index, frame["y_bus"][1]))) for index in range(SLICES)]
     for x0, x1 in pa_x:
         d.box(M2, x0, y_gate - 0.5, x1, max(top for _, top in buses))
@@ -301,7 +309,7 @@ def draw_stage(d):
         mim_edge = end + side * (5.0 + 2 * STRAP)
         mim_x = mim_edge if side > 0 else mim_edge - C_CG[0]
         vss = sorted((end + side * (7.5 + 2 * STRAP + C_CG[0]), end + side * (11.5 + 2 * STRAP + C_CG[0])))
-        columns.append(dict(cg_hi=cg_hi, vdd=vdd, vss=vss, mim_x=mim_x))
+        columns.append(dict(cg_hi=cg_hi, vdd=vdd, vss=vss))
         for x0, x1 in (cg_hi, vdd):
             d.box(M4, x0, bands[0][1], x1, y_top + 8.0)
         for index, y in enumerate(sheets):
@@ -314,7 +322,7 @@ def draw_stage(d):
         for y0, y1 in (bands[0], bands[-1]):
             d.box(M5, min(end - side, vss[0]), y0 + 0.5, max(end - side, vss[1]), y1 - 0.5)
         y_low, y_high = bands[0][0] + 3.0, y_top - 3.0 - C_CG[1]
-        for y_mim, net in ((y_low, "vdd"), (y_high, "cg_hi")):
+        for y_mim in (y_low, y_high):
             mim(d, mim_x, y_mim, C_CG[0], C_CG[1])
             d.box(M3, min(mim_x, vss[0]), y_mim + 10.0, max(mim_x + C_CG[0], vss[1]), y_mim + 20.0)
         # vdd_pa plate out to its strap on met4, the cg_hi plate over it on met5
@@ -325,7 +333,7 @@ def draw_stage(d):
         d.stack(cg_hi[0], y_bridge - 1.5, cg_hi[1], y_bridge + 1.5, M4, M5)
         d.box(M5, min(cg_hi[0], plate + side * 3.0), y_bridge - 1.5, max(cg_hi[1], plate + side * 3.0), y_bridge + 1.5)
 
-    return dict(width=width, height=height, centre=centre, y_top=y_top, y_exit=y_exit, y_gate=y_gate,
+    return dict(width=width, centre=centre, y_top=y_top, y_exit=y_exit, y_gate=y_gate,
                 y_vref=y_vref, x_vref=xc0 + 0.85, columns=columns, bands=bands)
 
 
@@ -338,9 +346,7 @@ def draw_slice(d):
     plain = Drawing("half")
     frame = draw_half(plain, False)
     x_end, y_mirror = frame["x_end"], frame["y_mirror"]
-    corridor = 2 * SPINE_VSS + SPINE_DRAIN + 2 * 1.7
-    width = 2 * x_end + corridor
-    xc0, xc1 = x_end, x_end + corridor
+    width, xc0, xc1 = corridor(x_end)
     base = BANDS[0]
     d.place(plain, 0.0, base)
     d.place(plain, width, base, mirror_x=True)
@@ -361,7 +367,7 @@ def draw_slice(d):
     # pa_gate spines down to a bar below the band
     y_bus = sorted(base + y for y in frame["y_bus"])
     y_gate = -2.0
-    pa_x = [(xc0 + 2.0, xc0 + 4.0), (xc1 - 4.0, xc1 - 2.0)]
+    pa_x = pa_spines(xc0, xc1)
     for x0, x1 in pa_x:
         d.box(M2, x0, y_gate - 0.5, x1, y_bus[1])
     d.box(M2, pa_x[0][0], y_gate - 0.5, pa_x[1][1], y_gate + 0.5)
@@ -595,17 +601,15 @@ def main(path):
 
 def device_rows(slices):
     """y spans of the CS and CG rows of the first slices of the stage, as ir_drop's --rows takes them."""
-    cs_w, cg_w = CS_LO[0], CG_LO[0]
-    y_mirror = VSS_GAP + cs_w + CS_CG_GAP + cg_w + 0.16 + 3.84
+    frame = draw_half(Drawing("trial"), False)
     spans, base = [], 0.0
     for index in range(slices):
         if index % 2 == 0:
             base += BANDS[index // 2]
-            local = [(VSS_GAP, VSS_GAP + cs_w), (VSS_GAP + cs_w + CS_CG_GAP, y_mirror - 4.0)]
-            spans += [(base + low, base + high) for low, high in local]
+            spans += [(base + low, base + high) for low, high in frame["rows"]]
         else:
-            top = base + 2 * y_mirror
-            spans += [(top - high, top - low) for low, high in local]
+            top = base + 2 * frame["y_mirror"]
+            spans += [(top - high, top - low) for low, high in frame["rows"]]
             base = top
     return ",".join(f"{low:g}:{high:g}" for low, high in sorted(spans))
 

@@ -115,7 +115,6 @@ class Row:
         for i in range(nf):
             self.gate.append(snap(self.sd[i] + half[i] + gap))
             self.sd.append(snap(self.gate[i] + l + gap + half[i + 1]))
-        self.half = half
         self.x0, self.x1 = x0, self.sd[-1] + half[-1] + 0.06
 
         d.box(DIFF, self.x0, y0, self.x1, y0 + w)
