@@ -75,9 +75,12 @@ Two things in Magic's resistance network decide how a strap has to be drawn. An 
    * - the single 591 um row before the fold (commit 3c2dcc2), at 110 mA
      - 77.3 mV (straps 72.9)
      - 58.8 mV (contacts 24.4, fingers 16.3, straps 18.1)
-   * - one slice alone (``make slice``), at 27.5 mA
+   * - one slice alone (``make slice`` at commit 303a6b2), at 27.5 mA
      - 8.5 mV (fingers 3.8, straps 4.5)
      - 12.3 mV (fingers 5.0, straps 7.3)
+   * - one slice alone, with the source crossings back to the clusters' width (``make slice`` at the present commit)
+     - 8.5 mV
+     - 12.4 mV
    * - the folded core (``make drops`` at commit 3fbb069), at 110 mA
      - 16.8 mV (fingers 3.7, straps 12.8)
      - 16.1 mV (contacts 0.8, fingers 5.0, straps 10.3)
