@@ -354,7 +354,7 @@ MIM bottom plates off the stage's vss
    The right-hand MIMs' bottom plates were joined to each other but not to vss_pa: the met5 of the vss bands stopped 0.5 um short of the stage's end, where the band's extension to the MIMs began. The extension now overlaps the band by 1 um. The left-hand ones had reached vss only through the quiet group's own tie.
 
 Overlapping cut arrays
-   KLayout reported via2 and via4 cuts that overlapped or stood too close, wherever two stacks overlapped with their cuts on different grids (the low-range sheet's stack over its own extension, the vss bands' stacks over the vss spines). Each pair now abuts with metal only where they meet. Magic's capm.11 found the vss straps beside the MIMs 1 um from the capm, against 1.34 um, and they moved out by 1.5 um.
+   KLayout reported via2 and via4 cuts that overlapped or stood too close, wherever two stacks overlapped with their cuts on different grids (the low-range sheet's stack over its own extension, the vss bands' stacks over the vss spines). Each pair now abuts with metal only where they meet. Magic's capm.11 found the vss straps beside the MIMs 1 um from the capm, against 1.34 um, and they moved out by 1.5 um. When the vss spines' met4 was later kept off the pa_gate spines, the shield's via3 rows still spanned the whole spine and stood partly outside met4 (KLayout's m4.3_a, Magic's met4.3), so they now stop where the met4 does.
 
 The low range's envelope edge at ff_1v98_m40
    On the fold with single-licon CS sources, envelope_lo's first edge at ff_1v98_m40 drifted by 0.221 % of its 5 mV step in the last fifth of its window, and the post refused it (``signoff run`` at commit c5333e1). It settled with the wider CS source columns (48.5 MHz, 7.3 % overshoot, ``signoff sim`` of envelope_lo at commit e90dcb4).
@@ -398,7 +398,7 @@ Resistance with the fold
 The driver drawn
 ----------------
 
-The driver is drawn by ``layout/driver.py`` with the core's rows, ties and MIMs (see doc/layout.rst) and checked by ``signoff run signoff/driver.toml``, whose one row is the whole IP's high-range gain with the driver extracted and the core as its schematic: 17.25 dB at fs_1v62_85, the least corner, against 15 (``signoff run signoff/driver.toml`` at commit f5f9102). The schematic did not change. With both blocks extracted the high range's gain at fs_1v62_85 is 0.65 dB below that with the driver as a schematic. Scratch runs of the sparam deck put 0.24 dB of it in the device form alone (each of Magic's fingers takes the kit's corner threshold shift for its own 5 um, so the driver draws 4.67 mA against the schematic's 4.90 mA), 0.24 dB in the wiring on the driver's output, 0.07 dB in the gate's wiring to vss_drv and 0.09 dB in the cascode nodes. Swapping Cin's plates changed nothing, and a met4 and met5 MIM for Cin, about 100 fF less on the gate, would be worth about 0.07 dB.
+The driver is drawn by ``layout/driver.py`` with the core's rows, ties and MIMs (see doc/layout.rst) and checked by ``signoff run signoff/driver.toml``, whose one row is the whole IP's high-range gain with the driver extracted and the core as its schematic: 17.25 dB at fs_1v62_85, the least corner, against 15 (``signoff run signoff/driver.toml`` at commit f5f9102). The schematic did not change. With both blocks extracted the high range's gain at fs_1v62_85 is 0.65 dB below that with the driver as a schematic. Scratch copies of the sparam deck (on the driver's branch at commit 4f4bb8c, with the single-row core) put 0.24 dB of it in the device form alone (each of Magic's fingers takes the kit's corner threshold shift for its own 5 um, so the driver draws 4.67 mA against the schematic's 4.90 mA), 0.24 dB in the wiring on the driver's output, 0.07 dB in the gate's wiring to vss_drv and 0.09 dB in the cascode nodes. Swapping Cin's plates changed nothing, and a met4 and met5 MIM for Cin, about 100 fF less on the gate, would be worth about 0.07 dB.
 
 Failures met on the way:
 

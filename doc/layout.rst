@@ -218,7 +218,7 @@ The bias diode's single finger shares a diffusion with the first low-segment clu
    * - range_hi_b
      - met1
 
-.. list-table:: Extracted loads of the driver (``python3 -m layout.netcap build/extracted/driver.spice NET``)
+.. list-table:: Extracted loads of the driver at commit f5f9102 (``python3 -m layout.netcap build/extracted/driver.spice NET``)
    :header-rows: 1
 
    * - Net
@@ -232,7 +232,7 @@ The bias diode's single finger shares a diffusion with the first low-segment clu
    * - the two CS drains
      - 51 and 68 fF
 
-About 60 of the 70 fF on ``out`` lie inside the switch fingers, li against li and li against gate poly. With the driver extracted the whole IP's high-range gain at fs_1v62_85 falls by about 0.65 dB. About 0.24 dB of it comes from the device form alone (Magic's fingers, each with the kit's threshold shift for its own width, draw 4.67 mA against the schematic's 4.90 mA), 0.24 dB from the wiring on ``out`` and the rest from the gate and the cascode nodes.
+About 60 of the 70 fF on ``out`` lie inside the switch fingers, li against li and li against gate poly. With the driver extracted the whole IP's high-range gain at fs_1v62_85 falls by about 0.65 dB (``signoff sim`` of sparam with the single-row core, on the driver's branch at commit 4f4bb8c, and scratch copies of that deck). About 0.24 dB of it comes from the device form alone (Magic's fingers, each with the kit's threshold shift for its own width, draw 4.67 mA against the schematic's 4.90 mA), 0.24 dB from the wiring on ``out`` and the rest from the gate and the cascode nodes.
 
 Checks
 ------
