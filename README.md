@@ -184,4 +184,4 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The latest clean-clone CI run, of commit 075166c (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing), passed in 21 min 10 s of wall time, with 313 tests. `signoff run signoff/driver.toml` ended SIGNOFF PASS. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN: 25 of 27 rows passed in 544 s, the low range's two ACLR rows of the project's own are open and listed, and all three planted faults were caught (594 s). `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The results table above is taken from this run. The commits after it change only documents, and CI was not rerun on them.
+The latest clean-clone CI run, of commit c91faab (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing), passed in 19 min 24 s of wall time, with 313 tests. `signoff run signoff/driver.toml` ended SIGNOFF PASS. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN: 25 of 27 rows passed in 492 s, the low range's two ACLR rows of the project's own are open and listed, and all three planted faults were caught (543 s). `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of the clean-clone CI run of commit 075166c, from which the results table above is taken. The commits after it change only documents, and CI was not rerun on them.
