@@ -79,7 +79,7 @@ Detector sinks after the ibias diode grew
    With the ibias diode at L = 1, the detector's sinks, still at L = 0.5, drew 54 uA instead of 74 uA, because a mirror only holds its ratio between equal lengths. The sinks are now 15 by 1 um.
 
 Standby with ibias at 0
-   The detector's divider drew 16 to 26 uA from vdd_pa with ibias at 0. It now ends in an nfet whose gate is the ibias diode's, so it draws nothing when ibias stops. ``make standby`` still reads 0.11 to 0.31 mW over the five corners (0.23 mW at tt), because the bench's 1 Mohm across the reference source feeds 1.25 uA into the ibias pin and the mirrors scale it up, to 71 uA in the driver at tt.
+   The detector's divider drew 16 to 26 uA from vdd_pa with ibias at 0. It now ends in an nfet whose gate is the ibias diode's, so it draws nothing when ibias stops. ``make standby`` still reads 0.11 to 0.31 mW over the five corners (0.23 mW at tt), because the bench's 1 Mohm across the reference source feeds 1.25 uA into the ibias pin and the mirrors scale it up, to 71 uA in the driver at tt. The bench holds range_hi low, so these are the low range's figures, and the high range, whose mirrors scale the same current further, draws more.
 
 Schematic margins before drawing
    With these changes and the estimated wire loads, ``signoff sim signoff/oshtide.toml sparam drive_hi drive_lo envelope`` at the five sign-off corners on the schematic (commit 23832bc) gave at least 17.3 dB of high-range gain, 13.46 dBm of high-range P1dB, 28.9 % of PAE, 9.78 dBm of low-range P1dB, mu of 1.0054 (high range) and 1.0329 (low range), and an envelope corner of 22.68 MHz, with an overshoot of 0.05 % at most.

@@ -405,3 +405,9 @@ open.
        where the envelope peaks moved it by 0.1 dB at most; listed in
        signoff/pending (design notes, "The low range").
      - aclr_hi on the model; the recorded transistor runs.
+   * - R36
+     - The stability and standby sentences left out that the ground pairs are
+       uncoupled and that ``make standby`` holds the low range.
+     - minor
+     - Both conditions are stated where the figures stand.
+     - README and datasheet.

@@ -6,7 +6,7 @@ A common-source driver with a resistive 50 ohm input match feeds a cascode class
 
 The low range meets every row of the specification, but on its 7 mW it rests deep in class AB and is not linear: on the model its ACLR is 26 to 32 dB at 3 dB below its P1dB and 19 to 24 dB at -1 dBm average output, against the 33 dB of the project's own rows, which stay listed in `signoff/pending` with the analysis in the design notes.
 
-At every sign-off corner the IP is unconditionally stable from 0.01 to 20 GHz, also with each ground bondwire 30 % shorter or longer, although over mismatch 3 of 20 samples at ff_1v98_m40 with the longer bondwires reach only 0.994 (listed in `signoff/pending`). Above 10 GHz the output stage's gate current returns through both stages' ground bondwires, which makes the driver's load inductive, so a damper (60 ohm and 0.14 pF to vss_drv) sits on the interstage and the high driver switch has 50 ohm in its gate. A 20 kohm resistor holds rfout at ground for DC.
+At every sign-off corner the IP is unconditionally stable from 0.01 to 20 GHz, also with each ground bondwire 30 % shorter or longer with the two wires of each pair uncoupled, although over mismatch 3 of 20 samples at ff_1v98_m40 with the longer bondwires reach only 0.994 (listed in `signoff/pending`). Above 10 GHz the output stage's gate current returns through both stages' ground bondwires, which makes the driver's load inductive, so a damper (60 ohm and 0.14 pF to vss_drv) sits on the interstage and the high driver switch has 50 ohm in its gate. A 20 kohm resistor holds rfout at ground for DC.
 
 ```
  rfin ─ Cin ─┬─ driver (CS, lo/hi segments) ─┬─ Lint ─ vdd_drv
@@ -124,7 +124,7 @@ The project needs these tools on the machine: ngspice (45), OpenVAF, the SKY130 
 | ibias | input | 50 uA reference current into a diode-connected nfet; 0 turns the IP off |
 | range_hi | input | CMOS level, 1 selects the high range |
 
-With ibias at 0 no bias branch draws current. The testbench's 1 Mohm across the reference source still pushes 1.25 uA into the pin, which the mirrors scale up, so `make standby` reads 0.23 mW at tt and 0.11 to 0.31 mW over the five corners.
+With ibias at 0 no bias branch draws current. The testbench's 1 Mohm across the reference source still pushes 1.25 uA into the pin, which the mirrors scale up, so `make standby` reads 0.23 mW at tt and 0.11 to 0.31 mW over the five corners. The bench holds range_hi low, so these are the low range's figures. The high range's mirrors scale the same current further, so it draws more.
 
 ## Layout
 
