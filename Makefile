@@ -66,11 +66,11 @@ signoff: venv model extract
 test: tables model extract pytest signoff
 
 # sign-off benches at the corner crossings, once outside CI; the figures land in build/signoff/crossings.sim.*
-CROSSINGS := ff_1v62_85,ff_1v62_m40,ss_1v98_m40,ff_1v98_85,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow,fs_1v62_m40_rctyp,fs_1v62_85_rctyp,fs_1v98_m40_rctyp,fs_1v98_85_rctyp,sf_1v62_m40_rctyp,sf_1v62_85_rctyp,sf_1v98_m40_rctyp,sf_1v98_85_rctyp
+CROSSINGS := ff_1v62_85,ff_1v62_m40,ss_1v98_m40,ss_1v62_85_rclow,ss_1v62_m40_rclow,ff_1v98_m40_rchigh,tt_1v8_27_rchigh,tt_1v8_27_rclow,fs_1v62_m40_rctyp,fs_1v62_85_rctyp,fs_1v98_m40_rctyp,fs_1v98_85_rctyp,sf_1v62_m40_rctyp,sf_1v62_85_rctyp,sf_1v98_m40_rctyp,sf_1v98_85_rctyp
 crossings: venv extract
 	signoff sim design/crossings.toml sparam sparam_pkg drive_hi drive_lo envelope envelope_lo --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
-SIGNOFF_CORNERS := tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85
+SIGNOFF_CORNERS := tt,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,fs_1v62_85,ff_1v98_85
 
 # supply power with ibias at 0 at the sign-off corners, once outside CI
 standby: venv extract

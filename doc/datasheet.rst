@@ -113,7 +113,7 @@ The Source column says what a figure was simulated on. "extracted blocks" means 
 
 .. include:: datasheet_table.rst
 
-Every row of the specification is met. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH and the two wires of each pair uncoupled, show that a kick at rfin rings down in the 50 ohm fixture, and give the low range's ACLR on the model at 3 dB below its P1dB and at -1 dBm average output. Those two miss their 33 dB (26.1 to 32.3 dB and 18.8 to 24.0 dB): inside 7 mW the low range rests deep in class AB, its gain expands by 11 to 19 dB and its phase turns by 49 to 100 degrees up to P1dB. They are listed in signoff/pending, and the design notes give the analysis and the three attempts made ("The low range").
+Every row of the specification is met at the five locked corners. At ff_1v98_85 (ff, 1.98 V, 85 C, res and cap low), a corner of the specification's ranges that the project adds, the high-range PAE at P1dB fails, with 19.5 % against 20 % (``signoff sim`` of drive_hi at commit 23dacda), and it is listed in signoff/pending. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH and the two wires of each pair uncoupled, show that a kick at rfin rings down in the 50 ohm fixture, and give the low range's ACLR on the model at 3 dB below its P1dB and at -1 dBm average output. Those two miss their 33 dB (26.1 to 32.3 dB and 18.8 to 24.0 dB): inside 7 mW the low range rests deep in class AB, its gain expands by 11 to 19 dB and its phase turns by 49 to 100 degrees up to P1dB. They are listed in signoff/pending, and the design notes give the analysis and the three attempts made ("The low range").
 
 The rows are judged with the blocks' wiring capacitance only. With the core's resistance extracted as well (``make rc`` at commit 303a6b2, outside CI), the high range gave 11.41 dBm of P1dB and 19.8 % PAE at ss_1v62_85, below its rows; the supply path that caused most of it was widened afterwards and the run has not been repeated. doc/layout.rst gives the runs.
 

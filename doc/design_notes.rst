@@ -130,7 +130,7 @@ Corner crossings
 
 Slow and cold is the sign-off corner ss_1v62_m40 itself.
 
-The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at commit 7eee158), every row that these benches feed was met at every crossing. After the output match at 1.6 nH and 1.6 pF and the body ties on metal, ``make crossings`` was run again at commit 431f3e7, and every row is still met at every crossing. The thinnest are the high-range P1dB at ff_1v62_85 (12.54 dBm), PAE at 6 dB back-off at sf_1v98_85_rctyp (10.90 %), mu_hi at fs_1v98_m40_rctyp (1.0235), the high-range gain at fs_1v62_85_rctyp (16.90 dB), the high-range PAE at sf_1v98_85_rctyp (23.64 %) and the envelope corner at sf_1v62_85_rctyp (24.9 MHz). The low-range P1dB is 6.44 dBm or more, mu_lo 1.0393 or more and the overshoot 0.06 % or less.
+The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at commit 7eee158), every row that these benches feed was met at every crossing. After the output match at 1.6 nH and 1.6 pF and the body ties on metal, ``make crossings`` was run again at commit 431f3e7, and every row was still met at every crossing. On the folded core with the driver drawn the high-range PAE at P1dB fails at ff_1v98_85 (19.52 %, ``signoff sim`` of drive_hi at commit 23dacda). The thinnest at commit 431f3e7 were the high-range P1dB at ff_1v62_85 (12.54 dBm), PAE at 6 dB back-off at sf_1v98_85_rctyp (10.90 %), mu_hi at fs_1v98_m40_rctyp (1.0235), the high-range gain at fs_1v62_85_rctyp (16.90 dB), the high-range PAE at sf_1v98_85_rctyp (23.64 %) and the envelope corner at sf_1v62_85_rctyp (24.9 MHz). The low-range P1dB is 6.44 dBm or more, mu_lo 1.0393 or more and the overshoot 0.06 % or less.
 
 Mismatch
 --------
@@ -511,7 +511,7 @@ Below 0.1 GHz the IP is passive and nearly lossless, so mu tends to one over abs
 
 The kit's models are trusted above 10 GHz only as far as the kit is, so we do not tune to a figure there. The project's own rows hold the least mu from 0.01 to 20 GHz at 1.001 in both ranges, at every corner, with each ground bondwire at 1 nH (sparam) and at 0.7 and 1.3 nH (sparam_pkg). Over 20 mismatch samples (``signoff sim signoff/oshtide.toml sparam sparam_pkg --samples 20`` at ff_1v98_m40, fs_1v62_85 and ss_1v62_85, commit 4fb089b) the in-band mu_hi holds 1.0438 or more and every wide row 1.005 or more, but with the bondwires at 1.3 nH three samples at ff_1v98_m40 fall to 0.994 (at 1.1 and 11.6 GHz). The high-range gain has a sigma of 0.6 dB at every corner, and its least sample at fs_1v62_85 is 15.19 dB. More damping would take that gain below its row, so the long-bondwire case over mismatch is listed in signoff/pending. The spread comes from the high range's quiescent current, and narrowing it would help both. Rerun after the low range's rework (``signoff sim`` of sparam and sparam_pkg with 20 samples at commit ca630d1, outside CI), three samples at ff_1v98_m40 with 1.3 nH reach 0.9933, 0.9969 and 0.9995, all near 11.6 GHz, the in-band mu_hi holds 1.0438 or more, and the least high-range gain over 20 samples is 15.62 dB at fs_1v62_85 (17.69 dB at most, sigma 0.56 dB).
 
-At the seventeen corner crossings (``make crossings`` at commit 4fb089b) every mu row holds 1.0436 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths. The thinnest locked rows there are the high-range P1dB at ff_1v62_85 (12.34 dBm) and PAE at ff_1v98_85 (20.58 %), and the stretch row misses at ff_1v98_85 (8.24 %). After the low range's rework (``make crossings`` at commit 15c2c36) every locked row is met at every crossing again: the mu rows as above, the high-range P1dB 12.36 dBm at least (ff_1v62_85), its PAE 20.74 % (ff_1v98_85), the low-range P1dB 5.38 dBm (fs_1v62_85_rctyp), the low range's envelope corner 28.1 MHz and its overshoot 7.9 % at most (ff_1v62_m40). The stretch row still misses at ff_1v98_85 (8.35 %), and the high range's stress reaches 2.017 V at fs_1v98_m40_rctyp and 2.014 V at ss_1v98_m40, as before.
+At the seventeen corner crossings (``make crossings`` at commit 4fb089b) every mu row holds 1.0436 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths. The thinnest locked rows there are the high-range P1dB at ff_1v62_85 (12.34 dBm) and PAE at ff_1v98_85 (20.58 %), and the stretch row misses at ff_1v98_85 (8.24 %). After the low range's rework (``make crossings`` at commit 15c2c36) every locked row is met at every crossing again: the mu rows as above, the high-range P1dB 12.36 dBm at least (ff_1v62_85), its PAE 20.74 % (ff_1v98_85), the low-range P1dB 5.38 dBm (fs_1v62_85_rctyp), the low range's envelope corner 28.1 MHz and its overshoot 7.9 % at most (ff_1v62_m40). The stretch row still misses at ff_1v98_85 (8.35 %), and the high range's stress reaches 2.017 V at fs_1v98_m40_rctyp and 2.014 V at ss_1v98_m40, as before. Those runs predate the fold and the drawn driver. On the folded core with both blocks extracted, the high-range PAE at P1dB is 19.52 % at ff_1v98_85 (``signoff sim design/crossings.toml drive_hi --corner ff_1v98_85`` at commit 23dacda), so that locked row fails there. ff_1v98_85 is now a corner of signoff/oshtide.toml, and the miss is listed in signoff/pending.
 
 The kick bench hits rfin with a 20 ps, 0.5 V pulse from the 50 ohm source and reads how far the ringing at rfout has decayed from 1.2 to 4 ns to 16 to 21 ns. It rings down by 101 dB at ff_1v98_m40 (``signoff sim`` at commit 655df58). The same kick on the circuit before the fix rings down too (100 dB), and so did that circuit with a reactive source of 2 or 10 ohm and 0.3 to 4 nH, so this bench shows that the IP is quiet in the fixture but does not by itself find a conditionally stable design. The mu rows do that.
 

@@ -86,7 +86,7 @@ The plot is drawn by doc/plot_drive.py (`make plots` redraws it) from the steppe
 
 With the core extracted with resistance as well, the folded core of commit 303a6b2 gave 11.41 dBm of P1dB and 19.8 % PAE at ss_1v62_85 (`make rc`), against the project's own targets of 12.5 dBm and 22 % and below the single row's 11.74 dBm. Its supply path to the CG gates and the bias generator (vdd_pa) cost 1.1 dB of S21 there, and the wider straps and the vdd_pa bar of commit 99887ce take back 0.63 dB of it in a scratch run; `make rc` has not been rerun, and the other two slow corners have not been run on the fold. doc/layout.rst gives the runs, and all three corners are listed in `signoff/pending`.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints: the low range's two ACLR rows of the project's own, with the analysis and the three attempts, the two stress figures, the long-bondwire stability over mismatch, the model's ACLR against the transistors and the runs with resistance extracted that are still to come. Every row of the specification is met.
+Every open item, with its reason, is in `signoff/pending`, which CI prints: the low range's two ACLR rows of the project's own, with the analysis and the three attempts, the two stress figures, the long-bondwire stability over mismatch, the model's ACLR against the transistors and the runs with resistance extracted that are still to come. Every row of the specification is met at the five locked corners, but the high-range PAE at P1dB fails at ff_1v98_85 (ff, 1.98 V, 85 C, res and cap low, a sign-off corner of the project's own), with 19.5 % against 20 % (`signoff sim` of drive_hi at commit 23dacda); it is listed in `signoff/pending`.
 
 ## Use
 
