@@ -42,16 +42,25 @@ def check_rows(path, rows, corners):
             raise TableError(f"{path}: row {row['name']} names corners that the limits do not define ({', '.join(unknown)})")
 
 
-def read_own_rows(path, corners):
-    """The [[spec]] rows of a configuration, which are the project's own and not the specification's."""
+def read_own(path, corners):
+    """The [[corner]]s and [[spec]] rows that a configuration adds, which are the project's own.
+
+    Returns (corner names, rows); the rows may name the limits' corners and the added ones.
+    """
     path = Path(path)
     try:
         config = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: cannot read the configuration ({error})") from None
+    added = [corner.get("name") for corner in config.get("corner", [])]
+    if None in added:
+        raise TableError(f"{path}: every [[corner]] needs a name")
+    twice = [name for name in added if name in corners or added.count(name) > 1]
+    if twice:
+        raise TableError(f"{path}: corner {twice[0]} is defined twice")
     rows = config.get("spec", [])
-    check_rows(path, rows, corners)
-    return [{**row, "own": True} for row in rows]
+    check_rows(path, rows, corners + added)
+    return added, [{**row, "own": True} for row in rows]
 
 
 def read_values(path, rows, corners):
@@ -214,7 +223,7 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--limits", default="signoff/oshtide.limits.toml")
     parser.add_argument("--own", action="append", default=[], metavar="CONFIG",
-                        help="a configuration whose [[spec]] rows are the project's own")
+                        help="a configuration whose [[corner]]s and [[spec]] rows are the project's own")
     parser.add_argument("--run", required=True, help='the run that made the values, as "CI run of commit abc1234"')
     parser.add_argument("--source", action="append", default=[], metavar="BENCH[,BENCH...]=LABEL",
                         help="label the rows of these benches (the part of the figure before the dot)")
@@ -225,7 +234,9 @@ def main(argv=None):
         mapping = parse_sources(args.source)
         corners, rows = read_limits(args.limits)
         for config in args.own:
-            rows += read_own_rows(config, corners)
+            added, own_rows = read_own(config, corners)
+            corners += added
+            rows += own_rows
         values, netlists = read_values(args.values, rows, corners)
         origin = " and ".join([args.values, args.limits, *args.own])
         text = render(corners, rows, values, netlists, args.run, mapping, origin)

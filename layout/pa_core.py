@@ -16,8 +16,13 @@ CG_HI = (10.0, 0.5, 4 * 62)       # XMcg_hi1 to XMcg_hi4
 CG_SWITCH_P = (10.0, 0.5, 4)      # XMcg_p, thick oxide
 CG_SWITCH_N = (8.0, 0.5, 1)       # XMcg_n, thick oxide
 REF = (5.0, 0.15, 6)              # XMref
-REF_LO = (5.0, 0.15, 18)          # XMref_lo
+REF_LO = (5.0, 0.15, 15)          # XMref_lo
 REF_SWITCH = (10.0, 0.5, 2)       # XMref_sw, thick oxide
+REF_CASCODE = (10.0, 0.5, 10)     # XMref_cg, thick oxide
+SENSE = (5.0, 0.5, 8)             # XMsense, low threshold
+SENSE_COPY = (5.0, 0.5, 4)        # XMsense_copy, low threshold
+FOLD = (5.0, 0.5, 4)              # XMfold
+FOLD_SINK = (5.0, 0.5, 7)         # XMfold_sink
 FOLLOWER = (5.0, 0.15, 8)         # XMdet and XMrep, each
 FOLLOWER_SINK = (5.0, 1.0, 3)     # XMdet_sink and XMrep_sink, each
 DIVIDER_FOOT = (5.0, 0.5, 2)      # XMdiv_foot
@@ -61,7 +66,8 @@ CS_CLUSTER = 8                    # CS fingers in one cluster under its share of
 CS_CG_GAP = 3.0                   # from the CS fingers' top to the CG fingers' bottom
 VSS_GAP = 6.5                     # from the CS fingers' bottom down to the vss band
 VSS_BAND = 0.6                    # lower edge of the CS source band above the fingers' bottom
-VREF_TRACK = 6.3                  # from the CS fingers' bottom down to the reference track
+REF_CS_TRACK = 6.3                # from the CS fingers' bottom down to the reference's drain track
+VREF_TRACK = 5.0                  # from the CS fingers' bottom down to the reference's gate track
 GATE_BUS = 2.4                    # from the CS fingers' bottom down to the gate bus's reach into the corridor
 BANDS = (12.0, 14.0, 12.0)        # heights of the three vss bands, bottom to top
 SPINE_VSS = 15.0                  # width of each vss spine in the corridor
@@ -141,10 +147,17 @@ def draw_half(d, has_ref):
         row = Row(d, x0, y_cs, "nfet", cs_w, cs_l, fingers, bars, CS_STRIPS, wide=True)
         row.via1(range(0, fingers + 1, 2), y_cs + VSS_BAND, y_vss)
         if ref:
-            # diode: the drain strip runs up onto the pair's gate bar and down to the vref track
+            # the pair's drain strip runs down to the ref_cs track on met1; its gate bar reaches
+            # the vref track on met2 down the same column, through gaps in the source plates and
+            # the gate bus
             x = row.sd[left + 1]
             drains.remove(left + 1)
-            d.box(M1, x - 0.13, y_cs - VREF_TRACK - 0.2, x + 0.13, y_cs + cs_w + 0.39)
+            d.box(M1, x - 0.13, y_cs - REF_CS_TRACK - 0.2, x + 0.13, y_cs + 2.0)
+            y_bar = row.bar[left][2]
+            d.box(M1, x - 0.2, y_bar, x + 0.2, y_bar + 0.5)
+            d.cuts(VIA1, x - 0.075, y_bar + 0.14, x + 0.075, y_bar + 0.29, 0.15, 0.17)
+            d.box(M2, x - 0.16, y_bar + 0.055, x + 0.16, y_bar + 0.375)
+            d.box(M2, x - 0.07, y_cs - VREF_TRACK - 0.2, x + 0.07, y_bar + 0.2)
             ref_drains.append(x)
         row.via1(drains, y_dcs, y_cs + cs_w)
         extents.append((row.x0, row.x1))
@@ -152,7 +165,12 @@ def draw_half(d, has_ref):
             d.box(M2, row.sd[i] - 0.16, y_dcs, row.sd[i] + 0.16, y_cg - 0.2)
 
         # sources up to met5, which alone crosses the gate bus into the vss band
-        d.stack(row.x0, y_cs + VSS_BAND, row.x1, y_vss, M2, M5)
+        if ref:
+            for x0, x1 in ((row.x0, x - 0.3), (x + 0.3, row.x1)):
+                d.stack(x0, y_cs + VSS_BAND, x1, y_vss, M2, M3)
+            d.stack(row.x0, y_cs + VSS_BAND, row.x1, y_vss, M3, M5)
+        else:
+            d.stack(row.x0, y_cs + VSS_BAND, row.x1, y_vss, M2, M5)
         d.box(M5, row.x0, -1.0, row.x1, y_vss)
 
     # substrate ties between the clusters, on met1 joined to the clusters' outer source strips, and
@@ -174,16 +192,23 @@ def draw_half(d, has_ref):
     for x in (0.0, x_end - 0.5):
         tap(d, x, y_cs, x + 0.5, y_cg + cg_w)
 
-    # CS gate bus on met1 to met3, parted on met1 where the reference drains drop to their track
-    gaps = sorted((x - 0.43, x + 0.43) for x in ref_drains)
-    edges = [hi_x0 - 1.5] + [edge for gap in gaps for edge in gap] + [x_end]
-    for left, right in zip(edges[::2], edges[1::2]):
+    # CS gate bus on met1 to met3, parted on met1 and met2 where the reference's drain and gate
+    # cross it to their tracks
+    def pieces(half_gap):
+        gaps = sorted((x - half_gap, x + half_gap) for x in ref_drains)
+        edges = [hi_x0 - 1.5] + [edge for gap in gaps for edge in gap] + [x_end]
+        return zip(edges[::2], edges[1::2])
+
+    for left, right in pieces(0.43):
         d.box(M1, left, y_cs - 1.3, right, y_cs - 0.16)
         d.cuts(VIA1, left + 0.085, y_cs - 1.0, right - 0.085, y_cs - 0.6, 0.15, 0.17)
-    d.stack(hi_x0 - 1.5, y_cs - 1.0, x_end, y_cs - 0.6, M2, M3)
-    y_vref = y_cs - VREF_TRACK
+    for left, right in pieces(0.3):
+        d.stack(left, y_cs - 1.0, right, y_cs - 0.6, M2, M3)
+    d.box(M3, hi_x0 - 1.5, y_cs - 1.0, x_end, y_cs - 0.6)
+    y_ref_cs, y_vref = y_cs - REF_CS_TRACK, y_cs - VREF_TRACK
     if ref_drains:
-        d.box(M1, min(ref_drains) - 0.13, y_vref - 0.2, x_end, y_vref + 0.2)
+        d.box(M1, min(ref_drains) - 0.13, y_ref_cs - 0.2, x_end, y_ref_cs + 0.2)
+        d.box(M2, min(ref_drains) - 0.07, y_vref - 0.2, x_end, y_vref + 0.2)
 
     # CG gate sheets, and the drain's met4 and met5 band over them up to the mirror line
     y_sheet = y_cg + cg_w + 0.16
@@ -196,7 +221,7 @@ def draw_half(d, has_ref):
         d.box(layer, lo_x0 - 0.5, y_sheet + 1.74, lo_x0 + 1.0, y_sheet + 3.34)
     d.box(M4, hi_x0, y_drain, x_end, y_mirror)
     d.box(M5, hi_x0, y_drain, x_end - 1.7, y_mirror)
-    return dict(x_end=x_end, y_mirror=y_mirror, y_vref=y_vref, y_bus=(y_cs - GATE_BUS, y_cs - 0.6),
+    return dict(x_end=x_end, y_mirror=y_mirror, y_ref_cs=y_ref_cs, y_vref=y_vref, y_bus=(y_cs - GATE_BUS, y_cs - 0.6),
                 y_drain=y_drain, y_sheet=y_sheet, rows=((y_cs, y_cs + cs_w), (y_cg, y_cg + cg_w)))
 
 
@@ -291,12 +316,21 @@ def draw_stage(d):
         d.box(M2, xc0 - 0.5, low, pa_x[0][1], high)
         d.box(M2, pa_x[1][0], low, xc1 + 0.5, high)
 
-    # vref spine on met1 at the corridor's left edge, from the reference tracks down below the stage
-    y_vref = y_gate - 3.0
-    tracks = [frame_y(index, frame["y_vref"]) for index in REF_SLICES]
-    d.box(M1, xc0 + 0.6, y_vref - 0.2, xc0 + 1.1, max(tracks) + 0.2)
+    # the reference's spines at the corridor's left edge, down past the quiet group's lower edge,
+    # where no channel's hook runs: ref_cs on met1 and, just inside the gate buses' met3 ends, vref on met3
+    y_ref_cs, y_vref = y_gate - 8.0, y_gate - 9.5
+    tracks = [frame_y(index, frame["y_ref_cs"]) for index in REF_SLICES]
+    d.box(M1, xc0 + 0.6, y_ref_cs - 0.2, xc0 + 1.1, max(tracks) + 0.2)
     for y in tracks:
         d.box(M1, x_end - 1.0, y - 0.2, xc0 + 1.1, y + 0.2)
+    # The met3 run keeps 0.4 um from the shields' wide met3, so it is narrower than its via2 pads.
+    x_vref = xc0 + 0.425
+    tracks = [frame_y(index, frame["y_vref"]) for index in REF_SLICES]
+    d.box(M3, xc0 + 0.3, y_vref - 0.2, xc0 + 0.6, max(tracks) + 0.2)
+    for y in tracks + [y_vref]:
+        d.box(M3, xc0 + 0.25, y - 0.2, xc0 + 0.6, y + 0.2)
+        d.box(M2, x_end - 1.0, y - 0.2, xc0 + 0.6, y + 0.2)
+        d.cuts(VIA2, x_vref - 0.1, y - 0.1, x_vref + 0.1, y + 0.1, 0.2, 0.2)
 
     # CG gate straps beyond each end: cg_hi nearer the stage, vdd_pa beyond it, then the MIMs and a
     # vss strap that joins their bottom plates to the bands' met5
@@ -334,7 +368,7 @@ def draw_stage(d):
         d.box(M5, min(cg_hi[0], plate + side * 3.0), y_bridge - 1.5, max(cg_hi[1], plate + side * 3.0), y_bridge + 1.5)
 
     return dict(width=width, centre=centre, y_top=y_top, y_exit=y_exit, y_gate=y_gate,
-                y_vref=y_vref, x_vref=xc0 + 0.85, columns=columns, bands=bands)
+                y_ref_cs=y_ref_cs, x_ref_cs=xc0 + 0.85, y_vref=y_vref, x_vref=x_vref, columns=columns, bands=bands)
 
 
 def draw_slice(d):
@@ -414,10 +448,13 @@ NFET_ROW = [
     device(FOLLOWER_SINK, "vss", "rep", "ibias"),
     device(DIVIDER_FOOT, "vss", "div_foot", "ibias"),
     device(REF_LO, "vss", "ref_lo", "vref"),
+    device(FOLD, "vss", "fold", "fold"),
+    device(FOLD_SINK, "vss", "vref", "fold"),
     device(INV_N, "vss", "range_hi_b", "range_hi", "nfet5"),
     device(CG_SWITCH_N, "vss", "cg_hi", "range_hi_b", "nfet5"),
     device(DRIVER_ON, "pd", "drv_hi_g", "range_hi", "nfet5"),
     device(REF_SWITCH, "ref_lo", "vref", "range_hi_b", "nfet5"),
+    device(REF_CASCODE, "ref_cs", "ref_top", "vdd", "nfet5"),
 ]
 
 # XMtail_hi in two islands, so that every finger lies within 15 um of a well tie
@@ -428,6 +465,8 @@ MIRROR_ROW = [
     device(DRIVER_BIAS_HI, "vdd", "vb_drv", "drv_hi_g"),
     device(Q_LO, "vdd", "vref", "pd"),
     device(Q_HI, "vdd", "q_hi", "pd"),
+    device(SENSE, "vdd", "ref_top", "ref_top", "pfetlvt"),
+    device(SENSE_COPY, "vdd", "fold", "ref_top", "pfetlvt"),
     device(TAIL_LO, "vdd", "tail", "pd"),
 ] + [device((TAIL_HI[0], TAIL_HI[1], TAIL_HI[2] // 2), "vdd", "tail_hi", "pd")] * 2 + [
     dummy(TAIL_HI[0], TAIL_HI[1], "vdd"),
@@ -436,7 +475,7 @@ MIRROR_ROW = [
 # the pair in a thin-oxide well, the range switches and the inverter's pfet in a thick-oxide one
 PAIR_ROW = pair_block()
 SWITCH_ROW = [
-    device(Q_SWITCH, "q_hi", "vref", "range_hi_b"),
+    device(Q_SWITCH, "q_hi", "ref_top", "range_hi_b"),
     device(DRIVER_OFF, "vdd", "drv_hi_g", "range_hi"),
     device(TAIL_SWITCH, "tail_hi", "tail", "range_hi_b"),
     device(INV_P, "vdd", "range_hi_b", "range_hi"),
@@ -458,9 +497,9 @@ def nets(islands, gates=False, first=()):
 
 
 # the spine carries every net that leaves a channel, except vss, which lands on the stage's band,
-# and the follower gates, which stay in their channel; pa_gate and vref sit nearest the stage
+# and the follower gates, which stay in their channel; pa_gate and the reference's nets sit nearest the stage
 ROWS = NFET_ROW + MIRROR_ROW + PAIR_ROW + SWITCH_ROW
-SPINE = nets(ROWS, first=["pa_gate", "vref"]) + nets(ROWS, gates=True) + ["vfb", "cg_hi"]
+SPINE = nets(ROWS, first=["pa_gate", "vref", "ref_cs"]) + nets(ROWS, gates=True) + ["vfb", "cg_hi"]
 SPINE = [net for i, net in enumerate(SPINE) if net not in SPINE[:i] and net not in ("vss", "vdd", "fg", "fr")]
 SPINE.append("vdd")
 
@@ -558,19 +597,21 @@ def main(path):
     right = stage["columns"][1]
     band = (left["vss"][0] + left["vss"][1]) / 2
     spine = Spine(d, left["vss"][0] - 3.0, SPINE, band=band)
-    y_bottom = stage["y_vref"] - 2.5
+    y_bottom = stage["y_gate"] - 5.5
 
     # quiet group left of its spine
     trial = Drawing("trial")
     width = draw_quiet(trial, Spine(trial, left["vss"][0] - 3.0, SPINE, band=band), 0.0, y_bottom)
     draw_quiet(d, spine, spine.x["vdd"] - 2.0 - width, y_bottom)
 
-    # below the stage: pa_gate from the corridor's spines and vref from its track, out to the spine
+    # below the stage: pa_gate from the corridor's spines and the reference's nets from theirs,
+    # out to the spine
     spine.hook("pa_gate", stage["centre"], stage["y_gate"])
-    x_vref = stage["x_vref"]
-    d.box(M1, x_vref - 0.25, stage["y_vref"] - 0.25, x_vref + 0.25, stage["y_vref"] + 0.25)
-    d.cuts(VIA1, x_vref - 0.075, stage["y_vref"] - 0.075, x_vref + 0.075, stage["y_vref"] + 0.075, 0.15, 0.17)
-    spine.hook("vref", x_vref + 0.3, stage["y_vref"])
+    x_ref_cs, y_ref_cs = stage["x_ref_cs"], stage["y_ref_cs"]
+    d.box(M1, x_ref_cs - 0.25, y_ref_cs - 0.25, x_ref_cs + 0.25, y_ref_cs + 0.25)
+    d.cuts(VIA1, x_ref_cs - 0.075, y_ref_cs - 0.075, x_ref_cs + 0.075, y_ref_cs + 0.075, 0.15, 0.17)
+    spine.hook("ref_cs", x_ref_cs + 0.3, y_ref_cs)
+    spine.hook("vref", stage["x_vref"], stage["y_vref"])
     spine.reach("vss", stage["bands"][0][0] + 10.0)
 
     # above the stage: cg_hi and vdd_pa across to both columns' straps

@@ -8,7 +8,7 @@ GRID = 0.005
 NWELL, DIFF, TAP, POLY, POLYRES, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (66, 44)
 LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
 M3, VIA3, M4, VIA4, M5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
-HVI, RPM, CAPM, NSDM, PSDM, NPC, HVNTM = (75, 20), (86, 20), (89, 44), (93, 44), (94, 20), (95, 20), (125, 20)
+HVI, RPM, CAPM, NSDM, PSDM, NPC, HVNTM, LVTN = (75, 20), (86, 20), (89, 44), (93, 44), (94, 20), (95, 20), (125, 20), (125, 44)
 METALS = [LI, M1, M2, M3, M4, M5]
 
 # cut size, spacing, and the margin kept inside the plates above and below
@@ -91,6 +91,7 @@ KINDS = {
     "pfet": (0.08, PSDM, ()),
     "nfet5": (0.06, NSDM, (HVI, HVNTM)),
     "pfet5": (0.06, PSDM, (HVI,)),
+    "pfetlvt": (0.08, PSDM, (LVTN,)),
 }
 
 

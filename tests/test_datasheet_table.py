@@ -134,6 +134,28 @@ def test_own_rows_are_added_and_marked(tmp_path):
     assert "missed" in rows(text)["ring"][-1]
 
 
+def test_own_corner_adds_a_column(tmp_path):
+    config = tmp_path / "own.toml"
+    config.write_text('[[corner]]\nname = "hot"\n')
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES.read_text() + "gain,hot,14.2,dB,schematic\nmu,hot,1.05,,schematic\n")
+    output = tmp_path / "table.rst"
+    assert datasheet_table.main([str(values), "--limits", str(LIMITS), "--own", str(config), "--run", "r",
+                                 *SOURCES, "--output", str(output)]) == 0
+    table = rows(output.read_text())
+    assert table["gain"] == ["at least 15 dB", "21.30 dB", "not measured", "14.20 dB", "extracted core", "missed at hot"]
+    assert table["mu"][1:4] == ["1.024", "1.00095", "1.050"]
+    assert table["pq"][2:4] == ["", ""]
+
+
+def test_own_corner_defined_twice_fails(tmp_path, capsys):
+    config = tmp_path / "own.toml"
+    config.write_text('[[corner]]\nname = "slow"\n')
+    assert datasheet_table.main([str(VALUES), "--limits", str(LIMITS), "--own", str(config), "--run", "r",
+                                 "--output", str(tmp_path / "table.rst")]) == 1
+    assert "corner slow is defined twice" in capsys.readouterr().err
+
+
 def test_own_row_without_figure_fails(tmp_path, capsys):
     config = tmp_path / "own.toml"
     config.write_text('[[spec]]\nname = "ring"\n')
