@@ -71,7 +71,7 @@ Every testbench holds these bondwires and coils, so every figure below assumes t
 Sign-off results
 ----------------
 
-The specification's rows are judged at five corners.
+The specification's rows are judged at the five corners of the locked limits and at ff_1v98_85, a corner of the specification's ranges that the project adds, where the high range's DC power is highest for its output.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,11 @@ The specification's rows are judged at five corners.
      - 1.62 V
      - 85 C
      - high
+   * - ff_1v98_85
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
 
 The kit's fs section gives nfet_01v8 a higher threshold than ss does, so fs_1v62_85 is the slowest corner of the signal path. A row's bound is inclusive. The low-range quiescent power is judged at tt only, on every one of 20 mismatch samples, and the table gives the least and the greatest. The whole-IP gain row is also judged at tt only, beside the settling row that holds at every corner. The stretch row gates nothing.
 
@@ -113,7 +118,7 @@ The Source column says what a figure was simulated on. "extracted blocks" means 
 
 .. include:: datasheet_table.rst
 
-Every row of the specification is met at the five locked corners. At ff_1v98_85 (ff, 1.98 V, 85 C, res and cap low), a corner of the specification's ranges that the project adds, the high-range PAE at P1dB fails, with 19.5 % against 20 % (``signoff sim`` of drive_hi at commit 23dacda), and it is listed in signoff/pending. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH and the two wires of each pair uncoupled, show that a kick at rfin rings down in the 50 ohm fixture, and give the low range's ACLR on the model at 3 dB below its P1dB and at -1 dBm average output. Those two miss their 33 dB (26.1 to 32.3 dB and 18.8 to 24.0 dB): inside 7 mW the low range rests deep in class AB, its gain expands by 11 to 19 dB and its phase turns by 49 to 100 degrees up to P1dB. They are listed in signoff/pending, and the design notes give the analysis and the three attempts made ("The low range").
+Every row of the specification is met at all six corners. The rows marked as the project's own hold the IP stable from 0.01 to 20 GHz with each ground bondwire at 0.7, 1 and 1.3 nH and the two wires of each pair uncoupled, show that a kick at rfin rings down in the 50 ohm fixture, and give the low range's ACLR on the model at 3 dB below its P1dB and at -1 dBm average output. Those two miss their 33 dB (26.1 to 32.0 dB and 18.9 to 23.9 dB): inside 7 mW the low range rests deep in class AB, its gain expands by 12 to 19 dB and its phase turns by 53 to 96 degrees up to P1dB. They are listed in signoff/pending, and the design notes give the analysis and the three attempts made ("The low range").
 
 The rows are judged with the blocks' wiring capacitance only. With the core's resistance extracted as well (``make rc`` at commit 303a6b2, outside CI), the high range gave 11.41 dBm of P1dB and 19.8 % PAE at ss_1v62_85, below its rows; the supply path that caused most of it was widened afterwards and the run has not been repeated. doc/layout.rst gives the runs.
 
@@ -127,7 +132,7 @@ Small-signal response
 
    S11, S21, S22 and mu of both ranges from 0.1 to 10 GHz at tt, with both blocks extracted. The grey line marks 1.95 GHz.
 
-The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 3fbb069, with both blocks extracted. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In ``signoff run`` at commit 3fbb069 mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive (at commit 15c2c36 it was 1.032 or more above 0.1 GHz). Over 20 mismatch samples with the 1.3 nH bondwires, three at ff_1v98_m40 reached only 0.993 (``signoff sim`` at commit ca630d1, outside CI, before the fold and the drawn driver). The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.1 to -4.2 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
+The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the sparam records of ``make plots`` on the circuit of commit 445f13f, with both blocks extracted. mu stays above 1 over the whole sweep in both ranges, and its least value sits at 0.1 GHz. The sparam bench also sweeps 0.01 to 20 GHz, and sparam_pkg repeats that sweep with each ground bondwire at 0.7 and 1.3 nH. In ``signoff run`` at commit 445f13f mu stays at 1.005 or more in both ranges at every corner and bondwire length, the least at 10 MHz where the IP is passive (at commit 15c2c36 it was 1.032 or more above 0.1 GHz). Over 20 mismatch samples with the 1.3 nH bondwires, two at ff_1v98_m40 reach only 0.993 and 1.0010 (``signoff sim`` at commit 445f13f, outside CI). The output network sets the stage's load line from the 50 ohm load rather than matching the stage's output, so S22 is only -3.0 to -4.2 dB at 1.95 GHz. The same run gives these figures at 1.95 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -139,22 +144,22 @@ The plot is drawn by doc/plot_sparam.py (``make plots`` redraws it) from the spa
      - Low range, fs_1v62_85
    * - S11
      - -24.9 dB
-     - -25.2 dB
+     - -25.3 dB
      - -19.7 dB
      - -18.9 dB
    * - S21
      - 20.1 dB
-     - 15.2 dB
-     - -14.4 dB
-     - -21.8 dB
+     - 16.5 dB
+     - -14.3 dB
+     - -21.2 dB
    * - S12
-     - -55.9 dB
-     - -56.8 dB
-     - -56.1 dB
+     - -55.8 dB
+     - -56.7 dB
+     - -56.0 dB
      - -57.0 dB
    * - S22
      - -3.1 dB
-     - -3.1 dB
+     - -3.0 dB
      - -4.2 dB
      - -3.9 dB
 
@@ -168,9 +173,9 @@ Large-signal response
 
 The plot is drawn by doc/plot_drive.py (``make plots`` redraws it) from the stepped-drive records of the same ``make plots`` run. Each drive bench steps the available input power in 14 steps of 40 ns, drive_hi by 2 dB from -23 dBm and drive_lo by 2.7 dB from -16 dBm. fs_1v62_85 is the slowest corner of the signal path, with the least high-range gain and P1dB and the least low-range P1dB.
 
-At the high range's P1dB the whole IP draws 53 mA at tt and 42 to 48 mA at the other corners, and the output network loses 1.67 to 1.81 dB between the drain and rfout. These figures are printed by the drive_hi bench in ``signoff run`` at commit 3fbb069, with both blocks extracted.
+At the high range's P1dB the whole IP draws 54 mA at tt and 46 to 49 mA at the other corners, and the output network loses 1.65 to 1.81 dB between the drain and rfout. These figures are printed by the drive_hi bench in ``signoff run`` at commit 445f13f, with both blocks extracted.
 
-The low range rests deep in class AB, so its small-signal gain is low, and its gain expands and its phase turns strongly before it compresses. The table gives S21 from the sparam bench, the gain of drive_lo's first step (-16 dBm available), the expansion from there to the peak gain (the gain at P1dB plus 1 dB), the phase turn from the first step to P1dB, the available input power at P1dB, the PAE at P1dB and the model's ACLR at 3 dB below P1dB and at -1 dBm average output. The figures come from ``signoff run`` at commit 3fbb069, with both blocks extracted.
+The low range rests deep in class AB, so its small-signal gain is low, and its gain expands and its phase turns strongly before it compresses. The table gives S21 from the sparam bench, the gain of drive_lo's first step (-16 dBm available), the expansion from there to the peak gain (the gain at P1dB plus 1 dB), the phase turn from the first step to P1dB, the available input power at P1dB, the PAE at P1dB and the model's ACLR at 3 dB below P1dB and at -1 dBm average output. The figures come from ``signoff run`` at commit 445f13f, with both blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -181,63 +186,72 @@ The low range rests deep in class AB, so its small-signal gain is low, and its g
      - ss_1v62_85
      - ff_1v98_m40
      - fs_1v62_85
+     - ff_1v98_85
    * - S21 at 1.95 GHz
-     - -14.4 dB
-     - -16.2 dB
-     - -20.5 dB
-     - -4.5 dB
-     - -21.8 dB
+     - -14.3 dB
+     - -13.6 dB
+     - -19.1 dB
+     - -5.8 dB
+     - -21.2 dB
+     - -11.7 dB
    * - Gain at -16 dBm in
-     - -13.0 dB
-     - -13.9 dB
-     - -19.3 dB
-     - -1.8 dB
-     - -20.9 dB
+     - -12.8 dB
+     - -11.6 dB
+     - -18.0 dB
+     - -2.8 dB
+     - -20.2 dB
+     - -10.6 dB
    * - Expansion up to the peak gain
-     - 18.6 dB
-     - 18.1 dB
-     - 16.8 dB
-     - 11.4 dB
-     - 16.5 dB
+     - 18.5 dB
+     - 16.1 dB
+     - 15.8 dB
+     - 12.4 dB
+     - 16.0 dB
+     - 14.7 dB
    * - Phase turn up to P1dB
      - 83 deg
-     - 91 deg
-     - 100 deg
-     - 49 deg
-     - 99 deg
+     - 82 deg
+     - 94 deg
+     - 53 deg
+     - 96 deg
+     - 72 deg
    * - Input power at P1dB
      - 8.1 dBm
-     - 7.0 dBm
-     - 8.7 dBm
-     - 6.5 dBm
+     - 6.8 dBm
+     - 8.6 dBm
+     - 6.6 dBm
      - 8.8 dBm
+     - 9.7 dBm
    * - PAE at P1dB
      - 17.0 %
-     - 11.4 %
-     - -12.9 %
-     - 27.3 %
-     - -19.3 %
+     - 12.3 %
+     - -11.6 %
+     - 27.1 %
+     - -18.4 %
+     - 12.1 %
    * - ACLR, 3 dB below P1dB
      - 26.1 dB
-     - 26.3 dB
-     - 26.4 dB
-     - 32.3 dB
+     - 26.5 dB
+     - 26.5 dB
+     - 32.0 dB
      - 26.2 dB
+     - 28.4 dB
    * - ACLR at -1 dBm out
-     - 18.8 dB
-     - 19.4 dB
+     - 18.9 dB
+     - 19.9 dB
      - 22.2 dB
-     - 22.1 dB
-     - 24.0 dB
+     - 21.7 dB
+     - 23.9 dB
+     - 20.8 dB
 
 Thin-oxide stress
 -----------------
 
-Both drive benches print the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive, which ends about 10 dB past P1dB. The goal is 1.98 V. The figures come from ``signoff run`` at commit 3fbb069, with both blocks extracted. Extracted devices carry Magic's numbers, so the table names them by what they are.
+Both drive benches print the largest voltage between any two terminals of any thin-oxide transistor in the simulated netlist over the whole stepped drive, which ends about 10 dB past P1dB. The goal is 1.98 V. The figures come from ``signoff run`` at commit 445f13f, with both blocks extracted. Extracted devices carry Magic's numbers, so the table names them by what they are.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 9 9 9 9 9 45
+   :widths: 10 8 8 8 8 8 8 42
 
    * - Bench
      - tt
@@ -245,23 +259,26 @@ Both drive benches print the largest voltage between any two terminals of any th
      - ss_1v62_85
      - ff_1v98_m40
      - fs_1v62_85
+     - ff_1v98_85
      - Worst device
    * - drive_hi
      - 1.83 V
      - 1.65 V
      - 1.64 V
-     - 2.012 V
+     - 2.011 V
      - 1.64 V
-     - the envelope pair's det side, body to drain, which spans the rails
+     - 2.005 V
+     - a detector follower, its vdd_pa terminal to its body, which spans the rails
    * - drive_lo
      - 3.54 V
      - 3.74 V
      - 3.87 V
      - 3.17 V
      - 3.86 V
+     - 3.33 V
      - the driver's high segment (Mhi), gate to drain
 
-At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip bounce just after a drive step takes the devices that span the rails to 2.012 V, and at the corner crossings of the high supply (``make crossings`` at commit 4fb089b) to 2.017 V. In the low range the last step drives rfin at +19.1 dBm available, 10 dB past the range's largest input P1dB, and that alone swings the driver's gate by 2.8 V. Step by step (the run at commit 15c2c36) the low range stays at or below 1.98 V up to +8.3 dBm of available input power at the slow corners and +11.0 dBm at tt, just past its P1dB, so it should not be driven harder than that; at ff_1v98_m40 the 1.98 V supply's own bounce gives 1.98 to 2.02 V at every step. The design notes give the reasons in the section "Thin-oxide stress".
+At ff_1v98_m40 the supply itself is 1.98 V, and its on-chip bounce just after a drive step takes the devices that span the rails to 2.011 V, and at the corner crossings of the high supply (``make crossings`` at commit 445f13f) to 2.014 V. In the low range the last step drives rfin at +19.1 dBm available, 10 dB past the range's largest input P1dB, and that alone swings the driver's gate by 2.8 V. Step by step (the run at commit 15c2c36) the low range stays at or below 1.98 V up to +8.3 dBm of available input power at the slow corners and +11.0 dBm at tt, just past its P1dB, so it should not be driven harder than that; at ff_1v98_m40 the 1.98 V supply's own bounce gives 1.98 to 2.02 V at every step. The design notes give the reasons in the section "Thin-oxide stress".
 
 Behavioural model
 -----------------
@@ -300,44 +317,51 @@ The bench fits both ranges at every sign-off corner to the transistors of the sa
      - ss_1v62_85
      - ff_1v98_m40
      - fs_1v62_85
+     - ff_1v98_85
    * - High-range ACLR at 5 MHz, lower and upper side
-     - 35.4, 35.0 dB
-     - 36.4, 36.1 dB
-     - 38.3, 38.3 dB
-     - 35.7, 35.7 dB
-     - 36.6, 36.8 dB
+     - 35.5, 35.0 dB
+     - 38.0, 37.6 dB
+     - 39.2, 39.1 dB
+     - 35.6, 35.4 dB
+     - 38.2, 38.3 dB
+     - 36.5, 36.3 dB
    * - Average output of the high range's ACLR record
-     - 11.2 dBm
-     - 10.8 dBm
+     - 11.3 dBm
+     - 10.6 dBm
      - 9.4 dBm
-     - 10.0 dBm
-     - 9.4 dBm
+     - 10.6 dBm
+     - 9.5 dBm
+     - 10.3 dBm
    * - Average output of the low range's first ACLR record
      - 9.8 dBm
-     - 7.2 dBm
-     - 2.1 dBm
-     - 12.2 dBm
-     - 0.4 dBm
+     - 7.4 dBm
+     - 2.3 dBm
+     - 12.3 dBm
+     - 0.6 dBm
+     - 9.9 dBm
    * - Envelope pole, high and low range
-     - 30.6, 33.5 MHz
-     - 26.8, 31.7 MHz
-     - 24.7, 24.4 MHz
-     - 33.7, 47.4 MHz
-     - 25.4, 25.3 MHz
+     - 30.8, 34.1 MHz
+     - 26.4, 32.0 MHz
+     - 24.2, 26.7 MHz
+     - 36.4, 50.1 MHz
+     - 25.7, 24.8 MHz
+     - 30.6, 35.3 MHz
    * - Step-response error, high range, with and without the bias term
-     - 0.31, 1.53 dB
-     - 0.39, 2.01 dB
-     - 0.32, 1.45 dB
-     - 0.37, 1.55 dB
-     - 0.42, 1.55 dB
+     - 0.32, 1.81 dB
+     - 0.34, 1.98 dB
+     - 0.32, 1.53 dB
+     - 0.53, 2.08 dB
+     - 0.40, 1.67 dB
+     - 0.35, 1.46 dB
    * - Step-response error, low range, with and without the bias term
-     - 1.02, 5.20 dB
-     - 1.05, 5.55 dB
-     - 1.05, 4.91 dB
-     - 1.21, 1.61 dB
-     - 0.74, 4.44 dB
+     - 1.03, 5.54 dB
+     - 1.01, 5.33 dB
+     - 0.78, 4.91 dB
+     - 1.28, 1.85 dB
+     - 0.76, 4.65 dB
+     - 1.28, 3.69 dB
 
-The figures come from the model bench in ``signoff run`` at commit 3fbb069, with both blocks extracted. The low range's envelope path falls more slowly than it rises, which one pole cannot follow, so its step-response error stays near 1 dB.
+The figures come from the model bench in ``signoff run`` at commit 445f13f, with both blocks extracted. The low range's envelope path falls more slowly than it rises, which one pole cannot follow, so its step-response error stays near 1 dB.
 
 .. figure:: model_am.png
    :alt: gain and phase against available input power, transistors and model, both ranges at tt
@@ -354,4 +378,4 @@ The figures come from the model bench in ``signoff run`` at commit 3fbb069, with
 
    Spectrum of the high-range model's output at tt under the QPSK record, in 30 kHz, with the three 3.84 MHz channels shaded.
 
-The three plots are drawn by doc/plot_model.py (``make model-plots`` redraws them) from the model bench's run folder at tt in ``make plots`` on the circuit of commit 3fbb069, with both blocks extracted.
+The three plots are drawn by doc/plot_model.py (``make model-plots`` redraws them) from the model bench's run folder at tt in ``make plots`` on the circuit of commit 445f13f, with both blocks extracted.

@@ -10,7 +10,7 @@ The driver is two nfet_01v8 segments on one gate (100 um always on, 200 um more 
 
 The output stage is two common-source segments on one gate, 800 um always on and 400 um more in the high range, under 4.96 mm and 2.48 mm of g5v0d10v5 common-gate. The low segment's common-gate gate is tied to vdd_pa and the high segment's is switched between vdd_pa and vss_pa. Each gate has its own 39 pF bypass. The drain sees a 1.6 nH choke and a 1.6 nH series coil with 1.6 pF to ground at rfout, the last through 6 ohm. A 20 kohm resistor holds rfout at ground for DC.
 
-The CS gate is fed from a reference diode (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node. In the low range a segment three times its width joins it through a thick-oxide switch in its drain, so that the low range's reference runs four times the current at the same density and with four times the gm. The reference carries a quiescent current (100 uA, plus 75 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (325 uA, plus 650 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
+The CS gate is fed from a reference (1/40 of the CS width) through 250 ohm, with 3 pF on the reference node vref. The reference's drain sits under a replica of the stage's cascode, a g5v0d10v5 whose gate is on vdd_pa like the stage's, so it follows the supply as the CS drains do, and a fold of two low-threshold pfets and two nfets closes its diode connection: it sinks from vref 7/8 of the current that the replica cascode carries. In the low range a plain diode segment 2.5 times the reference's width joins vref through a thick-oxide switch in its drain. The reference carries a quiescent current (100 uA, plus 75 uA in the high range) and whatever the envelope pair steers into it. The pair compares the detector with its replica. Its rep side is an eighth of its det side, so at rest it passes little of its tail, and as the drive grows the tail (325 uA, plus 650 uA in the high range) moves into the reference. The gate bias therefore only rises from its quiescent value. The switches and inverters that span the whole supply are thick-oxide devices.
 
 Failures of the first cut
 -------------------------
@@ -79,7 +79,7 @@ Detector sinks after the ibias diode grew
    With the ibias diode at L = 1, the detector's sinks, still at L = 0.5, drew 54 uA instead of 74 uA, because a mirror only holds its ratio between equal lengths. The sinks are now 15 by 1 um.
 
 Standby with ibias at 0
-   The detector's divider drew 16 to 26 uA from vdd_pa with ibias at 0. It now ends in an nfet whose gate is the ibias diode's, so it draws nothing when ibias stops. ``make standby`` still reads 0.11 to 0.31 mW over the five corners (0.23 mW at tt), because the bench's 1 Mohm across the reference source feeds 1.25 uA into the ibias pin and the mirrors scale it up, to 71 uA in the driver at tt. The bench holds range_hi low, so these are the low range's figures, and the high range, whose mirrors scale the same current further, draws more.
+   The detector's divider drew 16 to 26 uA from vdd_pa with ibias at 0. It now ends in an nfet whose gate is the ibias diode's, so it draws nothing when ibias stops. ``make standby`` still reads 0.10 to 0.33 mW over the six sign-off corners (0.19 mW at tt, commit 445f13f), because the bench's 1 Mohm across the reference source feeds 1.25 uA into the ibias pin and the mirrors scale it up, to 71 uA in the driver at tt. The bench holds range_hi low, so these are the low range's figures, and the high range, whose mirrors scale the same current further, draws more.
 
 Schematic margins before drawing
    With these changes and the estimated wire loads, ``signoff sim signoff/oshtide.toml sparam drive_hi drive_lo envelope`` at the five sign-off corners on the schematic (commit 23832bc) gave at least 17.3 dB of high-range gain, 13.46 dBm of high-range P1dB, 28.9 % of PAE, 9.78 dBm of low-range P1dB, mu of 1.0054 (high range) and 1.0329 (low range), and an envelope corner of 22.68 MHz, with an overshoot of 0.05 % at most.
@@ -122,15 +122,16 @@ The low range's worst is the driver's input transistor, gate to source: 3.54 V a
 Corner crossings
 ----------------
 
-``make crossings`` runs sparam, drive_hi, drive_lo and envelope once, outside CI, at fifteen crossings of the specification's ranges that the sign-off corners do not cover (design/crossings.toml). They are:
+``make crossings`` runs sparam, sparam_pkg, drive_hi, drive_lo, envelope and envelope_lo once, outside CI, at sixteen crossings of the specification's ranges that the sign-off corners do not cover (design/crossings.toml). They are:
 
 - ff at 1.62 V, hot and cold, with res and cap low
 - the passives at the far side of the transistors (ss with res and cap low at both temperatures, ff at -40 C with res and cap high, and tt with res and cap high and low)
+- ss at 1.98 V and -40 C with res and cap high
 - the kit's skewed sections fs and sf at both ends of supply and temperature, with typical passives
 
-Slow and cold is the sign-off corner ss_1v62_m40 itself.
+Slow and cold is the sign-off corner ss_1v62_m40 itself, and fast and hot at the high supply is the sign-off corner ff_1v98_85 (see "The reference at the high supply").
 
-The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at commit 7eee158), every row that these benches feed was met at every crossing. After the output match at 1.6 nH and 1.6 pF and the body ties on metal, ``make crossings`` was run again at commit 431f3e7, and every row was still met at every crossing. On the folded core with the driver drawn the high-range PAE at P1dB fails at ff_1v98_85 (19.52 %, ``signoff sim`` of drive_hi at commit 23dacda). The thinnest at commit 431f3e7 were the high-range P1dB at ff_1v62_85 (12.54 dBm), PAE at 6 dB back-off at sf_1v98_85_rctyp (10.90 %), mu_hi at fs_1v98_m40_rctyp (1.0235), the high-range gain at fs_1v62_85_rctyp (16.90 dB), the high-range PAE at sf_1v98_85_rctyp (23.64 %) and the envelope corner at sf_1v62_85_rctyp (24.9 MHz). The low-range P1dB is 6.44 dBm or more, mu_lo 1.0393 or more and the overshoot 0.06 % or less.
+The first cut missed two rows at these crossings, both at 1.62 V and 85 C with res and cap low: the high-range P1dB was 11.87 dBm at ff and the low-range P1dB 1.31 dBm at ss. Its envelope overshoot was 10.48 % at ff, 1.62 V, -40 C with res and cap low. All three are mended. On the extracted core (``make crossings`` at commit 7eee158), every row that these benches feed was met at every crossing. After the output match at 1.6 nH and 1.6 pF and the body ties on metal, ``make crossings`` was run again at commit 431f3e7, and every row was still met at every crossing. The thinnest at commit 431f3e7 were the high-range P1dB at ff_1v62_85 (12.54 dBm), PAE at 6 dB back-off at sf_1v98_85_rctyp (10.90 %), mu_hi at fs_1v98_m40_rctyp (1.0235), the high-range gain at fs_1v62_85_rctyp (16.90 dB), the high-range PAE at sf_1v98_85_rctyp (23.64 %) and the envelope corner at sf_1v62_85_rctyp (24.9 MHz). The low-range P1dB was 6.44 dBm or more, mu_lo 1.0393 or more and the overshoot 0.06 % or less. On the folded core with the driver drawn the high-range PAE at P1dB failed at ff_1v98_85, and after the fix every row is met at every crossing ("The reference at the high supply" gives the run).
 
 Mismatch
 --------
@@ -511,7 +512,7 @@ Below 0.1 GHz the IP is passive and nearly lossless, so mu tends to one over abs
 
 The kit's models are trusted above 10 GHz only as far as the kit is, so we do not tune to a figure there. The project's own rows hold the least mu from 0.01 to 20 GHz at 1.001 in both ranges, at every corner, with each ground bondwire at 1 nH (sparam) and at 0.7 and 1.3 nH (sparam_pkg). Over 20 mismatch samples (``signoff sim signoff/oshtide.toml sparam sparam_pkg --samples 20`` at ff_1v98_m40, fs_1v62_85 and ss_1v62_85, commit 4fb089b) the in-band mu_hi holds 1.0438 or more and every wide row 1.005 or more, but with the bondwires at 1.3 nH three samples at ff_1v98_m40 fall to 0.994 (at 1.1 and 11.6 GHz). The high-range gain has a sigma of 0.6 dB at every corner, and its least sample at fs_1v62_85 is 15.19 dB. More damping would take that gain below its row, so the long-bondwire case over mismatch is listed in signoff/pending. The spread comes from the high range's quiescent current, and narrowing it would help both. Rerun after the low range's rework (``signoff sim`` of sparam and sparam_pkg with 20 samples at commit ca630d1, outside CI), three samples at ff_1v98_m40 with 1.3 nH reach 0.9933, 0.9969 and 0.9995, all near 11.6 GHz, the in-band mu_hi holds 1.0438 or more, and the least high-range gain over 20 samples is 15.62 dB at fs_1v62_85 (17.69 dB at most, sigma 0.56 dB).
 
-At the seventeen corner crossings (``make crossings`` at commit 4fb089b) every mu row holds 1.0436 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths. The thinnest locked rows there are the high-range P1dB at ff_1v62_85 (12.34 dBm) and PAE at ff_1v98_85 (20.58 %), and the stretch row misses at ff_1v98_85 (8.24 %). After the low range's rework (``make crossings`` at commit 15c2c36) every locked row is met at every crossing again: the mu rows as above, the high-range P1dB 12.36 dBm at least (ff_1v62_85), its PAE 20.74 % (ff_1v98_85), the low-range P1dB 5.38 dBm (fs_1v62_85_rctyp), the low range's envelope corner 28.1 MHz and its overshoot 7.9 % at most (ff_1v62_m40). The stretch row still misses at ff_1v98_85 (8.35 %), and the high range's stress reaches 2.017 V at fs_1v98_m40_rctyp and 2.014 V at ss_1v98_m40, as before. Those runs predate the fold and the drawn driver. On the folded core with both blocks extracted, the high-range PAE at P1dB is 19.52 % at ff_1v98_85 (``signoff sim design/crossings.toml drive_hi --corner ff_1v98_85`` at commit 23dacda), so that locked row fails there. ff_1v98_85 is now a corner of signoff/oshtide.toml, and the miss is listed in signoff/pending.
+At the seventeen corner crossings of that time (``make crossings`` at commit 4fb089b) every mu row holds 1.0436 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths. The thinnest locked rows there are the high-range P1dB at ff_1v62_85 (12.34 dBm) and PAE at ff_1v98_85 (20.58 %), and the stretch row misses at ff_1v98_85 (8.24 %). After the low range's rework (``make crossings`` at commit 15c2c36) every locked row is met at every crossing again: the mu rows as above, the high-range P1dB 12.36 dBm at least (ff_1v62_85), its PAE 20.74 % (ff_1v98_85), the low-range P1dB 5.38 dBm (fs_1v62_85_rctyp), the low range's envelope corner 28.1 MHz and its overshoot 7.9 % at most (ff_1v62_m40). The stretch row still misses at ff_1v98_85 (8.35 %), and the high range's stress reaches 2.017 V at fs_1v98_m40_rctyp and 2.014 V at ss_1v98_m40, as before. Those runs predate the fold and the drawn driver. On the folded core the high-range PAE at P1dB failed at ff_1v98_85, now a sign-off corner, and the crossings run after the fix is given in "The reference at the high supply".
 
 The kick bench hits rfin with a 20 ps, 0.5 V pulse from the 50 ohm source and reads how far the ringing at rfout has decayed from 1.2 to 4 ns to 16 to 21 ns. It rings down by 101 dB at ff_1v98_m40 (``signoff sim`` at commit 655df58). The same kick on the circuit before the fix rings down too (100 dB), and so did that circuit with a reactive source of 2 or 10 ohm and 0.3 to 4 nH, so this bench shows that the IP is quiet in the fixture but does not by itself find a conditionally stable design. The mu rows do that.
 
@@ -630,6 +631,98 @@ The model's ACLR on the transistors
         - 26.03 dB
 
    The low range agrees within 0.06 dB. The high range's model is 0.86 dB optimistic, against the 0.5 dB aimed at. Comparing the two records sample by sample (on the circuit of commit 87e0cfa, whose figures were 34.15 and 35.08 dB) the gain agrees within 0.13 dB at every drive, and the phase differs by up to 0.5 degrees in a shape across the drive, with the transistors' phase 0.2 to 0.4 degrees apart on rising and falling envelopes at the same drive: memory at the envelope's rate. The bias term is not where it comes from. On that record the model without its bias term gives 34.84 dB (34.65 dB at commit 15c2c36), and refits of the bias term from the envelope stimulus moved the model's figure by 0.1 dB at most: constant terms fitted to the samples within 10 dB of the top of the drive gave 34.98 dB, a window of 10 or 120 ns after each edge 35.08 dB, and the quadratic terms fitted to the top 6 or 10 dB alone ran away below that range and stopped ngspice. The envelope stimulus, whose steps settle within each level, does not hold the memory that the QPSK record shows, so the model stays as fitted and the difference is listed in signoff/pending. The same transistor run with both supply bondwires at 1 pH instead of 1 nH (a scratch copy of the high range's deck at commit 15c2c36, with signoff's ngspice settings) gives 35.81 dB: the supply bondwires and their decoupling, whose resonance lies near 15 MHz inside the envelope's band, cost the transistors 1.75 dB of ACLR on this record. That memory sits in the supply network, which the envelope stimulus's settled levels do not show to the fit, and it points at the supply decoupling as the place to gain ACLR in both ranges.
+
+The reference at the high supply
+--------------------------------
+
+The high-range PAE at P1dB was 19.52 % at ff_1v98_85 (ff, 1.98 V, 85 C, res and cap low), against 20 % (``signoff sim design/crossings.toml drive_hi --corner ff_1v98_85`` at commit 23dacda). ``make crossings`` had last run at commit 15c2c36, before the fold and the drawn driver, where the same row gave 20.74 %, and no sign-off corner was fast and hot at the high supply, so CI did not see the miss. ff_1v98_85 is now a sign-off corner of signoff/oshtide.toml.
+
+The gain there peaked at 21.8 dB and fell gradually, and at P1dB (12.22 dBm) the drain swung from 0.84 to 3.03 V one step short of it, far from its knee. The stage rested at 15.2 mA from vdd_pa and the driver at 6.9 mA, against 11.1 and 5.0 mA at ff_1v62_85 on the same bench. A DC operating point of the schematic put the cause in the CS drains. The CG gates sit at the supply, so the CS drains sit a CG gate-source drop below it, 1.03 V at 1.98 V and 0.74 V at 1.62 V, while the reference diode kept its drain at vref (0.68 V). The CS devices are 0.15 um long, and the higher drain voltage raised the stage's current by 38 % for a vref that moved by 4 mV. The high range then rested nearly in class A, its P1dB was set by the stage's soft compression, and its DC power scaled with the supply.
+
+Scratch copies of the signoff run folders of commit 23dacda, run with signoff's ngspice settings and not kept, sorted the remedies:
+
+- With ibias at 36 uA instead of 50 uA, which gives the 1.98 V corner the rest currents of 1.62 V, ff_1v98_85 gave 12.96 dBm and 21.7 %. The same cut took the gain of the stepped drive's first step at the 1.62 V corners below 15 dB (13.1 dB at fs_1v62_85 with ibias at 42 uA), so the rest current at the low supply is what the gain row needs, and only the excess at the high supply had to go.
+- The high range's quiescent feed cut by 29 % alone gave 13.00 dBm and 21.4 % at ff_1v98_85, and the driver's bias cut by 25 % alone only 19.7 %, so the stage's bias is the place.
+- The reference's drain held at a CS drain's voltage by an ideal source, with its current fed back into vref by an ideal current source, gave 13.56 dBm and 22.4 % at ff_1v98_85, 12.64 dBm at ff_1v62_85 and 16.4 dB of first-step gain at fs_1v62_85, and the other corners tried came within 0.11 dB of their former P1dB or above it.
+
+The reference now has that drain voltage from a replica of the stage's cascode, and a fold stands in for the ideal current source. These attempts were made on the extracted core, edited in the same scratch copies:
+
+#. A source follower from the replica cascode's top to vref (20 um at 100 uA). At ss_1v62_m40 the follower's gate-source drop (0.86 V) on top of vref left the pfet feed 0.1 V of drain voltage, so the feed starved, vref fell from 0.80 to 0.66 V and vdd_pa drew 1.5 mA at rest instead of 7.9 mA.
+#. The fold with plain pfets. A pfet diode sits 1.2 V under the supply at ss_1v62_m40, which left the replica cascode 0.1 V of drain voltage and the reference's drain 0.5 V below vref, so the stage's rest current rose there instead (9.8 mA against 6.7 mA).
+#. The fold with low-threshold pfets, the low range's diode segment left at 90 um. Every high-range row held, with 21.7 % of PAE at ff_1v98_85, but the low range, whose reference now includes the cascoded one, rested 9.5 % lower at tt. Its ACLR on the model fell from 26.08 to 25.83 dB at 3 dB below its P1dB and from 18.84 to 18.51 dB at -1 dBm (the model bench at tt), so this change was left out.
+#. The same with the low range's diode segment at 75 um, which gives the low range at tt its former rest current. This is the design.
+
+The replica cascode runs at a few times the stage's CG current density, which puts the reference's drain about 50 mV under the CS drains at every supply. XMq_hi's share enters at the cascode's top, so the fold carries less than the whole feed. At ff, 85 C the stage now rests at 8.94 mA at 1.62 V and 8.87 mA at 1.98 V (the choke's current in a DC operating point of drive_hi's deck, a scratch run at commit 445f13f), where it rested at 9.12 and 12.57 mA before. The driver's bias is left as it was, since cutting it by 25 % gave only 0.2 points of PAE.
+
+``signoff run signoff/oshtide.toml`` at commit 445f13f, against ``signoff sim`` of the same benches at commit 23dacda (before; the quiescent power from the CI run of commit 075166c, on the same circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Five locked corners, before
+     - Five locked corners, now
+     - ff_1v98_85, before
+     - ff_1v98_85, now
+   * - High-range gain, least
+     - 15.22 dB (fs_1v62_85)
+     - 16.47 dB (fs_1v62_85)
+     - 21.48 dB
+     - 18.86 dB
+   * - High-range P1dB, least
+     - 12.41 dBm (ss_1v62_85)
+     - 12.43 dBm (ss_1v62_85)
+     - 12.22 dBm
+     - 13.29 dBm
+   * - High-range PAE at P1dB, least
+     - 23.56 % (fs_1v62_85)
+     - 23.50 % (ss_1v62_85)
+     - 19.52 %
+     - 21.71 %
+   * - PAE at 6 dB back-off (stretch), least
+     - 10.06 % (ff_1v98_m40)
+     - 10.23 % (ss_1v62_85)
+     - 7.79 %
+     - 9.87 %
+   * - Low-range P1dB, least
+     - 3.38 dBm (fs_1v62_85)
+     - 3.56 dBm (fs_1v62_85)
+     - 12.90 dBm
+     - 12.88 dBm
+   * - Low-range quiescent power at tt, 20 samples
+     - 5.33 to 6.03 mW
+     - 5.52 to 6.26 mW
+     -
+     -
+   * - High-range ACLR on the model, least
+     - 35.08 dB (tt)
+     - 34.96 dB (tt)
+     - 36.32 dB
+     - 36.28 dB
+   * - Low-range ACLR on the model, 3 dB below P1dB (own), least
+     - 26.08 dB (tt)
+     - 26.10 dB (tt)
+     - 29.15 dB
+     - 28.43 dB
+   * - Low-range ACLR on the model, -1 dBm out (own), least
+     - 18.84 dB (tt)
+     - 18.86 dB (tt)
+     - 21.62 dB
+     - 20.78 dB
+   * - Envelope corner, high range, least
+     - 24.72 MHz (ss_1v62_85)
+     - 24.19 MHz (ss_1v62_85)
+     - 29.26 MHz
+     - 30.62 MHz
+   * - Envelope corner, low range, least
+     - 24.33 MHz (ss_1v62_85)
+     - 24.78 MHz (fs_1v62_85)
+     - 35.96 MHz
+     - 35.26 MHz
+
+The high-range gain rises at the slow, low-supply corners and falls at ff_1v98_m40, where the stage rested highest. The low range's ACLR at its worst corner (tt) is where it was, 26.10 against 26.08 dB and 18.86 against 18.84 dB, but at ff_1v98_m40, whose low range now rests lower too, it fell from 32.35 to 31.99 dB and from 22.15 to 21.71 dB. Over 20 mismatch samples of sparam_pkg at ff_1v98_m40 with the ground bondwires at 1.3 nH (``signoff sim`` outside CI), two samples fall below 1.001, 0.9928 and 1.00095, where the folded core before this change (commit 42ffdaf) gave 0.9905 and 0.9953, and the high-range gain's sigma there fell from 0.46 to 0.38 dB.
+
+``make crossings`` at commit 445f13f meets every row at all sixteen crossings, the stretch row included. The thinnest are the high-range gain (16.08 dB), P1dB (12.19 dBm, 12.04 dBm on the same deck before), PAE (23.26 %) and PAE at 6 dB back-off (10.57 %), all at ff_1v62_85, the low-range P1dB at fs_1v62_85_rctyp (4.03 dBm), the envelope corners at sf_1v62_85_rctyp (25.2 MHz) and fs_1v62_85_rctyp (27.9 MHz in the low range), and the low range's overshoot at ff_1v62_m40 (6.1 %). mu holds 1.0437 or more in the band and 1.0052 or more from 0.01 to 20 GHz at all three bondwire lengths, and the high range's stress reaches 2.014 V at fs_1v98_m40_rctyp and 2.012 V at ss_1v98_m40.
 
 Release run
 -----------

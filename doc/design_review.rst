@@ -411,3 +411,10 @@ open.
      - minor
      - Both conditions are stated where the figures stand.
      - README and datasheet.
+   * - R37
+     - No sign-off corner was fast and hot at 1.98 V, where the rising CS
+       drains raised the stage's rest current 38 % and PAE at P1dB fell to
+       19.5 %.
+     - serious
+     - ff_1v98_85 signed off; the reference under a replica cascode.
+     - pae_hi at ff_1v98_85.

@@ -5,7 +5,7 @@ Two blocks are drawn: the core (``pa_core``: output stage, envelope detector and
 
 .. figure:: layout.png
 
-   The core, 696 by 170 um (``make layout-plot``).
+   The core, 712 by 174 um (``make layout-plot``).
 
 .. figure:: layout_driver.png
 
@@ -19,9 +19,9 @@ The output stage
 
 The stage is four slices stacked in two pairs. The lower slice of each pair stands upright, with its CS row at the bottom and its CG row above it, and the upper slice is its mirror image, so the two CG rows face each other across the drain band they share. Three vss bands run along the stage, below the first pair, between the pairs and above the second pair, and every CS row sits next to one of them. A corridor cuts every slice in two at its middle. The corridor carries the spines, so every half slice is fed from its inner end, which is the middle of its slice.
 
-Each half slice holds an eighth of every segment: 31 high-range CG fingers at the outer end, 62 low-range ones inward of them, and under them 10 and 20 CS fingers in clusters of ten, each centred under its share of CG. The reference diode's six fingers sit as three pairs inside the middle cluster of three left halves (the first, third and fourth slices), so they run at the stage's temperature. Because the two halves of a slice are not joined across the corridor, each half has cascode nodes of its own, and the schematic (``cells/pa_stage.spice``) is written the same way, as eight ``pa_half`` instances.
+Each half slice holds an eighth of every segment: 31 high-range CG fingers at the outer end, 62 low-range ones inward of them, and under them 10 and 20 CS fingers in clusters of ten, each centred under its share of CG. The reference's six fingers sit as three pairs inside the middle cluster of three left halves (the first, third and fourth slices), so they run at the stage's temperature. Each pair's drain runs down on met1 to a ref_cs track, and its gate bar reaches a vref track on met2 down the same column, through a gap in the cluster's met2 source plate and in the gate bus's met1 and met2, where met3 carries the bus across. Because the two halves of a slice are not joined across the corridor, each half has cascode nodes of its own, and the schematic (``cells/pa_stage.spice``) is written the same way, as eight ``pa_half`` instances.
 
-The corridor holds, from left to right, the reference spine on met1, a 0.5 um pa_gate spine on met2 under a vss spine on met5 (with met4 beside it, clear of the pa_gate spine), the drain spine on met4 and met5, and the mirror image of the first three. The drain bands cross the vss spines on met4, where the vss spines keep to met5 and a vss met3 shield lies between the crossing drain and the pa_gate spine below. The drain spine runs from the first drain band up through the second to the drain pin on the upper edge. The vss spines run from the lowest band to the highest, and below the first drain band the whole corridor is vss, with the vss_pa pin in its middle on the lower edge. The two pa_gate spines meet below the lowest band, where the pa_gate pin is, and every CS gate bus reaches its spine on met2.
+The corridor holds, from left to right, the reference's spines (vref on met3 just inside the gate buses' met3 ends, 0.4 um clear of the shields' wide met3, over ref_cs on met1), a 0.5 um pa_gate spine on met2 under a vss spine on met5 (with met4 beside it, clear of the pa_gate spine), the drain spine on met4 and met5, and the mirror image of the first three. The drain bands cross the vss spines on met4, where the vss spines keep to met5 and a vss met3 shield lies between the crossing drain and the pa_gate spine below. The drain spine runs from the first drain band up through the second to the drain pin on the upper edge. The vss spines run from the lowest band to the highest, and below the first drain band the whole corridor is vss, with the vss_pa pin in its middle on the lower edge. The two pa_gate spines meet below the lowest band, where the pa_gate pin is, and every CS gate bus reaches its spine on met2.
 
 The CG gate sheets lie under the drain band, on met1 over the high-range fingers and on met1 to met3 over the low-range ones. The low-range sheet passes over the high-range section on met2 and met3, and both leave the stage at its outer ends. There each meets its 8 um strap on met4 (cg_hi nearer the stage, vdd_pa beyond it), and each strap meets its half of the bypass: XCcg_lo and XCcg_hi are each split into two 140 by 70 um MIMs, one pair beside each end of the stage. A met5 bridge takes cg_hi over the vdd_pa strap onto its MIM. A vss strap beyond the MIMs joins their bottom plates to the lowest and highest vss bands. cg_hi (on met2) and vdd_pa (on a 6 um met3 bar) also run along the upper edge, from the quiet group's tracks across to the straps on the far side. vdd_pa is the low-range CG gates' AC ground and the bias generator's supply, and with resistance extracted its path cost 1.1 dB of gain at ss_1v62_85 while the straps were 2.5 um and the upper run 0.5 um (see "Resistance runs").
 
@@ -35,7 +35,7 @@ The RF nets are kept apart in plan, as in the first drawn core:
 The quiet group
 ~~~~~~~~~~~~~~~
 
-The detector and the bias generator form a quiet group at the left, beyond the left MIMs, with its own tie ring. It holds the divider resistors, an nfet row, two pfet rows and five MIMs, and is unchanged from the first drawn core. The nfet row holds the follower and its replica in pairs of fingers (ABBA ABBA, with a dummy at each end), the sinks, the ibias diode, the divider's foot switch, the low range's reference segment and the thick-oxide nfets of the switches and the inverter. The first pfet row is the mirror with a dummy at each end, and the second holds the pair (the rep side between the two halves of the det side) in the mirror's well and the thick-oxide pfets in an n-well of their own under hvi. The group's nets meet on a column of met3 tracks at its right. pa_gate and vref reach the stage on met2 along the lower edge, under nothing.
+The detector and the bias generator form a quiet group at the left, beyond the left MIMs, with its own tie ring. It holds the divider resistors, an nfet row, two pfet rows and five MIMs. The nfet row holds the follower and its replica in pairs of fingers (ABBA ABBA, with a dummy at each end), the sinks, the ibias diode, the divider's foot switch, the low range's reference segment, the fold's two nfets and the thick-oxide nfets of the switches, the inverter and the reference's replica cascode. The first pfet row is the mirror with a dummy at each end, with the fold's two low-threshold pfets (each under its own lvtn marker) among its devices, and the second holds the pair (the rep side between the two halves of the det side) in the mirror's well and the thick-oxide pfets in an n-well of their own under hvi. The group's nets meet on a column of met3 tracks at its right. pa_gate reaches the stage on met2 along the lower edge, under nothing, and vref and ref_cs do too, below the quiet group's lower edge, where no channel's hook runs.
 
 .. list-table:: Pins of the core
    :header-rows: 1
@@ -130,7 +130,7 @@ Both miss, and by more than the single row did (11.74 dBm and 20.7 %), although 
 Extracted loads
 ---------------
 
-The table sums every capacitor of the extracted netlist that touches the net (``python3 -m layout.netcap build/extracted/pa_core.spice NET`` after ``make extract``). The folded core's column is from ``make extract`` at commit 3fbb069. The first drawn core is the layout before its rows and straps were rearranged for these loads, and the single row is the core before the fold.
+The table sums every capacitor of the extracted netlist that touches the net (``python3 -m layout.netcap build/extracted/pa_core.spice NET`` after ``make extract``). The folded core's column is from ``make extract`` at commit 445f13f, with the reference under its replica cascode. The first drawn core is the layout before its rows and straps were rearranged for these loads, and the single row is the core before the fold.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ The table sums every capacitor of the extracted netlist that touches the net (``
      - 60 fF
      - 340 fF
      - 292 fF
-     - 387 fF (339 fF to vss_pa)
+     - 390 fF (340 fF to vss_pa)
    * - drain to the CS drains
      -
      - 1,193 fF
@@ -154,17 +154,17 @@ The table sums every capacitor of the extracted netlist that touches the net (``
      - 120 fF
      - 708 fF
      - 655 fF
-     - 783 fF (409 fF to vdd_pa, 240 fF to vss_pa, 133 fF to cg_hi)
+     - 799 fF (423 fF to vdd_pa, 238 fF to vss_pa, 133 fF to cg_hi)
    * - CS drains, total
      - 60 fF
      - 2,075 fF
      - 965 fF
-     - 1,032 fF
+     - 1,033 fF
    * - vref, total
      - none
      - 287 fF
      - 336 fF
-     - 340 fF
+     - 364 fF
 
 Most of the load sits in the fingers themselves. Magic puts about 34 aF per um of finger length between two li strips 0.62 um apart, and a 40-finger CG test row extracted alone gives 43 aF per um of width between source and drain and 32 aF per um from each strip to the gate, so over the 7.44 mm of CG about 320 fF couple the drain to the CS drains before any strap is drawn. The fold adds to pa_gate the two pa_gate spines, the bus ends that reach them and the 270 um run to the quiet group (about 100 fF in all), and to the drain the drain band over the gate sheets and the vss spines' crossings. An li strip over every CG gate, tied to the gate, would shield the drain from the CG sources. Drawn and extracted in the single row, it brought the drain-to-CS-drain coupling to 141 fF but raised the drain's other load to 1.15 pF, so it is not used.
 
@@ -173,7 +173,7 @@ The simulated netlists
 
 Magic's netlist has one MOS device for every finger, which would make the whole-IP benches far slower than the schematic. ``make extract`` therefore runs ``signoff extract`` and then ``python3 -m layout.merge_fingers``, which writes ``build/extracted/pa_core_merged.spice`` and ``build/extracted/driver_merged.spice``. Fingers with the same model, W, L and nf on the same four nets (drain and source either way round) become one finger written with m and the kit's mult set to their count, and the mean of their junction areas and perimeters. Capacitors, MIMs and resistors are copied unchanged. m keeps every finger's own body network, because the kit's nfet cards put five 50 ohm body resistors on every instance and ngspice does not scale them with nf. mult scales the kit's mismatch with the whole width. The merged and Magic's netlists gave the same figures to the last printed digit (``make unmerged`` for the core at commit 4fb089b, and sparam and drive_hi at tt and fs_1v62_85 for the driver).
 
-.. list-table:: Netlists at commit 3fbb069 (``make extract``)
+.. list-table:: Netlists at commit 445f13f (``make extract``)
    :header-rows: 1
 
    * - Netlist
@@ -181,13 +181,13 @@ Magic's netlist has one MOS device for every finger, which would make the whole-
      - MIMs and resistors
      - Wiring capacitors
    * - core, Magic's extraction
-     - 1,189
+     - 1,219
      - 15
-     - 276 (8.06 pF)
+     - 333 (8.55 pF)
    * - core, merged
-     - 62
+     - 67
      - 15
-     - 276
+     - 333
    * - driver, Magic's extraction
      - 123
      - 5

@@ -119,15 +119,21 @@ def test_source_without_label_fails():
         datasheet_table.parse_sources(["sparam,idle"])
 
 
-def test_own_rows_are_added_and_marked(tmp_path):
+def generate_own(tmp_path, config_text, extra_values):
+    """The table with one own configuration and values of its rows or corners added."""
     config = tmp_path / "own.toml"
-    config.write_text('[[spec]]\nname = "ring"\nfigure = "kick.ringdown_db"\nmin = 40\nunit = "dB"\n')
+    config.write_text(config_text)
     values = tmp_path / "values.csv"
-    values.write_text(VALUES.read_text() + "ring,tt,101.2,dB,schematic\nring,slow,38.5,dB,schematic\n")
+    values.write_text(VALUES.read_text() + extra_values)
     output = tmp_path / "table.rst"
     assert datasheet_table.main([str(values), "--limits", str(LIMITS), "--own", str(config), "--run", "r",
                                  *SOURCES, "--output", str(output)]) == 0
-    text = output.read_text()
+    return output.read_text()
+
+
+def test_own_rows_are_added_and_marked(tmp_path):
+    text = generate_own(tmp_path, '[[spec]]\nname = "ring"\nfigure = "kick.ringdown_db"\nmin = 40\nunit = "dB"\n',
+                        "ring,tt,101.2,dB,schematic\nring,slow,38.5,dB,schematic\n")
     assert "(``ring``, the project's own)" in text
     assert "(``gain``)" in text
     assert rows(text)["ring"][1:3] == ["101.2 dB", "38.50 dB"]
@@ -135,30 +141,19 @@ def test_own_rows_are_added_and_marked(tmp_path):
 
 
 def test_own_corner_adds_a_column(tmp_path):
-    config = tmp_path / "own.toml"
-    config.write_text('[[corner]]\nname = "hot"\n')
-    values = tmp_path / "values.csv"
-    values.write_text(VALUES.read_text() + "gain,hot,14.2,dB,schematic\nmu,hot,1.05,,schematic\n")
-    output = tmp_path / "table.rst"
-    assert datasheet_table.main([str(values), "--limits", str(LIMITS), "--own", str(config), "--run", "r",
-                                 *SOURCES, "--output", str(output)]) == 0
-    table = rows(output.read_text())
+    table = rows(generate_own(tmp_path, '[[corner]]\nname = "hot"\n', "gain,hot,14.2,dB,schematic\nmu,hot,1.05,,schematic\n"))
     assert table["gain"] == ["at least 15 dB", "21.30 dB", "not measured", "14.20 dB", "extracted core", "missed at hot"]
     assert table["mu"][1:4] == ["1.024", "1.00095", "1.050"]
     assert table["pq"][2:4] == ["", ""]
 
 
-def test_own_corner_defined_twice_fails(tmp_path, capsys):
+@pytest.mark.parametrize("config_text, message", [
+    ('[[corner]]\nname = "slow"\n', "corner slow is defined twice"),
+    ('[[spec]]\nname = "ring"\n', "lacks a name or a figure"),
+])
+def test_bad_own_configuration_fails(tmp_path, capsys, config_text, message):
     config = tmp_path / "own.toml"
-    config.write_text('[[corner]]\nname = "slow"\n')
+    config.write_text(config_text)
     assert datasheet_table.main([str(VALUES), "--limits", str(LIMITS), "--own", str(config), "--run", "r",
                                  "--output", str(tmp_path / "table.rst")]) == 1
-    assert "corner slow is defined twice" in capsys.readouterr().err
-
-
-def test_own_row_without_figure_fails(tmp_path, capsys):
-    config = tmp_path / "own.toml"
-    config.write_text('[[spec]]\nname = "ring"\n')
-    assert datasheet_table.main([str(VALUES), "--limits", str(LIMITS), "--own", str(config), "--run", "r",
-                                 "--output", str(tmp_path / "table.rst")]) == 1
-    assert "lacks a name or a figure" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
