@@ -417,7 +417,7 @@ The model and the ACLR
 
 ``model/oshtide_pa.va`` holds one range of the IP as a complex-baseband block. Its ports carry the I and Q of the incident wave at rfin (half the source's open-circuit voltage) and of the voltage on the 50 ohm load. Gain (dB) and phase (deg) are polynomials of degree 8 in the available input power, and a bias term adds a change per dB that the envelope lags the drive, quadratic in the drive. The envelope follows the input amplitude through one pole, whose corner the bench measures at pa_gate from the first two edges of its envelope stimulus, at the envelope benches' own levels (envelope and envelope_lo), taking the slower edge. Below the fitted range the gain is held and above it the output power is held.
 
-The command bench ``model`` (model/bench.py) runs, at each corner and for each range, two stepped drives on the transistors (the drive bench's levels, with two more below them in the high range, and levels 1 dB between them) and an envelope stimulus of five edges. The two ranges' transistor runs go side by side. It fits the static part to the interleaved levels and to the drive bench's levels outside the five compared ones, which are the last five steps at or below the input P1dB. It fits the bias term to the output envelope from 2.5 to 40 ns after each edge of the envelope stimulus, where the bias still lags. The compiled model then runs in ngspice on the stepped drive, on the envelope stimulus and on 2,560 chips of QPSK (seed 3840, RRC 0.22, eight samples a chip, 64 chips of cyclic prefix) at an average output 3 dB below the transistors' P1dB, and in the low range also at -1 dBm average output. The bench prints the agreement at the compared levels, the step-response error of the model with and without its bias term, and the ACLR of the worse side.
+The command bench ``model`` (model/bench.py) runs, at each corner and for each range, two stepped drives on the transistors (the drive bench's levels, with two more below them in the high range, and levels 1 dB between them) and an envelope stimulus of five edges. The two ranges' transistor runs go side by side, and so do each range's two stepped drives, since only the envelope stimulus needs the first drive's P1dB. A planted fault reruns the model bench at every corner on two of the eight jobs, and with the sixth corner that took the fault check in CI to 1,042 s before the drives ran side by side. It fits the static part to the interleaved levels and to the drive bench's levels outside the five compared ones, which are the last five steps at or below the input P1dB. It fits the bias term to the output envelope from 2.5 to 40 ns after each edge of the envelope stimulus, where the bias still lags. The compiled model then runs in ngspice on the stepped drive, on the envelope stimulus and on 2,560 chips of QPSK (seed 3840, RRC 0.22, eight samples a chip, 64 chips of cyclic prefix) at an average output 3 dB below the transistors' P1dB, and in the low range also at -1 dBm average output. The bench prints the agreement at the compared levels, the step-response error of the model with and without its bias term, and the ACLR of the worse side.
 
 ACLR below 33 dB with the first output match
    The first run of the model bench (commit bf063d6) gave 29.7 dB at tt, 30.3 at ff_1v98_m40 and 31.6 at ss_1v62_m40, and 33.8 at both hot corners. The model itself agreed with its transistors within 0.11 dB and 0.9 degrees. With the static AM-AM alone the ACLR at tt was 37.8 dB and with the AM-PM alone 30.5 dB, so the phase set it. The gain's phase rose by 8 degrees in the expansion and then fell by 22 degrees toward P1dB, nearly all of it between pa_gate and the drain (the phase at pa_gate moved by 6 degrees). A scratch sweep of the output network (a static model fitted to both stepped drives of each candidate, about a minute of transistor simulation each) showed that a lower load line cuts the phase swing: a larger choke helped too but cost P1dB, while a smaller series coil and a larger shunt MIM helped both. Lm went from 3.2 to 2 nH and Cm from 28 to 31 um on a side (1.6 to 1.9 pF), which took the phase swing up to P1dB from 20 to 9 degrees at tt. The whole configuration at that commit (``signoff run signoff/oshtide.toml`` at commit 3e68bff, outside CI) gave 34.3 dB of ACLR at fs_1v62_85, the least, with every other row met.

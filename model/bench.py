@@ -82,16 +82,21 @@ def drive_schedule(first, count):
 
 def transistors(name, settings, folder, base):
     """Stepped drives (the bench's levels and levels 1 dB between them) and the envelope stimulus."""
-    records = {}
     count = settings["steps"]
-    for tag, offset in (("a", 0), ("b", 1)):
+
+    def stepped(tag, offset):
         record = f"drive_{name}_{tag}.txt"
         schedule = drive_schedule(settings["pstart"] + offset, count)
         runs.run("model_drive.sp", f"drive_{name}_{tag}", folder,
                  {**base, "range": settings["range"], "record": record, "stop": f"{count * STEP_TIME:.6g}",
                   "pwl": pwl([(time, amplitude(level)) for time, level in schedule])})
         data = wrdata.read(folder / record, ["vs", "vout"])
-        records[tag] = fit.steps(data["time"], data["vs"], data["vout"], count, STEP_TIME)
+        return fit.steps(data["time"], data["vs"], data["vout"], count, STEP_TIME)
+
+    # The two drives are independent, so they run side by side; the envelope needs the first's P1dB.
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {tag: pool.submit(stepped, tag, offset) for tag, offset in (("a", 0), ("b", 1))}
+        records = {tag: job.result() for tag, job in jobs.items()}
 
     incident, output = records["a"]
     power = fit.dbm(incident)

@@ -180,7 +180,7 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 | envelope_lo | 16 s |
 | core_envelope (signoff/pa_core.toml, CI run of commit 845c7b5) | 16 s |
 | top | 88 s |
-| model (six transistor runs, both ranges side by side, and five runs of the model) | 303 s (172 s of wall time) |
+| model (six transistor runs and five runs of the model; the wall time is from when only the two ranges ran side by side, before each range's two stepped drives did too) | 303 s (172 s of wall time) |
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
