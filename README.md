@@ -26,7 +26,7 @@ A Verilog-A model of each range (`model/oshtide_pa.va`, compiled by OpenVAF) car
 
 ## Results
 
-Every figure in the table and below it comes from `signoff run signoff/oshtide.toml` at commit 445f13f, taken from its `build/signoff/oshtide/spec/values.csv` and the records of its benches, which the clean-clone CI run named under "Run time" repeats. ff_1v98_85 (ff, 1.98 V, 85 C, res and cap low) is a sign-off corner of the project's own configuration beside the five locked ones. Both drawn blocks, the core (output stage, detector and bias generator) and the driver, are simulated as their merged extracted netlists, and the coils and the interstage's capacitor and resistors as schematics. signoff's own table still calls these rows "schematic": it labels a row as extracted only when every listed cell has a layout, and the coils, which lie off the chip, are listed as a cell so that the decks take their model from `cells/coil.spice`. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. The same runs' envelope corner equals `core_env_corner` of `signoff/pa_core.toml`, which signoff labels as layout. Rows marked "own" are the project's, not the specification's.
+Every figure in the table and below it comes from `signoff run signoff/oshtide.toml` at commit 445f13f, taken from its `build/signoff/oshtide/spec/values.csv` and the records of its benches, which the clean-clone CI run named under "Run time" repeats. ff_1v98_85 (ff, 1.98 V, 85 C, res and cap low) is a sign-off corner of the project's own configuration beside the five locked ones. Both drawn blocks, the core (output stage, detector and bias generator) and the driver, are simulated as their merged extracted netlists, and the coils and the interstage's capacitor and resistors as schematics. signoff's own table still calls these rows "schematic": it labels a row as extracted only when every listed cell has a layout, and the coils, which lie off the chip, are listed as a cell so that the decks take their model from `cells/coil.spice`. The model rows are judged on the Verilog-A model, fitted at each corner to those transistors. `signoff/pa_core.toml` judges the envelope corner with the core extracted and the driver as a schematic (`core_env_corner`, which signoff labels as layout), at the five locked corners: 24.6 to 36.1 MHz in the CI run named under "Run time". Rows marked "own" are the project's, not the specification's.
 
 | Figure | Limit | tt | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | fs_1v62_85 | ff_1v98_85 | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -184,4 +184,4 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The latest clean-clone CI run, of commit c91faab (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing), passed in 19 min 24 s of wall time, with 313 tests. `signoff run signoff/driver.toml` ended SIGNOFF PASS. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN: 25 of 27 rows passed in 492 s, the low range's two ACLR rows of the project's own are open and listed, and all three planted faults were caught (543 s). `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of the clean-clone CI run of commit 075166c, from which the results table above is taken. The commits after it change only documents, and CI was not rerun on them.
+The latest clean-clone CI run, of commit 2d4190d (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing), passed in 27 min 5 s of wall time, with 315 tests. `signoff run signoff/driver.toml` ended SIGNOFF PASS. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN: 25 of 27 rows passed in 683 s at six corners, the low range's two ACLR rows of the project's own are open and listed, and all three planted faults were caught (781 s). `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of `signoff run` at commit 445f13f, from which the results table above is taken; the commits between them change the model bench's order of runs and documents.
