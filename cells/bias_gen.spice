@@ -61,8 +61,9 @@ XMref_cg ref_top vdd_pa ref_cs vss_pa sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 n
 
 * fold that closes the reference's diode connection
 * The cascode's current, less XMq_hi's share that enters at its top, is copied at half and the copy
-* sunk from vref at 7/4, 7/8 in all, so vref settles where XMref carries the whole feed. The pfets are low-threshold:
-* a plain pfet diode sits 1.2 V under the supply at ss, -40 C and leaves the cascode no headroom.
+* sunk from vref at 7/4, 7/8 in all, so vref settles where XMref carries the whole feed. The pfets
+* are low-threshold: a plain pfet diode sits 1.2 V under the supply at ss, -40 C and leaves the
+* cascode no headroom.
 XMsense ref_top ref_top vdd_pa vdd_pa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMsense_copy fold ref_top vdd_pa vdd_pa sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMfold fold fold vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

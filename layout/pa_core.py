@@ -597,7 +597,8 @@ def main(path):
     right = stage["columns"][1]
     band = (left["vss"][0] + left["vss"][1]) / 2
     spine = Spine(d, left["vss"][0] - 3.0, SPINE, band=band)
-    y_bottom = stage["y_gate"] - 5.5
+    # the quiet group's lower edge stays above the reference's hooks
+    y_bottom = stage["y_ref_cs"] + 2.5
 
     # quiet group left of its spine
     trial = Drawing("trial")
