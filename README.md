@@ -184,4 +184,4 @@ CPU time of each bench at tt, taken by rerunning with ngspice alone, with signof
 
 Before the finger merge, the envelope bench took about 890 s on Magic's netlist of the first drawn core against 15 s on the merged one, and gave an envelope corner within 1 % of it.
 
-The latest clean-clone CI run, of commit 2d4190d (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing), passed in 27 min 5 s of wall time, with 315 tests. `signoff run signoff/driver.toml` ended SIGNOFF PASS. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN: 25 of 27 rows passed in 683 s at six corners, the low range's two ACLR rows of the project's own are open and listed, and all three planted faults were caught (781 s). `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of `signoff run` at commit 445f13f, from which the results table above is taken; the commits between them change the model bench's order of runs and documents.
+The latest clean-clone CI run, of commit 18abace (`bash .ci/run` on a fresh clone with an empty home folder, the venv built from nothing), passed in 27 min 40 s of wall time, with 315 tests. `signoff run signoff/driver.toml` ended SIGNOFF PASS. `signoff run signoff/oshtide.toml` ended SIGNOFF OPEN: 25 of 27 rows passed in 686 s at six corners, the low range's two ACLR rows of the project's own are open and listed, and all three planted faults were caught (826 s). `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. Its values.csv equals that of `signoff run` at commit 445f13f, from which the results table above is taken; the commits between them change the model bench's order of runs, a comment, the layout script's form (the same GDS) and documents.
